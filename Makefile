@@ -1,0 +1,38 @@
+# gouge-timer build, simulation and tests
+SHELL := /bin/bash
+BUILD := build
+SIGNOFF_CONFIG := signoff/ftda.toml
+APT_PACKAGES := tcl make patch gnuplot-nox
+
+.PHONY: all deps build sim test plots clean
+all: build
+
+include $(sort $(wildcard mk/*.mk))
+
+# tools the project calls that a fresh machine may lack; the EDA tools themselves come with the machine
+deps:
+	@missing=""; \
+	for tool in tclsh patch gnuplot; do command -v $$tool >/dev/null || missing=1; done; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $(APT_PACKAGES); fi
+	@for tool in signoff ngspice xschem iverilog yosys; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+build: deps $(BUILD_TARGETS)
+
+# the whole circuit at tt: trim search, then tout against tin at both dither codes
+sim: build
+	signoff sim $(SIGNOFF_CONFIG) linearity --corner tt
+	tclsh benches/table.tcl $(BUILD)/signoff/ftda.sim.linearity/spec/linearity/tt/edges.txt
+
+# every configuration in signoff/, then the pending list, then the project's own tests
+test: build
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+	tclsh tests/run.tcl
+
+plots: build
+	tclsh doc/plots.tcl
+
+clean:
+	rm -rf $(BUILD)

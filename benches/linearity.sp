@@ -1,0 +1,107 @@
+* linearity: own trim search in the calibration arrangement, then a sweep over -30 to +30 ps at both dither codes
+.param code=12 tr=30p
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_sources.sp
+vref ref 0 {vdd}
+
+vsrc1_a src1_a 0 pwl(0 0 1 0)
+vsrc2_a src2_a 0 pwl(0 0 1 0)
+vsrc1_b src1_b 0 pwl(0 0 1 0)
+vsrc2_b src2_b 0 pwl(0 0 1 0)
+
+.control
+set num_threads=1
+save v(y_a) v(y_b) v(grant_a) v(grant_b) v(half)
+let level = @vref[dc]
+let pair = 30n
+let sample = 45n
+
+* search: pair b starts 1280 ps after pair a, both with in1 leading by 20 ps
+let a1 = pair
+let a2 = pair + 20p
+let b1 = pair + 1280p
+let b2 = pair + 1300p
+let a1t = a1 + 30p
+let a2t = a2 + 30p
+let b1t = b1 + 30p
+let b2t = b2 + 30p
+alter @vsrc1_a[pwl] = [ 0 0 $&a1 0 $&a1t $&level 1 $&level ]
+alter @vsrc2_a[pwl] = [ 0 0 $&a2 0 $&a2t $&level 1 $&level ]
+alter @vsrc1_b[pwl] = [ 0 0 $&b1 0 $&b1t $&level 1 $&level ]
+alter @vsrc2_b[pwl] = [ 0 0 $&b2 0 $&b2t $&level 1 $&level ]
+let low = 0
+let high = 24
+while high - low > 1
+  let mid = floor((low + high)/2)
+  let j = 0
+  while j < 24
+    if j < mid
+      alter vtrim$&j dc = 0
+    else
+      alter vtrim$&j dc = $&level
+    end
+    let j = j + 1
+  end
+  tran 50p $&sample
+  meas tran grant find v(grant_a) at=$&sample
+  if grant > level/2
+    let low = mid
+  else
+    let high = mid
+  end
+  echo search code $&mid grant_a $&grant
+end
+echo dither codes $&low $&high
+
+* sweep at both dither codes, both pairs launched together as in use
+setplot const
+let tins = vector(14)
+let codes = vector(14)
+let t_ya = vector(14)
+let t_yb = vector(14)
+let k = 0
+let dither = vector(2)
+let dither[0] = low
+let dither[1] = high
+let d = 0
+while d < 2
+  let c = dither[d]
+  let j = 0
+  while j < 24
+    if j < c
+      alter vtrim$&j dc = 0
+    else
+      alter vtrim$&j dc = $&level
+    end
+    let j = j + 1
+  end
+  foreach tin -30e-12 -20e-12 -10e-12 0 10e-12 20e-12 30e-12
+    let edge1 = pair - $tin/2
+    let edge2 = pair + $tin/2
+    let top1 = edge1 + 30p
+    let top2 = edge2 + 30p
+    alter @vsrc1_a[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+    alter @vsrc2_a[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+    alter @vsrc1_b[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+    alter @vsrc2_b[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+    tran 50p $&sample
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    let const.tins[k] = $tin
+    let const.codes[k] = c
+    let const.t_ya[k] = m_ya
+    let const.t_yb[k] = m_yb
+    setplot const
+    let k = k + 1
+  end
+  let d = d + 1
+end
+setplot const
+set wr_singlescale
+set wr_vecnames
+let tin = tins
+let code = codes
+setscale tin
+wrdata edges.txt code t_ya t_yb
+.endc
+.end

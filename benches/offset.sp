@@ -1,0 +1,61 @@
+* offset: input interval at which both generator edges coincide, at mid-code
+.param code=12 tr=30p
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_sources.sp
+vref ref 0 {vdd}
+
+vsrc1 src1 0 pwl(0 0 1 0)
+vsrc2 src2 0 pwl(0 0 1 0)
+vtie1_a src1_a src1 0
+vtie2_a src2_a src2 0
+vtie1_b src1_b src1 0
+vtie2_b src2_b src2 0
+
+.control
+set num_threads=1
+save v(y_a) v(y_b) v(half)
+let level = @vref[dc]
+let pair = 30n
+let tins = vector(3)
+let codes = vector(3)
+let t_ya = vector(3)
+let t_yb = vector(3)
+setplot const
+let k = 0
+foreach code 12
+  let j = 0
+  while j < 24
+    if j < $code
+      alter vtrim$&j dc = 0
+    else
+      alter vtrim$&j dc = $&level
+    end
+    let j = j + 1
+  end
+  foreach tin -10e-12 0 10e-12
+    let edge1 = pair - $tin/2
+    let edge2 = pair + $tin/2
+    let top1 = edge1 + 30p
+    let top2 = edge2 + 30p
+    alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+    alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+    tran 50p 45n
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    let const.tins[k] = $tin
+    let const.codes[k] = $code
+    let const.t_ya[k] = m_ya
+    let const.t_yb[k] = m_yb
+    setplot const
+    let k = k + 1
+  end
+end
+setplot const
+set wr_singlescale
+set wr_vecnames
+let tin = tins
+let code = codes
+setscale tin
+wrdata edges.txt code t_ya t_yb
+.endc
+.end

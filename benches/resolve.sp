@@ -1,0 +1,56 @@
+* resolve: latest generator edge after the later input, codes 0 and 24, inputs from -2 ns to +2 ns
+.param code=0 tr=30p
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_sources.sp
+vref ref 0 {vdd}
+
+vsrc1 src1 0 pwl(0 0 1 0)
+vsrc2 src2 0 pwl(0 0 1 0)
+vtie1_a src1_a src1 0
+vtie2_a src2_a src2 0
+vtie1_b src1_b src1 0
+vtie2_b src2_b src2 0
+
+* an edge that never comes counts as the whole window of 25 ns
+.control
+set num_threads=1
+save v(y_a) v(y_b) v(half) v(in1_a) v(in2_a)
+let level = @vref[dc]
+let pair = 30n
+let window = 25n
+let stop = pair + window + 1n
+let latest = 0
+foreach code 0 24
+  let j = 0
+  while j < 24
+    if j < $code
+      alter vtrim$&j dc = 0
+    else
+      alter vtrim$&j dc = $&level
+    end
+    let j = j + 1
+  end
+  foreach tin -2e-9 -30e-12 0 30e-12 2e-9
+    let edge1 = pair - $tin/2
+    let edge2 = pair + $tin/2
+    let top1 = edge1 + 30p
+    let top2 = edge2 + 30p
+    alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+    alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+    tran 50p $&stop
+    let later = max(edge1, edge2) + 15p
+    let m_ya = later + window
+    let m_yb = later + window
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    let delay = max(m_ya, m_yb) - later
+    echo code $code tin $tin delay $&delay
+    if delay > latest
+      let latest = delay
+    end
+  end
+end
+let latest_ns = latest*1e9
+echo latest_ns = $&latest_ns
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements, the plan and
+the draft limits. Each finding below was worked as a concrete case. The table keeps the failing case,
+its severity, the fix taken and the bench or row that covers it. A later review of the plan added the
+cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Tapered legs add a fixed current, so a part at 24 s/s untrimmed reaches only 30.5 s/s at
+       code 24 and the search saturates without dithering.
+     - serious
+     - The 24 legs are equal and sized by absolute current (0.15/5 um PMOS, about 3 % of the slow
+       current at mid-code).
+     - rows calibration and gain_trimmed at every corner; the calibrate and trimmed benches print the
+       final codes. The sf and fs crossings are not run yet.
+   * - R2
+     - The linear window T_s0/G shrinks to about 21 ps at ff_hot, so the -20 ps point saturates and
+       FOG B, which runs at -20 ps in calibration, biases the trim.
+     - serious
+     - The window is set by where the slow phase starts on R. The first cut runs a window far wider
+       than 33 ps at tt (T_s0 near 4 ns), which the offset row pays for.
+     - rows linearity and linearity_30ps at every corner. The MIM bcs and 1.14 V crossings are not run
+       yet.
+   * - R3
+     - Offset budget without the fast-current term and without the kit's 2 nm of length mismatch per
+       instance.
+     - serious
+     - L of 1 um on the current-setting devices of N2 and C-PMOS and on N1's in1 device. The buffer and
+       B-PMOS run shorter devices for speed, a listed deviation.
+     - row offset, 30 samples at tt.
+   * - R4
+     - I_f comes from N2 with its gate at vdd, while the slow current depends on where S parks, so the
+       untrimmed gain moves far with supply and corner.
+     - serious
+     - The gain was found at a frozen slow phase at three corners and both supply ends before sizing
+       (numbers in the failure notes). The first cut does not hold the window of 24 to 40 s/s at the
+       extreme corners.
+     - row gain_untrimmed at every corner; frozen slow-phase sweeps recorded in the failure notes.
+   * - R5
+     - A balanced XOR reads the parked S as low and y rises about 40 ps after the first input for
+       every Tin.
+     - serious
+     - S is read through an inverter with a threshold near 0.3 V, below the lowest level that the
+       PMOS follower lets S reach.
+     - row function counts the y edges of every pair at every corner.
+   * - R6
+     - The keeper loop rings at about 150 ps, so S crosses the XOR threshold several times.
+     - serious
+     - The delay buffer is a PMOS source follower from T to S. N1 sits in triode while S is parked, so
+       the loop gain stays below unity and the loop cannot ring.
+     - loop bench (row stability), resolve bench (row stability_resolve).
+   * - R7
+     - The model's gain taken from 10 ps points and judged at 20 ps differs by 7 % for a cubic bow.
+     - serious
+     - G and T_Y0 from the 20 ps points, each generator referred to the midpoint of its input edges.
+       The measurement library provides both.
+     - row model_gain, not built yet (listed).
+   * - R8
+     - The CPU time of the mismatch rows and faults was not budgeted.
+     - serious
+     - Edge benches use one transient per pair with a 50 ps step limit, the trim search takes five
+       transients, and the planted fault aims at the untrimmed bench.
+     - the CI wall time recorded in the README.
+   * - R9
+     - The crossings named only sf and fs.
+     - minor
+     - Crossings extended to ss_cold with MIM bcs, ff_hot at 1.14 V and ff with MIM wcs.
+     - the crossing run, not run yet (listed).
+   * - R10
+     - The gain budgets counted half a trim step, while each row takes the worse dither code.
+     - minor
+     - The trimmed figure is the dither code farther from 32 s/s.
+     - rows gain_trimmed and gain_trimmed_mismatch.
+   * - R11
+     - Matching devices put about 1.3 pF on each S node, about 116 uW in all.
+     - minor
+     - The first cut switches far less. Power is measured, not estimated.
+     - row power.
+   * - R12
+     - In calibration pair B couples into R_A through the supply.
+     - minor
+     - Every bench feeds vdd through 2 Ohm with 50 pF.
+     - trimmed bench.
+   * - R13
+     - Offset was measured only at mid-code, while the calibrated code moves with the corner.
+     - minor
+     - The offset bench prints mid-code only in the first cut, because some mismatch samples do not
+       resolve at code 24.
+     - not built yet (listed).
+   * - P1
+     - ngspice's reset redraws the kit's mismatch, so the five search transients and the gain runs
+       would be different circuits and the offset of a sample would never meet its own trimmed gain.
+     - serious
+     - The trim lines and input edges are set with alter on the bench sources and no reset is issued.
+       The trimmed bench measures one code twice and prints the difference.
+     - trimmed bench, figure repeat_ps.
+   * - P2
+     - Trimmed gain, linearity and offset are required on extracted transistors but judged only in the
+       schematic configuration, so a layout that shifts the offset by 1.5 ps would pass.
+     - serious
+     - A configuration of kind analog for ftda_core that runs trimmed, linearity and offset on the
+       extracted netlist.
+     - not built yet (listed).

@@ -1,0 +1,179 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set post [file join $root benches post.tcl]
+set cases [file join $root tests cases]
+
+# Runs post.tcl with SIGNOFF_DIR and the given variables as its only SIGNOFF_* and VDD settings,
+# and returns its exit code, its figures as a dict and its stderr.
+proc run_post {bench folder args} {
+    set saved [array get ::env]
+    foreach name [array names ::env] {
+        if {[string match SIGNOFF_* $name] || $name eq "VDD"} {
+            unset ::env($name)
+        }
+    }
+    if {$folder ne {}} {
+        set ::env(SIGNOFF_DIR) [file join $::cases $folder]
+    }
+    array set ::env $args
+
+    lassign [chan pipe] error_read error_write
+    set status [catch {exec [info nameofexecutable] $::post $bench 2>@ $error_write} output options]
+    close $error_write
+    set errors [read $error_read]
+    close $error_read
+    foreach name [array names ::env] {
+        if {![dict exists $saved $name]} {
+            unset ::env($name)
+        }
+    }
+    array set ::env $saved
+
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "post.tcl did not run: $output"
+        }
+        set output [string map [list "child process exited abnormally" ""] $output]
+    }
+    set figures [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {$line eq {}} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "unparsed line from post.tcl: $line"
+        }
+        dict set figures $name $value
+    }
+    return [list $code $figures $errors]
+}
+
+proc figures_of {result names} {
+    lassign $result code figures errors
+    if {$code != 0} {
+        error "exit $code: $errors"
+    }
+    same [lsort [dict keys $figures]] [lsort $names]
+    return $figures
+}
+
+test post_untrimmed {
+    set figures [figures_of [run_post untrimmed measure_untrimmed] {gain gain_a gain_b}]
+    near [dict get $figures gain] 32.0 1e-4
+    near [dict get $figures gain_a] 33.0 1e-4
+    near [dict get $figures gain_b] 31.0 1e-4
+}
+
+test post_offset {
+    set figures [figures_of [run_post offset measure_offset] {input_ps input_ps_code0 input_ps_code24}]
+    near [dict get $figures input_ps] 0.5 1e-4
+    near [dict get $figures input_ps_code0] 3.0 1e-4
+    near [dict get $figures input_ps_code24] -3.0 1e-4
+}
+
+# a bow of 1 ps (tin / 10 ps)^2 leaves 2 ps over 2560 ps in the 20 ps window and 5 ps over 3840 ps in the 30 ps one
+test post_linearity {
+    set figures [figures_of [run_post linearity measure_linearity] {error_pct error30_pct gain}]
+    near [dict get $figures error_pct] [expr {100 * 2.0 / 2560}] 1e-5
+    near [dict get $figures error30_pct] [expr {100 * 5.0 / 3840}] 1e-5
+    near [dict get $figures gain] 32.0 1e-4
+}
+
+test post_calibrate {
+    set figures [figures_of [run_post calibrate measure_calibrate] {lock_cycles}]
+    same [dict get $figures lock_cycles] 5
+}
+
+test post_function_good {
+    set result [run_post function measure_function SIGNOFF_VDD 1.2]
+    set figures [figures_of $result {works pairs}]
+    same [dict get $figures works] 1
+    same [dict get $figures pairs] 5
+    same [lindex $result 2] {}
+}
+
+test post_function_stuck {
+    set result [run_post function measure_function_stuck VDD 1.2]
+    set figures [figures_of $result {works pairs}]
+    same [dict get $figures works] 0
+    if {![string match "*pair 2 (tin -20 ps): y_b*" [lindex $result 2]]} {
+        error "no reason for pair 2 on stderr: [lindex $result 2]"
+    }
+}
+
+test post_function_without_supply {
+    set result [run_post function measure_function]
+    same [lindex $result 0] 1
+    if {![string match "*SIGNOFF_VDD*" [lindex $result 2]]} {
+        error "unexpected message: [lindex $result 2]"
+    }
+}
+
+test post_garbled_number {
+    lassign [run_post untrimmed measure_garbled] code figures errors
+    same $code 1
+    same $figures {}
+    if {![string match "*not a number: nan*" $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
+test post_missing_file {
+    lassign [run_post calibrate measure_untrimmed] code figures errors
+    same $code 1
+    if {![string match "*codes.txt: no such file*" $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
+test post_missing_point {
+    lassign [run_post offset measure_untrimmed] code figures errors
+    same $code 1
+    if {![string match "*rows at tin = -10 ps*" $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
+test post_without_run_folder {
+    same [lindex [run_post untrimmed {}] 0] 1
+}
+
+test post_unknown_bench {
+    same [lindex [run_post power measure_untrimmed] 0] 2
+}
+
+# gains of 31 and 33 at the two codes, and a bow of 2 ps on one of them: 4 ps of 62 * 40 ps
+# at code 11, or of 66 * 40 ps at code 12
+test post_linearity_worse_code_low {
+    set figures [figures_of [run_post linearity measure_linearity_codes_low] {error_pct error30_pct gain}]
+    near [dict get $figures error_pct] [expr {100 * 4.0 / 2480}] 1e-5
+    near [dict get $figures error30_pct] [expr {100 * 10.0 / 3720}] 1e-5
+    near [dict get $figures gain] 32.0 1e-4
+}
+
+test post_linearity_worse_code_high {
+    set figures [figures_of [run_post linearity measure_linearity_codes_high] {error_pct error30_pct gain}]
+    near [dict get $figures error_pct] [expr {100 * 4.0 / 2640}] 1e-5
+    near [dict get $figures error30_pct] [expr {100 * 10.0 / 3960}] 1e-5
+    near [dict get $figures gain] 32.0 1e-4
+}
+
+test post_trimmed_worse_first {
+    set figures [figures_of [run_post trimmed measure_trimmed_low_worse] {gain gain_low gain_high code_low code_high}]
+    near [dict get $figures gain] 30.0 1e-4
+    near [dict get $figures gain_high] 33.0 1e-4
+    near [dict get $figures code_low] 17 0
+}
+
+test post_trimmed_worse_second {
+    set figures [figures_of [run_post trimmed measure_trimmed_high_worse] {gain gain_low gain_high code_low code_high}]
+    near [dict get $figures gain] 34.0 1e-4
+}
+
+test post_trimmed_needs_two_codes {
+    lassign [run_post trimmed measure_trimmed_one_code] status
+    if {$status == 0} {
+        error "a single dither code was accepted"
+    }
+}
