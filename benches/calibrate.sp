@@ -70,8 +70,9 @@ while k < 31
   meas tran b1 find v(code1) at=$&at_time
   meas tran b0 find v(code0) at=$&at_time
   let level = v(half)[0]*2
-let value = 16*(b4 > level/2) + 8*(b3 > level/2) + 4*(b2 > level/2) + 2*(b1 > level/2) +
-+ (b0 > level/2)
+  let half_level = level/2
+  let value = 16*(b4 gt half_level) + 8*(b3 gt half_level) + 4*(b2 gt half_level)
+  let value = value + 2*(b1 gt half_level) + (b0 gt half_level)
   let const.codes[k] = value
   setplot const
   let k = k + 1

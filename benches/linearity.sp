@@ -35,7 +35,7 @@ while high - low > 1
   let mid = floor((low + high)/2)
   let j = 0
   while j < 24
-    if j < mid
+    if j lt mid
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level
@@ -44,7 +44,7 @@ while high - low > 1
   end
   tran 50p $&sample
   meas tran grant find v(grant_a) at=$&sample
-  if grant > level/2
+  if grant gt level/2
     let low = mid
   else
     let high = mid
@@ -68,7 +68,7 @@ while d < 2
   let c = dither[d]
   let j = 0
   while j < 24
-    if j < c
+    if j lt c
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level

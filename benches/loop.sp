@@ -52,7 +52,7 @@ let worst = 180
 foreach code 0 12 24
   let j = 0
   while j < 24
-    if j < $code
+    if j lt $code
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level
@@ -64,7 +64,7 @@ foreach code 0 12 24
   let gain_db = db(loop)
   let phase_deg = 180/pi*cph(loop)
   let dc_gain_db = gain_db[0]
-  if dc_gain_db > 0
+  if dc_gain_db gt 0
     meas ac crossing when gain_db=0 fall=1
     meas ac phase_at find phase_deg at=crossing
     let margin = 180 + phase_at
@@ -72,7 +72,7 @@ foreach code 0 12 24
     let margin = 180
   end
   echo code $code dc loop gain $&dc_gain_db dB, phase margin $&margin
-  if margin < worst
+  if margin lt worst
     let worst = margin
   end
 end

@@ -25,7 +25,7 @@ let k = 0
 foreach code 12
   let j = 0
   while j < 24
-    if j < $code
+    if j lt $code
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level

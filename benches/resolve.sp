@@ -23,7 +23,7 @@ let latest = 0
 foreach code 0 24
   let j = 0
   while j < 24
-    if j < $code
+    if j lt $code
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level
@@ -45,7 +45,7 @@ foreach code 0 24
     meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
     let delay = max(m_ya, m_yb) - later
     echo code $code tin $tin delay $&delay
-    if delay > latest
+    if delay gt latest
       let latest = delay
     end
   end

@@ -35,7 +35,7 @@ while high - low > 1
   let mid = floor((low + high)/2)
   let j = 0
   while j < 24
-    if j < mid
+    if j lt mid
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level
@@ -44,7 +44,7 @@ while high - low > 1
   end
   tran 50p $&sample
   meas tran grant find v(grant_a) at=$&sample
-  if grant > level/2
+  if grant gt level/2
     let low = mid
   else
     let high = mid
@@ -68,7 +68,7 @@ while d < 2
   let c = dither[d]
   let j = 0
   while j < 24
-    if j < c
+    if j lt c
       alter vtrim$&j dc = 0
     else
       alter vtrim$&j dc = $&level
@@ -96,6 +96,32 @@ while d < 2
   end
   let d = d + 1
 end
+
+* the first code again, with no reset between: the same sample must give the same edges
+setplot const
+let c = dither[0]
+let j = 0
+while j < 24
+  if j lt c
+    alter vtrim$&j dc = 0
+  else
+    alter vtrim$&j dc = $&level
+  end
+  let j = j + 1
+end
+let edge1 = pair - 10p
+let edge2 = pair + 10p
+let top1 = edge1 + 30p
+let top2 = edge2 + 30p
+alter @vsrc1_a[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+alter @vsrc2_a[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+alter @vsrc1_b[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+alter @vsrc2_b[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+tran 50p $&sample
+meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
+meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+let repeat_ps = abs((m_ya - m_yb) - (const.t_ya[1] - const.t_yb[1]))*1e12
+echo repeat_ps = $&repeat_ps
 setplot const
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,103 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and fix. Figures name the run that made
+them. All come from the schematic with the kit's typical models unless a corner is named.
+
+Keeper loop ringing with an inverter-pair buffer
+------------------------------------------------
+
+The first generator used two CMOS inverters from T to S, as in the source paper. At tt it did not
+park: S swung between 0.26 and 0.80 V with a period of about 1.5 ns and y rose twice for one pair
+(single-generator transient by hand, tt, 1.2 V). The loop T, buffer, S, B-PMOS has the intrinsic gain
+of B-PMOS at T times the gain of both inverters, a few hundred in all, and no pole dominant enough to
+hold it. A dominant pole at S would need picofarads, which would make the keeper delay nanoseconds
+long.
+
+Fix: the delay buffer is a PMOS source follower from T to S with a weak pull-up. While S is parked, N1
+sits in triode, T is a low impedance and the loop gain is below unity (-9 dB at every code, loop bench
+at tt), so the loop cannot ring.
+
+Dead-zone S driver
+------------------
+
+A second attempt drove S with a pull-down from a low-threshold inverter and a pull-up from a
+high-threshold inverter, so that S floats while T is between the two thresholds. The low-threshold
+inverter rose too slowly, S overshot to 0.25 V before T came back, the keepers held R up and the
+generator did not resolve within 8 ns. The idea was dropped for the follower.
+
+Slow current set by the C-PMOS in triode
+----------------------------------------
+
+With R near vdd the C-PMOS runs in triode, so its current grows as R falls and the slow current is
+not flat. A frozen slow phase (in1 and in2 high, R swept) showed the slow current flat within a few
+percent only below about 0.9 V at 1.2 V. Where the fast phase left R above that level, the gain
+between -20 and +20 ps differed by a factor of 2 to 5. Fix: C_R (a 7 x 7 um MIM) was chosen so that
+the slow phase starts where the slow current is flat. The remaining bow is what the linearity row
+measures.
+
+Trim legs that changed the keeper delay
+---------------------------------------
+
+With the leg switch on the vdd side, a leg that is off leaves its C-PMOS without a source, and its
+gate capacitance on S changes with the code. The keeper delay went from 330 to 476 ps between codes 0
+and 24 (single generator, tt). Fix: the switch sits between the leg and R, so S sees the same load at
+every code and R sees only the switch junction.
+
+Trim legs too strong
+--------------------
+
+The placeholder legs (0.3/1 um C-PMOS) put 24 times 1.8 uA on R. At mid-code the keepers held R up
+and no y edge came in the function bench. Fix: the legs are sized by absolute current, 0.15/5 um,
+about 3 % of the slow current at mid-code.
+
+Output of the wrong polarity
+----------------------------
+
+The first XOR pulled its output low when S and R differed, so y was high in reset and fell on
+resolution (function bench, tt, works = 0). Fix: the pull-down network conducts when S and R agree,
+and y is that node through two inverters.
+
+Untrimmed gain across supply and corner
+---------------------------------------
+
+Before sizing, and again for the first cut, the gain was found at a frozen slow phase: in1 and in2
+high, R held 0.35 V below vdd, trim legs off, and G taken as the ratio of the current that N2 draws
+from R with S high (I_f) to the net current with S parked (I_s). These are the first cut's figures
+(scratch sweep by hand, not a sign-off run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.14 V
+     - 1.20 V
+     - 1.26 V
+   * - tt, 27 C
+     - 19.8
+     - 41.6
+     - no slow phase (I_s about 0)
+   * - ss, -20 C
+     - 5.9
+     - 7.0
+     - 8.7
+   * - ff, 85 C
+     - I_s negative
+     - I_s negative
+     - I_s negative (-12.9 uA)
+
+The slow current is the difference of N2 at the parked S and the keepers. The follower parks S about
+one PMOS threshold above T, so N2's overdrive moves with the difference of the two thresholds, while
+the keepers' overdrive is vdd less two PMOS thresholds. At ss and -20 C the keepers barely conduct and
+G falls to 6. At ff and 85 C they overpower N2 and R is held up, so the generator does not resolve.
+A weaker N1 lets T rise with vdd and flattens the supply dependence (4.8, 4.7 and 4.5 s/s at tt from
+1.14 to 1.26 V), but then the keepers cannot bring the gain to 32 s/s without a large ratio r, and
+ss_cold stays near 5 s/s. No sizing of this topology found here holds 24 to 40 s/s at both extreme
+corners. The rows that depend on it stay pending with their figures.
+
+Slow benches
+------------
+
+The function bench took 7 minutes at tt with a 2 ps step limit. A 20 ps limit gave the same verdict
+in 48 s, and the edge benches use 50 ps, which moved the untrimmed gain by 0.2 % against 5 ps
+(29.198 against 29.247 s/s, untrimmed bench at tt).

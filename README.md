@@ -1,0 +1,92 @@
+# gouge-timer
+
+gouge-timer is a self-trimmed feedback time-difference amplifier (FTDA) on IHP SG13G2, built from
+sg13_lv MOS for one supply of 1.14 to 1.26 V over -20 to 85 C. It is the fine stage of a coarse-fine
+TDC. Two mirrored feedback output generators (FOG A and FOG B) turn the input interval Tin into output
+edges at T_Y0 + G·Tin and T_Y0 - G·Tin, so the output interval t(y_a) - t(y_b) is 2·G·Tin and the
+common delay cancels. The target is G = 32 s/s per generator over ±20 ps, set by a 24-leg trim bank on
+each generator's node R and found by a calibration arbiter and a trim search.
+
+```
+            +-------+   b1_a   +---------------------------+
+ in1_a ---->| inbuf |--------->| FOG A                     |---- y_a ---+--> y_a
+ in2_a ---->| inbuf |--------->| N1, N2, follower, keepers |            |
+            +-------+   b2_a   | R_A + trim bank A         |            |   +---------+
+                               +---------------------------+            +-->|         |--> grant_a
+            +-------+   b1_b   +---------------------------+                | arbiter |
+ in1_b ---->| inbuf |---+  +-->| FOG B (inputs crossed)    |---- y_b ---+-->|         |--> grant_b
+ in2_b ---->| inbuf |-+ +--|-->| R_B + trim bank B         |            |   +---------+
+            +-------+ |    |   +---------------------------+            +--> y_b
+                      +----+
+ trim_n[23:0] -----> both trim banks, leg k on while trim_n[k] is low
+```
+
+Each generator is a NAND latch (N1 drives T, N2 drives R), a PMOS source follower from T to S as the
+delay buffer, a B-PMOS keeper on T and a C-PMOS keeper on R, both gated by S, MIM capacitors on S and
+R, and an XOR of R with S read through a low threshold. The later input discharges R at the fast slope
+I_f/C_R until S falls far enough to turn the keepers on, then R falls at the slow net current I_s
+until N1 flips, so the slow phase lasts G·Tin longer with G = I_f/I_s (Design and analysis of a
+feedback time difference amplifier with linear and programmable gain, sections 4 and 5). The
+calibration and trim search follow the architecture: pair B is launched 1280 ps after pair A with
+20 ps at both, the arbiter grants the first output edge, and trim_search steps the code up after
+grant_a and down after grant_b.
+
+## Results
+
+The figures below come from `signoff run signoff/ftda.toml` on this commit, in the CI run on a clean
+clone, and all come from the schematic (no layout is drawn yet). Mismatch rows run at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical | works | 1 | | | met |
+| function | works | 1 | 1 | 0 (no y edge) | pending |
+| stability (phase margin) | at least 45 deg | 180 | 180 | 180 | met |
+| stability_resolve | at most 20 ns | 25 (no edge at code 24) | 6.1 | 25 | pending |
+| gain_untrimmed | 24 to 40 s/s | 29.2 | 4.7 | no y edge | pending |
+| gain_trimmed | 30.72 to 33.28 s/s | 31.1 | 4.8 | no y edge | pending |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 21.4 to 77.0 (2 of 20 samples without an edge) | | | pending |
+| linearity | at most 2 % | 0.53 | 0.37 | no y edge | pending |
+| offset (sigma) | at most 0.6 ps | 17.3 | | | pending |
+| calibration | at most 20 cycles | see datasheet | | | pending |
+| power | at most 120 uW | 18.7 | | | met |
+| model_gain, logic rows | | not built | | | pending |
+
+A phase margin of 180 degrees is printed where the keeper loop gain stays below unity at every
+frequency (-9 dB at dc at tt). The datasheet in doc/datasheet.rst gives the figures per corner with
+their curves, doc/failures.rst the design failures met and the untrimmed gain at a frozen slow phase,
+and doc/design_review.rst the review of the plan with the test that covers each finding.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, whose last line is the
+verdict. Only SIGNOFF PASS is signed off, and this first cut ends SIGNOFF OPEN, with every unmet row in
+signoff/pending. It also calls ngspice 45 with the kit's models, xschem, Icarus Verilog 13, Yosys,
+tclsh 8.6 and gnuplot, from the machine or from Debian's packages.
+
+## Setup and use
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make sim     # builds from source, runs the whole circuit at tt and prints tout against tin and the gain
+make test    # runs signoff on every configuration, prints signoff/pending and runs the project's tests
+```
+
+`make test` is what CI runs (.ci/run installs the Debian packages first). It ends with the line
+`N passed, N failed` of the project's tests. `make plots` redraws the datasheet curves from the last
+sign-off run.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: inbuf, fog, trim_leg, arbiter |
+| spice/ | upper levels: trim_bank, ftda_core, gouge_ftda |
+| rtl/, cosim/ | trim_search in SystemVerilog and its d_cosim wrapper |
+| benches/ | ngspice decks, one a bench, and the Tcl that turns their records into figures |
+| lib/ | the measurement library |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code and the trim logic, cases and the planted fault |
+| doc/ | datasheet, design review, failure notes and curves |
+
+## CI time
+
+CI_TIME_PLACEHOLDER
