@@ -97,6 +97,9 @@ Calibration
      - none: the code saturates at 24
      - none: no grant, the code holds at 12
 
+The calibration runs 30 cycles of 100 ns with the trim search in d_cosim (Icarus) and the real
+arbiter. The curve below is drawn by doc/plots.tcl from the same run.
+
 .. image:: calibration.png
 
 Timing and stability

@@ -95,6 +95,31 @@ A weaker N1 lets T rise with vdd and flattens the supply dependence (4.8, 4.7 an
 ss_cold stays near 5 s/s. No sizing of this topology found here holds 24 to 40 s/s at both extreme
 corners. The rows that depend on it stay pending with their figures.
 
+Attempts on gain spread and matching
+------------------------------------
+
+These were run by hand on a single generator (frozen slow phase and single-pair transients), and none
+of them is in the committed circuit.
+
+Attempt 1, a weaker N1 (0.3/2 um in1 device): T rises with vdd, so S follows the supply and the frozen
+gain became flat against supply (4.8, 4.7 and 4.5 s/s at tt from 1.14 to 1.26 V, 4.8 at ss_cold,
+3.5 at ff_hot). Raising it to 32 s/s needs a C-PMOS that is wider than the keepers can usefully be,
+because S parks only 0.52 V below vdd and the keeper current hardly grows with width (6.3 s/s at
+12 um, 9.2 s/s at 18 um).
+
+Attempt 2, a geometric N2: the S input of N2 is split into a wide branch gated by a detector of S
+high, which carries the fast current, and a long narrow branch behind an S-gated switch, which carries
+a fixed slow current. G is then the width ratio of two NMOS devices with their gates at vdd. At a
+frozen slow phase without legs the gain was 25.7, 26.8 and 29.8 s/s at ss_cold, tt and ff_hot, 26.2
+to 27.5 s/s over the supply at tt, and the slow current varied by 3.1 % (sigma) over 20 mismatch
+samples against 27.6 % for the committed circuit. Two problems stopped it in transient. The detector
+of S high must trip between the parked S and vdd less a PMOS threshold, and at ss_cold the follower
+parks S within 0.1 V of that level, so the detector tripped late or not at all. The trim legs, gated
+by the parked S, vary about fivefold between ss_cold and ff_hot and either cannot trim at ss_cold or
+stop the slow phase at ff_hot. Both point at the same cause, the PMOS threshold that the follower puts
+between T and S, and the next design step is a buffer that parks S by a PMOS mirror of an NMOS
+current, with the keeper delay made by an NMOS discharge of a MIM as the plan asks.
+
 Slow benches
 ------------
 

@@ -9,6 +9,7 @@ proc plot {name script} {
     puts $command "set terminal pngcairo size 640,420 font 'sans,10'"
     puts $command "set output '$png'"
     puts $command "set grid"
+    puts $command "set termoption noenhanced"
     puts $command $script
     close $command
     puts "wrote $png"
@@ -62,5 +63,6 @@ set title 'trim code during calibration from mid-code, schematic with the trim l
 set xlabel 'cycle'
 set ylabel 'code'
 set yrange \[-1:25\]
+set key bottom right
 plot '$file' index 0 with steps title '[lindex $titles 0]', '' index 1 with steps title '[lindex $titles 1]', '' index 2 with steps title '[lindex $titles 2]'
 "

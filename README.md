@@ -47,7 +47,7 @@ clone, and all come from the schematic (no layout is drawn yet). Mismatch rows r
 | gain_trimmed_mismatch | 28.16 to 35.84 s/s | 21.4 to 77.0 (2 of 20 samples without an edge) | | | pending |
 | linearity | at most 2 % | 0.53 | 0.37 | no y edge | pending |
 | offset (sigma) | at most 0.6 ps | 17.3 | | | pending |
-| calibration | at most 20 cycles | see datasheet | | | pending |
+| calibration | at most 20 cycles | 4 | no lock (code 24) | no lock (code 12) | pending |
 | power | at most 120 uW | 18.7 | | | met |
 | model_gain, logic rows | | not built | | | pending |
 
@@ -89,4 +89,6 @@ sign-off run.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone of this commit took 12 minutes 24 seconds of wall time on 8 cores (55
+minutes of CPU time), most of it in the 50 mismatch samples of the trimmed and offset benches and the
+three 3 us calibration runs. The target is 30 minutes.
