@@ -117,8 +117,21 @@ of S high must trip between the parked S and vdd less a PMOS threshold, and at s
 parks S within 0.1 V of that level, so the detector tripped late or not at all. The trim legs, gated
 by the parked S, vary about fivefold between ss_cold and ff_hot and either cannot trim at ss_cold or
 stop the slow phase at ff_hot. Both point at the same cause, the PMOS threshold that the follower puts
-between T and S, and the next design step is a buffer that parks S by a PMOS mirror of an NMOS
-current, with the keeper delay made by an NMOS discharge of a MIM as the plan asks.
+between T and S.
+
+Attempt 3, B-PMOS as a diode on a joined T and S node, with the geometric N2 of attempt 2, its narrow
+branch enabled by in2 alone, and the detector of S high made as a mirror of B-PMOS against a weak
+sink. S then parks one PMOS gate voltage below vdd at the current of N1, so the C-PMOS, the legs and
+the detector carry fixed fractions of an NMOS current, and the keeper delay is N1 discharging S. At a
+frozen slow phase without legs the gain was 21.1, 21.2 to 21.6 and 21.5 s/s at ss_cold, tt over the
+supply and ff_hot, and the slow current varied by 1.5 % (sigma) over 20 mismatch samples. With legs
+at mid-code the frozen gain was 32 to 33 s/s at tt. In transient the gain was right (about 32 s/s
+from the ratio of the fast and slow slopes of R at tt) but the keeper delay, about 850 ps because N1
+discharges 120 fF of gates on S, is 28 times the 30 ps window, so R must end the fast phase within
+about 20 mV of the flip and a change of C_R by 15 % moved the gain from 4 to over 50 s/s. A fourfold
+N1 current with a short B-PMOS parked S at 0.29 V at ss_cold, below the threshold that reads S. This
+is the most promising direction: it needs a keeper delay near 100 ps, which means S loaded by little
+more than the legs, and an N1 current of several hundred microamperes during the slow phase.
 
 Slow benches
 ------------
