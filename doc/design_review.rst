@@ -27,37 +27,40 @@ cases at the end of the table.
      - The linear window T_s0/G shrinks to about 21 ps at ff_hot, so the -20 ps point saturates and
        FOG B, which runs at -20 ps in calibration, biases the trim.
      - serious
-     - The window is set by where the slow phase starts on R. The first cut runs a window far wider
-       than 33 ps at tt (T_s0 near 4 ns), which the offset row pays for.
+     - The keeper delay is N1 discharging S, an NMOS current into a node that carries a MIM, and C_R
+       places the start of the slow phase where the slow current is flat. The first cut still runs a
+       window far wider than 33 ps (T_s0 near 3 ns at tt), which the offset row pays for.
      - rows linearity and linearity_30ps at every corner. The MIM bcs and 1.14 V crossings are not run
        yet.
    * - R3
      - Offset budget without the fast-current term and without the kit's 2 nm of length mismatch per
        instance.
      - serious
-     - L of 1 um on the current-setting devices of N2 and C-PMOS and on N1's in1 device. The buffer and
-       B-PMOS run shorter devices for speed, a listed deviation.
+     - L of at least 1 um on the current-setting devices of N2 (1 and 4.5 um) and on N1's in1 device,
+       2.2 um on the C-PMOS and the legs. B-PMOS and the detector mirror run at 0.13 um for speed, a
+       listed deviation.
      - row offset, 30 samples at tt.
    * - R4
      - I_f comes from N2 with its gate at vdd, while the slow current depends on where S parks, so the
        untrimmed gain moves far with supply and corner.
      - serious
      - The gain was found at a frozen slow phase at three corners and both supply ends before sizing
-       (numbers in the failure notes). The first cut does not hold the window of 24 to 40 s/s at the
-       extreme corners.
+       (numbers in the failure notes). The slow current no longer rests on the parked S: it comes from
+       a narrow branch of N2 with its gate at vdd, so G is the ratio of two NMOS branches less keeper
+       and leg currents that mirror N1.
      - row gain_untrimmed at every corner; frozen slow-phase sweeps recorded in the failure notes.
    * - R5
      - A balanced XOR reads the parked S as low and y rises about 40 ps after the first input for
        every Tin.
      - serious
-     - S is read through an inverter with a threshold near 0.3 V, below the lowest level that the
-       PMOS follower lets S reach.
+     - S is read through an inverter with a threshold near 0.3 V, below the level at which B-PMOS
+       parks S at every corner (about 0.48 V at ss_cold).
      - row function counts the y edges of every pair at every corner.
    * - R6
      - The keeper loop rings at about 150 ps, so S crosses the XOR threshold several times.
      - serious
-     - The delay buffer is a PMOS source follower from T to S. N1 sits in triode while S is parked, so
-       the loop gain stays below unity and the loop cannot ring.
+     - B-PMOS is a diode on the node that N1 drives, which the level above joins to S, so the keeper
+       loop has a single pole. The loop bench breaks it at that join.
      - loop bench (row stability), resolve bench (row stability_resolve).
    * - R7
      - The model's gain taken from 10 ps points and judged at 20 ps differs by 7 % for a cubic bow.
@@ -84,7 +87,7 @@ cases at the end of the table.
    * - R11
      - Matching devices put about 1.3 pF on each S node, about 116 uW in all.
      - minor
-     - The first cut switches far less. Power is measured, not estimated.
+     - The first cut switches far less capacitance. Power is measured, not estimated.
      - row power.
    * - R12
      - In calibration pair B couples into R_A through the supply.
@@ -111,3 +114,11 @@ cases at the end of the table.
      - A configuration of kind analog for ftda_core that runs trimmed, linearity and offset on the
        extracted netlist.
      - not built yet (listed).
+   * - P3
+     - The plan's delay buffer from T to S was replaced by a diode-connected B-PMOS on the joined node,
+       N2 was split into a switched wide branch and a fixed narrow branch, and a detector of S high
+       was added. This change of the architecture has not had its own review by reviewers who had no
+       part in it.
+     - serious
+     - Listed until that review is held.
+     - not run yet (listed).

@@ -14,9 +14,10 @@ of B-PMOS at T times the gain of both inverters, a few hundred in all, and no po
 hold it. A dominant pole at S would need picofarads, which would make the keeper delay nanoseconds
 long.
 
-Fix: the delay buffer is a PMOS source follower from T to S with a weak pull-up. While S is parked, N1
-sits in triode, T is a low impedance and the loop gain is below unity (-9 dB at every code, loop bench
-at tt), so the loop cannot ring.
+Fix at the time: the delay buffer became a PMOS source follower from T to S with a weak pull-up. While
+S was parked, N1 sat in triode, T was a low impedance and the loop gain stayed below unity (-9 dB at
+every code, loop bench at tt), so the loop could not ring. The follower was later replaced (see the
+last section), because it put a PMOS threshold between T and S.
 
 Dead-zone S driver
 ------------------
@@ -61,10 +62,10 @@ and y is that node through two inverters.
 Untrimmed gain across supply and corner
 ---------------------------------------
 
-Before sizing, and again for the first cut, the gain was found at a frozen slow phase: in1 and in2
+Before sizing, and again for the follower design, the gain was found at a frozen slow phase: in1 and in2
 high, R held 0.35 V below vdd, trim legs off, and G taken as the ratio of the current that N2 draws
 from R with S high (I_f) to the net current with S parked (I_s). These are the first cut's figures
-(scratch sweep by hand, not a sign-off run):
+of the follower design (scratch sweep by hand, not a sign-off run):
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +99,8 @@ corners. The rows that depend on it stay pending with their figures.
 Attempts on gain spread and matching
 ------------------------------------
 
-These were run by hand on a single generator (frozen slow phase and single-pair transients), and none
-of them is in the committed circuit.
+These were run by hand on a single generator (frozen slow phase and single-pair transients). The
+third led to the committed circuit.
 
 Attempt 1, a weaker N1 (0.3/2 um in1 device): T rises with vdd, so S follows the supply and the frozen
 gain became flat against supply (4.8, 4.7 and 4.5 s/s at tt from 1.14 to 1.26 V, 4.8 at ss_cold,
@@ -139,3 +140,38 @@ Slow benches
 The function bench took 7 minutes at tt with a 2 ps step limit. A 20 ps limit gave the same verdict
 in 48 s, and the edge benches use 50 ps, which moved the untrimmed gain by 0.2 % against 5 ps
 (29.198 against 29.247 s/s, untrimmed bench at tt).
+
+Generator rebuilt around device ratios
+--------------------------------------
+
+The follower design ran at tt but not at the corners: in the sign-off run of its commit the untrimmed
+gain was 29.2, 4.7 s/s and no output edge at tt, ss_cold and ff_hot, the offset sigma was 17.3 ps, and
+two of twenty mismatch samples did not resolve. Its cause is in the failure above on the untrimmed
+gain. The generator was rebuilt from attempt 3 with a shorter keeper delay: N1 carries about 200 uA
+(1.5/1 um) into a 20/0.13 um B-PMOS, the detector is a quarter mirror of B-PMOS against a 0.15/6 um
+sink, and N2's wide branch (1.6/1 um) and narrow branch (0.33/4.5 um) set I_f and the slow current.
+The legs became 0.15/2.2 um mirrors of B-PMOS.
+
+At a frozen slow phase (scratch sweep by hand, R 0.35 V below vdd) the gain of this generator is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - code 12
+   * - tt, 1.14 / 1.20 / 1.26 V
+     - 19.4 / 19.6 / 19.8
+     - 26.1 / 26.3 / 26.5
+   * - ss_cold
+     - 19.3
+     - 27.0
+   * - ff_hot
+     - 19.7
+     - 26.4
+
+and the slow current varies by 1.4 % (sigma) over 20 mismatch samples at tt. In transient the gain
+runs higher than the frozen figure (31.3 s/s at mid-code at tt in the untrimmed bench), because the
+legs carry more current while S is still settling. The keeper delay is about 240 ps, still eight times
+the 30 ps window, and the slow phase at Tin = 0 still lasts about 3 ns, so C_R (a 10.5 um MIM) is
+chosen with little margin and the offset row stays far out.

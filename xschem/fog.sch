@@ -110,7 +110,7 @@ N 20 1710 20 1740 {lab=sd}
 C {lab_pin.sym} 20 1740 0 1 {name=l50 sig_type=std_logic lab=sd}
 C {lab_pin.sym} -20 1680 0 0 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 1680 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 280 1680 0 0 {name=M14 w=0.15u l=2.2u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 280 1680 0 0 {name=M14 w=0.15u l=3.4u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 1650 300 1620 {lab=vdd}
 C {lab_pin.sym} 300 1620 0 1 {name=l53 sig_type=std_logic lab=vdd}
 N 300 1710 300 1740 {lab=r}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {lv_pmos.sym} 0 -60 0 0 {name=M1 w=0.15u l=2.2u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 0 -60 0 0 {name=M1 w=0.15u l=3.4u m=1 model=sg13_lv_pmos spiceprefix=X}
 T {a mirror of b-pmos at about 2.3 percent of the slow current at code 0} 100 -70 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 0 60 0 0 {name=M2 w=0.3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 T {switch on the r side, so s sees the same gate load at every code} 100 50 0 0 0.2 0.2 {}

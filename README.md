@@ -8,28 +8,31 @@ common delay cancels. The target is G = 32 s/s per generator over ±20 ps, set b
 each generator's node R and found by a calibration arbiter and a trim search.
 
 ```
-            +-------+   b1_a   +---------------------------+
- in1_a ---->| inbuf |--------->| FOG A                     |---- y_a ---+--> y_a
- in2_a ---->| inbuf |--------->| N1, N2, follower, keepers |            |
-            +-------+   b2_a   | R_A + trim bank A         |            |   +---------+
-                               +---------------------------+            +-->|         |--> grant_a
-            +-------+   b1_b   +---------------------------+                | arbiter |
- in1_b ---->| inbuf |---+  +-->| FOG B (inputs crossed)    |---- y_b ---+-->|         |--> grant_b
- in2_b ---->| inbuf |-+ +--|-->| R_B + trim bank B         |            |   +---------+
-            +-------+ |    |   +---------------------------+            +--> y_b
+            +-------+   b1_a   +-------------------------------+
+ in1_a ---->| inbuf |--------->| FOG A                         |---- y_a ---+--> y_a
+ in2_a ---->| inbuf |--------->| N1, N2, detector, keepers     |            |
+            +-------+   b2_a   | R_A + trim bank A             |            |   +---------+
+                               +-------------------------------+            +-->|         |--> grant_a
+            +-------+   b1_b   +-------------------------------+                | arbiter |
+ in1_b ---->| inbuf |---+  +-->| FOG B (inputs crossed)        |---- y_b ---+-->|         |--> grant_b
+ in2_b ---->| inbuf |-+ +--|-->| R_B + trim bank B             |            |   +---------+
+            +-------+ |    |   +-------------------------------+            +--> y_b
                       +----+
  trim_n[23:0] -----> both trim banks, leg k on while trim_n[k] is low
 ```
 
-Each generator is a NAND latch (N1 drives T, N2 drives R), a PMOS source follower from T to S as the
-delay buffer, a B-PMOS keeper on T and a C-PMOS keeper on R, both gated by S, MIM capacitors on S and
-R, and an XOR of R with S read through a low threshold. The later input discharges R at the fast slope
-I_f/C_R until S falls far enough to turn the keepers on, then R falls at the slow net current I_s
-until N1 flips, so the slow phase lasts G·Tin longer with G = I_f/I_s (Design and analysis of a
-feedback time difference amplifier with linear and programmable gain, sections 4 and 5). The
-calibration and trim search follow the architecture: pair B is launched 1280 ps after pair A with
-20 ps at both, the arbiter grants the first output edge, and trim_search steps the code up after
-grant_a and down after grant_b.
+Each generator is a NAND latch (N1 drives S, N2 drives R), a B-PMOS keeper that is diode-connected on
+S and carries the current of N1 while S is parked, a C-PMOS keeper and the trim legs on R, all gated by
+S, MIM capacitors on S and R, a detector of S high, and an XOR of R with S read through a low
+threshold. The later input discharges R through the wide branch of N2 at the fast slope I_f/C_R until
+N1 has pulled S down far enough to turn the keepers on and the detector switches the wide branch off.
+R then falls at the slow net current I_s, the current of the narrow branch of N2 less the keeper and
+leg currents, until N1 flips and S rises. The slow phase lasts G·Tin longer with G = I_f/I_s (Design
+and analysis of a feedback time difference amplifier with linear and programmable gain, sections 4
+and 5). Both branches of N2 have their gates at vdd and the same length, and the keepers and legs are
+PMOS mirrors of the N1 current, so G is set by device ratios. The calibration and trim search follow
+the architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants the
+first output edge, and trim_search steps the code up after grant_a and down after grant_b.
 
 ## Results
 
