@@ -48,26 +48,27 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - ss_cold
      - ff_hot
    * - untrimmed gain at mid-code (s/s)
-     - 29.2
-     - 4.7
-     - no output edge
+     - 30.2
+     - 31.2
+     - 27.5
    * - trimmed gain, worse dither code (s/s)
-     - 31.1 (codes 14 and 15)
-     - 4.8 (search ends at 23 and 24)
-     - no output edge
+     - 31.36 (codes 15 and 16)
+     - 31.20 (codes 12 and 13)
+     - 31.46 (codes 21 and 22)
    * - linearity over ±20 ps after trim (% of span)
-     - 0.53
-     - 0.37
-     - no output edge
+     - 0.69
+     - 0.94
+     - 0.76
    * - linearity over ±30 ps after trim (% of span)
-     - 0.40
-     - 0.37
-     - no output edge
+     - 0.48
+     - 1.14
+     - 0.58
 
-At ff_hot the keepers carry more current than N2 at the parked S, so R is held up and neither
-generator resolves. At ss_cold the keepers barely conduct and the gain is set by N2 alone. Under
-mismatch at tt the trimmed gain of 18 of 20 samples lay between 21.4 and 77.0 s/s, and 2 samples did
-not resolve at the code the search reached.
+The gain is the ratio of the wide and narrow branches of N2 less the keeper and leg currents, which
+mirror the N1 current, so it moves little with corner. The trim step at the lock point is about
+1.5 %. Under mismatch at tt the trimmed gain of the 20 samples lay between 26.4 and 36.0 s/s, 7 of
+them outside ±12 %, because each sample's offset enters the calibration as a gain error of
+offset/20 ps.
 
 .. image:: tout_vs_tin.png
 
@@ -77,10 +78,11 @@ dither codes.
 Offset
 ------
 
-The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 17.3 ps over
-30 mismatch samples at tt and mid-code, from -28.2 to +29.6 ps. Offset has no trim. The long slow
-phase of the first cut (about 4 ns at Tin = 0) turns each percent of slow-current mismatch into about
-1 ps of offset, and the parked level of S rests on the threshold of a short follower device.
+The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 7.29 ps over
+30 mismatch samples at tt and mid-code, from -8.9 to +20.2 ps. Offset has no trim. The slow phase at
+Tin = 0 lasts about 3 ns, so each percent of slow-current mismatch between the generators moves the
+crossing by about 0.7 ps, and the keeper delay of about 240 ps adds the mismatch of N1 and of the
+input buffers.
 
 Calibration
 -----------
@@ -93,27 +95,30 @@ Calibration
      - ss_cold
      - ff_hot
    * - cycles from mid-code to a steady dither
-     - 4 (dither between 15 and 16)
-     - none: the code saturates at 24
-     - none: no grant, the code holds at 12
+     - 5 (dither between 16 and 17)
+     - 5 (dither between 16 and 17)
+     - 10 (dither between 21 and 22)
 
 The calibration runs 30 cycles of 100 ns with the trim search in d_cosim (Icarus) and the real
-arbiter. The curve below is drawn by doc/plots.tcl from the same run.
+arbiter. The curve below is drawn by doc/plots.tcl from the same run. The codes found differ by one
+from those of the trimmed bench at tt and ss_cold, because the arbiter resolves the edges of a full
+cycle with the supply and both generators active.
 
 .. image:: calibration.png
 
 Timing and stability
 --------------------
 
-The keeper loop, broken at S at the slow-phase bias, has a loop gain below unity at every frequency
-(-9 dB at dc at tt at codes 0, 12 and 24), so no phase margin applies and 180 degrees is printed. The
-latest output edge after the later input, over codes 0 and 24 and inputs from -2 to +2 ns, was
-6.1 ns at ss_cold. At tt and ff_hot some cases at code 24 did not resolve within the 25 ns window.
+The keeper loop, broken where the level above joins the node that N1 drives to S, at the bias of the
+slow phase with R held at 0.75 vdd, has a phase margin of 71.8, 72.4 and 71.3 degrees at tt, ss_cold
+and ff_hot, the worst of codes 0, 12 and 24. The latest output edge after the later input, over codes
+0 and 24 and inputs from -2 to +2 ns, is 18.7, 4.3 and 18.3 ns. The slowest case is code 24 with one
+input 2 ns ahead, where the slow phase runs from vdd at the smallest slow current.
 
 Power
 -----
 
-Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 18.7 uW, averaged over two
+Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 26.3 uW, averaged over two
 settled cycles through the 2 Ohm supply feed.
 
 Noise

@@ -19,8 +19,8 @@ cases at the end of the table.
      - Tapered legs add a fixed current, so a part at 24 s/s untrimmed reaches only 30.5 s/s at
        code 24 and the search saturates without dithering.
      - serious
-     - The 24 legs are equal and sized by absolute current (0.15/5 um PMOS, about 3 % of the slow
-       current at mid-code).
+     - The 24 legs are equal PMOS mirrors of the N1 current (0.15/3.4 um), so each takes a fixed share
+       of the slow current at every corner.
      - rows calibration and gain_trimmed at every corner; the calibrate and trimmed benches print the
        final codes. The sf and fs crossings are not run yet.
    * - R2
@@ -97,15 +97,16 @@ cases at the end of the table.
    * - R13
      - Offset was measured only at mid-code, while the calibrated code moves with the corner.
      - minor
-     - The offset bench prints mid-code only in the first cut, because some mismatch samples do not
-       resolve at code 24.
+     - The offset bench runs mid-code only in the first cut.
      - not built yet (listed).
    * - P1
      - ngspice's reset redraws the kit's mismatch, so the five search transients and the gain runs
        would be different circuits and the offset of a sample would never meet its own trimmed gain.
      - serious
      - The trim lines and input edges are set with alter on the bench sources and no reset is issued.
-       The trimmed bench measures one code twice and prints the difference.
+       The trimmed bench measures one code twice and prints the difference: 0 ps in each of the 20
+       mismatch samples and at tt and ff_hot, 0.29 ps at ss_cold, where two transients of the same
+       circuit took different time steps.
      - trimmed bench, figure repeat_ps.
    * - P2
      - Trimmed gain, linearity and offset are required on extracted transistors but judged only in the

@@ -150,7 +150,7 @@ two of twenty mismatch samples did not resolve. Its cause is in the failure abov
 gain. The generator was rebuilt from attempt 3 with a shorter keeper delay: N1 carries about 200 uA
 (1.5/1 um) into a 20/0.13 um B-PMOS, the detector is a quarter mirror of B-PMOS against a 0.15/6 um
 sink, and N2's wide branch (1.6/1 um) and narrow branch (0.33/4.5 um) set I_f and the slow current.
-The legs became 0.15/2.2 um mirrors of B-PMOS.
+The legs and the C-PMOS became 0.15 um wide mirrors of B-PMOS.
 
 At a frozen slow phase (scratch sweep by hand, R 0.35 V below vdd) the gain of this generator is:
 
@@ -171,7 +171,17 @@ At a frozen slow phase (scratch sweep by hand, R 0.35 V below vdd) the gain of t
      - 26.4
 
 and the slow current varies by 1.4 % (sigma) over 20 mismatch samples at tt. In transient the gain
-runs higher than the frozen figure (31.3 s/s at mid-code at tt in the untrimmed bench), because the
+runs higher than the frozen figure (30.2 s/s at mid-code at tt in the untrimmed bench, with the final 3.4 um legs), because the
 legs carry more current while S is still settling. The keeper delay is about 240 ps, still eight times
 the 30 ps window, and the slow phase at Tin = 0 still lasts about 3 ns, so C_R (a 10.5 um MIM) is
 chosen with little margin and the offset row stays far out.
+
+Code 24 too slow to resolve
+---------------------------
+
+With 0.15/2.2 um legs the rebuilt generator met the gain rows at every corner, but at code 24 an input
+of 2 ns saturates the slow phase, which then runs from vdd to the flip at the smallest slow current.
+The latest output edge came 23.6 ns after the later input at tt and 22.8 ns at ff_hot (sign-off run
+of that commit). Fix: the legs and the C-PMOS were lengthened to 3.4 um, which brought it to 18.7 and
+18.3 ns (resolve bench by hand at tt and ff_hot). The trim step at the lock point fell to about 1.5 %
+and ff_hot now calibrates near code 21.

@@ -42,28 +42,30 @@ clone, and all come from the schematic (no layout is drawn yet). Mismatch rows r
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical | works | 1 | | | met |
-| function | works | 1 | 1 | 0 (no y edge) | pending |
-| stability (phase margin) | at least 45 deg | 180 | 180 | 180 | met |
-| stability_resolve | at most 20 ns | 25 (no edge at code 24) | 6.1 | 25 | pending |
-| gain_untrimmed | 24 to 40 s/s | 29.2 | 4.7 | no y edge | pending |
-| gain_trimmed | 30.72 to 33.28 s/s | 31.1 | 4.8 | no y edge | pending |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 21.4 to 77.0 (2 of 20 samples without an edge) | | | pending |
-| linearity | at most 2 % | 0.53 | 0.37 | no y edge | pending |
-| offset (sigma) | at most 0.6 ps | 17.3 | | | pending |
-| calibration | at most 20 cycles | 4 | no lock (code 24) | no lock (code 12) | pending |
-| power | at most 120 uW | 18.7 | | | met |
+| function | works | 1 | 1 | 1 | met |
+| stability (phase margin) | at least 45 deg | 71.8 | 72.4 | 71.3 | met |
+| stability_resolve | at most 20 ns | 18.7 | 4.3 | 18.3 | met |
+| gain_untrimmed | 24 to 40 s/s | 30.2 | 31.2 | 27.5 | met |
+| gain_trimmed | 30.72 to 33.28 s/s | 31.36 (codes 15, 16) | 31.20 (12, 13) | 31.46 (21, 22) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.36 | 31.20 | 31.46 | missed at ss_cold |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 26.4 to 36.0, 7 of 20 outside | | | pending |
+| linearity | at most 2 % | 0.69 | 0.94 | 0.76 | met |
+| linearity_30ps (stretch) | at most 2 % | 0.48 | 1.14 | 0.58 | met |
+| offset (sigma) | at most 0.6 ps | 7.29 | | | pending |
+| calibration | at most 20 cycles | 5 | 5 | 10 | met |
+| power | at most 120 uW | 26.3 | | | met |
 | model_gain, logic rows | | not built | | | pending |
 
-A phase margin of 180 degrees is printed where the keeper loop gain stays below unity at every
-frequency (-9 dB at dc at tt). The datasheet in doc/datasheet.rst gives the figures per corner with
-their curves, doc/failures.rst the design failures met and the untrimmed gain at a frozen slow phase,
-and doc/design_review.rst the review of the plan with the test that covers each finding.
+The trimmed gain is the worse of the two codes that the search dithers between. The datasheet in
+doc/datasheet.rst gives the figures with their curves, doc/failures.rst the design failures met, the
+gain at a frozen slow phase and the recorded attempts, and doc/design_review.rst the review of the
+plan with the test that covers each finding.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, whose last line is the
-verdict. Only SIGNOFF PASS is signed off, and this first cut ends SIGNOFF OPEN, with every unmet row in
-signoff/pending. It also calls ngspice 45 with the kit's models, xschem, Icarus Verilog 13, Yosys,
+verdict. Only SIGNOFF PASS is signed off, and this first cut ends SIGNOFF OPEN, with every unmet row,
+part and planted fault still to come in signoff/pending. It also calls ngspice 45 with the kit's models, xschem, Icarus Verilog 13, Yosys,
 tclsh 8.6 and gnuplot, from the machine or from Debian's packages.
 
 ## Setup and use
