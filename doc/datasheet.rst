@@ -64,6 +64,9 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 1.14
      - 0.58
 
+At tt the untrimmed gain is 31.4 s/s at 1.14 V and 29.3 s/s at 1.26 V (``signoff sim
+signoff/ftda.toml untrimmed --corner tt --at vdd=1.14,1.26`` on this commit, schematic).
+
 The gain is the ratio of the wide and narrow branches of N2 less the keeper and leg currents, which
 mirror the N1 current, so it moves little with corner. The trim step at the lock point is about
 1.5 %. Under mismatch at tt the trimmed gain of the 20 samples lay between 26.4 and 36.0 s/s, 7 of
@@ -100,7 +103,8 @@ Calibration
      - 10 (dither between 21 and 22)
 
 The calibration runs 30 cycles of 100 ns with the trim search in d_cosim (Icarus) and the real
-arbiter. The curve below is drawn by doc/plots.tcl from the same run. The codes found differ by one
+arbiter. The curve below is drawn by doc/plots.tcl from the same run; tt and ss_cold follow the same
+codes, so their traces lie on each other. The codes found differ by one
 from those of the trimmed bench at tt and ss_cold, because the arbiter resolves the edges of a full
 cycle with the supply and both generators active.
 

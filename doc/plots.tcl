@@ -15,6 +15,14 @@ proc plot {name script} {
     puts "wrote $png"
 }
 
+proc data_file {name data} {
+    set path [file join $::root build $name]
+    set out [open $path w]
+    puts -nonewline $out $data
+    close $out
+    return $path
+}
+
 # tout against tin at both dither codes, tt
 set edges [measure::read_table [file join $runs linearity tt edges.txt]]
 set data ""
@@ -26,10 +34,7 @@ foreach code [lsort -unique -real [measure::column $edges code]] {
     }
     append data "\n\n"
 }
-set file [file join $root build tout.dat]
-set out [open $file w]
-puts -nonewline $out $data
-close $out
+set file [data_file tout.dat $data]
 plot tout_vs_tin "
 set title 'output interval against input interval, schematic, tt, after trim'
 set xlabel 'tin (ps)'
@@ -54,10 +59,7 @@ foreach corner {tt ss_cold ff_hot} {
     append data "\n\n"
     lappend titles $corner
 }
-set file [file join $root build codes.dat]
-set out [open $file w]
-puts -nonewline $out $data
-close $out
+set file [data_file codes.dat $data]
 plot calibration "
 set title 'trim code during calibration from mid-code, schematic with the trim logic'
 set xlabel 'cycle'
