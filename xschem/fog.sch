@@ -21,6 +21,7 @@ N 20 30 20 60 {lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {about 200 uA at vdd, l of 1u for matching} -20 75 0 0 0.15 0.15 {}
 C {lv_nmos.sym} 280 0 0 0 {name=M2 w=12u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 -30 300 -60 {lab=sd}
 C {lab_pin.sym} 300 -60 0 1 {name=l5 sig_type=std_logic lab=sd}
@@ -28,6 +29,7 @@ N 300 30 300 60 {lab=n1x}
 C {lab_pin.sym} 300 60 0 1 {name=l6 sig_type=std_logic lab=n1x}
 C {lab_pin.sym} 260 0 0 0 {name=l7 sig_type=std_logic lab=r}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {wide, so n1 holds its current until r nears the flip} 260 75 0 0 0.15 0.15 {}
 C {lv_pmos.sym} 0 220 0 0 {name=M3 w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 190 20 160 {lab=vdd}
 C {lab_pin.sym} 20 160 0 1 {name=l9 sig_type=std_logic lab=vdd}
@@ -35,6 +37,7 @@ N 20 250 20 280 {lab=sd}
 C {lab_pin.sym} 20 280 0 1 {name=l10 sig_type=std_logic lab=sd}
 C {lab_pin.sym} -20 220 0 0 {name=l11 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 20 220 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {resets s while in1 is low} -20 295 0 0 0.15 0.15 {}
 C {lv_pmos.sym} 280 220 0 0 {name=M4 w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 190 300 160 {lab=vdd}
 C {lab_pin.sym} 300 160 0 1 {name=l13 sig_type=std_logic lab=vdd}
@@ -42,6 +45,7 @@ N 300 250 300 280 {lab=sd}
 C {lab_pin.sym} 300 280 0 1 {name=l14 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 260 220 0 0 {name=l15 sig_type=std_logic lab=r}
 C {lab_pin.sym} 300 220 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {pulls s up once r has flipped} 260 295 0 0 0.15 0.15 {}
 T {n2 = nand(in2, s) drives r: a wide branch while s is high sets i_f,} 580 550 0 0 0.2 0.2 {}
 T {a narrow branch of the same l sets the slow current, so g is their width ratio} 580 575 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 560 0 0 {name=M5 w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -51,6 +55,7 @@ N 20 590 20 620 {lab=vss}
 C {lab_pin.sym} 20 620 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 560 0 0 {name=l19 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 560 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {strong, so the branches set both currents} -20 635 0 0 0.15 0.15 {}
 C {lv_nmos.sym} 280 560 0 0 {name=M6 w=1.6u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 530 300 500 {lab=r}
 C {lab_pin.sym} 300 500 0 1 {name=l21 sig_type=std_logic lab=r}
@@ -58,6 +63,7 @@ N 300 590 300 620 {lab=n2x}
 C {lab_pin.sym} 300 620 0 1 {name=l22 sig_type=std_logic lab=n2x}
 C {lab_pin.sym} 260 560 0 0 {name=l23 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 300 560 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {i_f, about 220 uA} 260 635 0 0 0.15 0.15 {}
 C {lv_nmos.sym} 0 780 0 0 {name=M7 w=0.33u l=4.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 750 20 720 {lab=r}
 C {lab_pin.sym} 20 720 0 1 {name=l25 sig_type=std_logic lab=r}
@@ -65,6 +71,7 @@ N 20 810 20 840 {lab=n2x}
 C {lab_pin.sym} 20 840 0 1 {name=l26 sig_type=std_logic lab=n2x}
 C {lab_pin.sym} -20 780 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {slow current, 1/20 of the wide branch} -20 855 0 0 0.15 0.15 {}
 C {lv_pmos.sym} 280 780 0 0 {name=M8 w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 750 300 720 {lab=vdd}
 C {lab_pin.sym} 300 720 0 1 {name=l29 sig_type=std_logic lab=vdd}
@@ -72,6 +79,7 @@ N 300 810 300 840 {lab=r}
 C {lab_pin.sym} 300 840 0 1 {name=l30 sig_type=std_logic lab=r}
 C {lab_pin.sym} 260 780 0 0 {name=l31 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 300 780 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {resets r while in2 is low} 260 855 0 0 0.15 0.15 {}
 T {s high detector: a quarter mirror of b-pmos against a weak sink,} 580 1110 0 0 0.2 0.2 {}
 T {so it turns the wide branch off once the keepers carry the n1 current} 580 1135 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 0 1120 0 0 {name=M9 w=5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -81,6 +89,7 @@ N 20 1150 20 1180 {lab=shin}
 C {lab_pin.sym} 20 1180 0 1 {name=l34 sig_type=std_logic lab=shin}
 C {lab_pin.sym} -20 1120 0 0 {name=l35 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 1120 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {a quarter of b-pmos} -20 1195 0 0 0.15 0.15 {}
 C {lv_nmos.sym} 280 1120 0 0 {name=M10 w=0.15u l=6u m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 1090 300 1060 {lab=shin}
 C {lab_pin.sym} 300 1060 0 1 {name=l37 sig_type=std_logic lab=shin}
@@ -88,6 +97,7 @@ N 300 1150 300 1180 {lab=vss}
 C {lab_pin.sym} 300 1180 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1120 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 1120 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {weak sink, a few uA} 260 1195 0 0 0.15 0.15 {}
 C {lv_pmos.sym} 0 1340 0 0 {name=M11 w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1310 20 1280 {lab=vdd}
 C {lab_pin.sym} 20 1280 0 1 {name=l41 sig_type=std_logic lab=vdd}
@@ -95,6 +105,7 @@ N 20 1370 20 1400 {lab=shi}
 C {lab_pin.sym} 20 1400 0 1 {name=l42 sig_type=std_logic lab=shi}
 C {lab_pin.sym} -20 1340 0 0 {name=l43 sig_type=std_logic lab=shin}
 C {lab_pin.sym} 20 1340 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {low threshold, so shi falls early} -20 1415 0 0 0.15 0.15 {}
 C {lv_nmos.sym} 280 1340 0 0 {name=M12 w=2u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 N 300 1310 300 1280 {lab=shi}
 C {lab_pin.sym} 300 1280 0 1 {name=l45 sig_type=std_logic lab=shi}
@@ -102,6 +113,7 @@ N 300 1370 300 1400 {lab=vss}
 C {lab_pin.sym} 300 1400 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 1340 0 0 {name=l47 sig_type=std_logic lab=shin}
 C {lab_pin.sym} 300 1340 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {drives the wide branch gate} 260 1415 0 0 0.15 0.15 {}
 T {keepers: b-pmos carries the n1 current and sets s, the c-pmos mirrors one leg} 580 1670 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 0 1680 0 0 {name=M13 w=20u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1650 20 1620 {lab=vdd}
@@ -110,6 +122,7 @@ N 20 1710 20 1740 {lab=sd}
 C {lab_pin.sym} 20 1740 0 1 {name=l50 sig_type=std_logic lab=sd}
 C {lab_pin.sym} -20 1680 0 0 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 1680 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {parks s near 0.6 v at the n1 current} -20 1755 0 0 0.15 0.15 {}
 C {lv_pmos.sym} 280 1680 0 0 {name=M14 w=0.15u l=3.4u m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 1650 300 1620 {lab=vdd}
 C {lab_pin.sym} 300 1620 0 1 {name=l53 sig_type=std_logic lab=vdd}
@@ -117,6 +130,7 @@ N 300 1710 300 1740 {lab=r}
 C {lab_pin.sym} 300 1740 0 1 {name=l54 sig_type=std_logic lab=r}
 C {lab_pin.sym} 260 1680 0 0 {name=l55 sig_type=std_logic lab=s}
 C {lab_pin.sym} 300 1680 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {equal to one trim leg} 260 1755 0 0 0.15 0.15 {}
 T {mim caps on s and r; c_r sets where the slow phase starts} 580 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2020 0 0 {name=C1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 N 0 1990 0 1960 {lab=s}
