@@ -94,6 +94,6 @@ sign-off run.
 
 ## CI time
 
-`.ci/run` on a clean clone of this commit took 11 minutes 46 seconds of wall time on 8 cores (58
+`.ci/run` on a clean clone of this commit took 12 minutes 21 seconds of wall time on 8 cores (64
 minutes of CPU time), most of it in the 50 mismatch samples of the trimmed and offset benches and the
 three 3 us calibration runs. The target is 30 minutes.
