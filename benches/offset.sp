@@ -23,15 +23,7 @@ let t_yb = vector(3)
 setplot const
 let k = 0
 foreach code 12
-  let j = 0
-  while j < 24
-    if j lt $code
-      alter vtrim$&j dc = 0
-    else
-      alter vtrim$&j dc = $&level
-    end
-    let j = j + 1
-  end
+  alter vcode dc = $code
   foreach tin -10e-12 0 10e-12
     let edge1 = pair - $tin/2
     let edge2 = pair + $tin/2

@@ -21,15 +21,7 @@ let window = 25n
 let stop = pair + window + 1n
 let latest = 0
 foreach code 0 24
-  let j = 0
-  while j < 24
-    if j lt $code
-      alter vtrim$&j dc = 0
-    else
-      alter vtrim$&j dc = $&level
-    end
-    let j = j + 1
-  end
+  alter vcode dc = $code
   foreach tin -2e-9 -30e-12 0 30e-12 2e-9
     let edge1 = pair - $tin/2
     let edge2 = pair + $tin/2

@@ -33,15 +33,7 @@ let low = 0
 let high = 24
 while high - low > 1
   let mid = floor((low + high)/2)
-  let j = 0
-  while j < 24
-    if j lt mid
-      alter vtrim$&j dc = 0
-    else
-      alter vtrim$&j dc = $&level
-    end
-    let j = j + 1
-  end
+  alter vcode dc = $&mid
   tran 50p $&sample
   meas tran grant find v(grant_a) at=$&sample
   if grant gt level/2
@@ -66,15 +58,7 @@ let dither[1] = high
 let d = 0
 while d < 2
   let c = dither[d]
-  let j = 0
-  while j < 24
-    if j lt c
-      alter vtrim$&j dc = 0
-    else
-      alter vtrim$&j dc = $&level
-    end
-    let j = j + 1
-  end
+  alter vcode dc = $&c
   foreach tin -20e-12 20e-12
     let edge1 = pair - $tin/2
     let edge2 = pair + $tin/2
@@ -100,15 +84,7 @@ end
 * the first code again, with no reset between: the same sample must give the same edges
 setplot const
 let c = dither[0]
-let j = 0
-while j < 24
-  if j lt c
-    alter vtrim$&j dc = 0
-  else
-    alter vtrim$&j dc = $&level
-  end
-  let j = j + 1
-end
+alter vcode dc = $&c
 let edge1 = pair - 10p
 let edge2 = pair + 10p
 let top1 = edge1 + 30p
