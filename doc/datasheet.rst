@@ -53,7 +53,7 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 27.5
    * - trimmed gain, worse dither code (s/s)
      - 31.36 (codes 15 and 16)
-     - 31.20 (codes 12 and 13)
+     - 31.21 (codes 12 and 13)
      - 31.46 (codes 21 and 22)
    * - linearity over ±20 ps after trim (% of span)
      - 0.69
@@ -61,7 +61,7 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 0.76
    * - linearity over ±30 ps after trim (% of span)
      - 0.48
-     - 1.14
+     - 1.15
      - 0.58
 
 At tt the untrimmed gain is 31.4 s/s at 1.14 V and 29.3 s/s at 1.26 V (``signoff sim

@@ -103,10 +103,9 @@ cases at the end of the table.
      - ngspice's reset redraws the kit's mismatch, so the five search transients and the gain runs
        would be different circuits and the offset of a sample would never meet its own trimmed gain.
      - serious
-     - The trim lines and input edges are set with alter on the bench sources and no reset is issued.
+     - The trim code and input edges are set with alter on the bench sources and no reset is issued.
        The trimmed bench measures one code twice and prints the difference: 0 ps in each of the 20
-       mismatch samples and at tt and ff_hot, 0.29 ps at ss_cold, where two transients of the same
-       circuit took different time steps.
+       mismatch samples and at every corner.
      - trimmed bench, figure repeat_ps.
    * - P2
      - Trimmed gain, linearity and offset are required on extracted transistors but judged only in the

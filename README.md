@@ -46,11 +46,11 @@ clone, and all come from the schematic (no layout is drawn yet). Mismatch rows r
 | stability (phase margin) | at least 45 deg | 71.8 | 72.4 | 71.3 | met |
 | stability_resolve | at most 20 ns | 18.7 | 4.3 | 18.3 | met |
 | gain_untrimmed | 24 to 40 s/s | 30.2 | 31.2 | 27.5 | met |
-| gain_trimmed | 30.72 to 33.28 s/s | 31.36 (codes 15, 16) | 31.20 (12, 13) | 31.46 (21, 22) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.36 | 31.20 | 31.46 | missed at ss_cold |
+| gain_trimmed | 30.72 to 33.28 s/s | 31.36 (codes 15, 16) | 31.21 (12, 13) | 31.46 (21, 22) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.36 | 31.21 | 31.46 | missed at ss_cold |
 | gain_trimmed_mismatch | 28.16 to 35.84 s/s | 26.4 to 36.0, 7 of 20 outside | | | pending |
 | linearity | at most 2 % | 0.69 | 0.94 | 0.76 | met |
-| linearity_30ps (stretch) | at most 2 % | 0.48 | 1.14 | 0.58 | met |
+| linearity_30ps (stretch) | at most 2 % | 0.48 | 1.15 | 0.58 | met |
 | offset (sigma) | at most 0.6 ps | 7.29 | | | pending |
 | calibration | at most 20 cycles | 5 | 5 | 10 | met |
 | power | at most 120 uW | 26.3 | | | met |
@@ -94,6 +94,6 @@ sign-off run.
 
 ## CI time
 
-`.ci/run` on a clean clone of this commit took 12 minutes 21 seconds of wall time on 8 cores (64
+`.ci/run` on a clean clone of this commit took 12 minutes 40 seconds of wall time on 8 cores (66
 minutes of CPU time), most of it in the 50 mismatch samples of the trimmed and offset benches and the
 three 3 us calibration runs. The target is 30 minutes.
