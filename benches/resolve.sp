@@ -31,10 +31,18 @@ foreach code 0 24
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
     tran 50p $&stop
     let later = max(edge1, edge2) + 15p
-    let m_ya = later + window
-    let m_yb = later + window
+    let m_ya = -1
+    let m_yb = -1
     meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
     meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    if m_ya lt 0
+      echo code $code tin $tin: y_a never rose, counted as the whole window
+      let m_ya = later + window
+    end
+    if m_yb lt 0
+      echo code $code tin $tin: y_b never rose, counted as the whole window
+      let m_yb = later + window
+    end
     let delay = max(m_ya, m_yb) - later
     echo code $code tin $tin delay $&delay
     if delay gt latest
