@@ -1,4 +1,4 @@
-* offset: input interval at which both generator edges coincide, at mid-code
+* offset: input interval at which both generator edges coincide, at mid-code and at codes 0 and 24
 .param code=12 tr=30p
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
@@ -16,13 +16,13 @@ set num_threads=1
 save v(y_a) v(y_b) v(half)
 let level = @vref[dc]
 let pair = 30n
-let tins = vector(3)
-let codes = vector(3)
-let t_ya = vector(3)
-let t_yb = vector(3)
+let tins = vector(9)
+let codes = vector(9)
+let t_ya = vector(9)
+let t_yb = vector(9)
 setplot const
 let k = 0
-foreach code 12
+foreach code 12 0 24
   alter vcode dc = $code
   foreach tin -10e-12 0 10e-12
     let edge1 = pair - $tin/2
@@ -32,6 +32,8 @@ foreach code 12
     alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
     tran 50p 45n
+    let m_ya = -1
+    let m_yb = -1
     meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
     meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
     let const.tins[k] = $tin

@@ -1,12 +1,13 @@
 # Reads what a bench deck wrote in $SIGNOFF_DIR and prints its figures as "name = number".
-# Every file has a header line of column names and one row of numbers a line, in seconds.
-#   untrimmed  edges.txt    tin t_in1 t_in2 t_ya t_yb, rows at -20 and +20 ps
-#   offset     edges.txt    tin t_ya t_yb, rows at -10, 0 and +10 ps, optional code column
+# Every file has a header line of column names and one row of numbers a line, times in seconds.
+#   untrimmed  edges.txt    tin code t_in1 t_in2 t_ya t_yb, rows at -20, 0 and +20 ps at codes 12, 0 and 24
+#   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at codes 12, 0 and 24
 #   linearity  edges.txt    tin t_ya t_yb, rows from -30 to +30 ps, optional code column
 #   trimmed    edges.txt    tin code t_ya t_yb, rows at -20 and +20 ps for each of two codes
 #   function   wave.txt     time v(y_a) v(y_b), from wrdata with wr_singlescale and wr_vecnames
 #              windows.txt  start end tin, one row a pair
 #   calibrate  codes.txt    code, one row a cycle, the first row the reset code before any step
+# A deck writes -1 for an edge whose measure found nothing, and any -1 fails the bench.
 # The function threshold is half of $SIGNOFF_VDD (or $VDD).
 
 set here [file dirname [file normalize [info script]]]
@@ -17,7 +18,9 @@ proc figure {name value} {
 }
 
 proc input {name} {
-    measure::read_table [file join $::env(SIGNOFF_DIR) $name]
+    set table [measure::read_table [file join $::env(SIGNOFF_DIR) $name]]
+    measure::check_measured $table $name
+    return $table
 }
 
 proc codes_in {table} {
@@ -27,28 +30,38 @@ proc codes_in {table} {
     return {}
 }
 
+proc need_codes {table name expected} {
+    set found [lmap code [lsort -unique -real [measure::column $table code]] {format %g $code}]
+    set expected [lmap code [lsort -unique -real $expected] {format %g $code}]
+    if {$found ne $expected} {
+        error "$name holds codes {$found}, expected {$expected}"
+    }
+}
+
+proc mid_and_ends {table} {
+    need_codes $table edges.txt {0 12 24}
+    return [list [measure::select $table code 12] [measure::select $table code 0] [measure::select $table code 24]]
+}
+
+# gain and the generator gains at mid-code, codes 0 and 24 beside them for the trim reach
 proc untrimmed {} {
-    set edges [input edges.txt]
-    figure gain [measure::gain $edges -20e-12 20e-12]
-    dict for {name value} [measure::generator_gains $edges -20e-12 20e-12] {
+    lassign [mid_and_ends [input edges.txt]] middle bottom top
+    set gains [dict create gain [measure::gain $middle -20e-12 20e-12]]
+    set gains [dict merge $gains [measure::generator_gains $middle -20e-12 20e-12]]
+    dict set gains gain_code0 [measure::gain $bottom -20e-12 20e-12]
+    dict set gains gain_code24 [measure::gain $top -20e-12 20e-12]
+    dict for {name value} $gains {
         figure $name $value
     }
 }
 
-# input_ps is taken at mid-code, and other codes are printed beside it
+# input_ps at mid-code, codes 0 and 24 beside it
 proc offset {} {
-    set edges [input edges.txt]
+    lassign [mid_and_ends [input edges.txt]] middle bottom top
     set points {-10e-12 0.0 10e-12}
-    set codes [codes_in $edges]
-    if {![llength $codes]} {
-        figure input_ps [measure::offset $edges $points]
-        return
-    }
-    figure input_ps [measure::offset [measure::select $edges code 12] $points]
-    foreach code $codes {
-        if {$code != 12} {
-            figure input_ps_code[format %d [expr {round($code)}]] [measure::offset [measure::select $edges code $code] $points]
-        }
+    set offsets [lmap group [list $middle $bottom $top] {measure::offset $group $points}]
+    foreach name {input_ps input_ps_code0 input_ps_code24} offset $offsets {
+        figure $name $offset
     }
 }
 
@@ -102,7 +115,7 @@ proc function {} {
     if {![info exists vdd] || ![regexp $measure::number $vdd] || $vdd <= 0} {
         error "no supply voltage in SIGNOFF_VDD or VDD for the threshold"
     }
-    set wave [input wave.txt]
+    set wave [measure::read_table [file join $::env(SIGNOFF_DIR) wave.txt]]
     set windows {}
     set table [input windows.txt]
     foreach start [measure::column $table start] end [measure::column $table end] tin [measure::column $table tin] {

@@ -1,4 +1,4 @@
-* untrimmed: gain per generator at mid-code from pairs at -20 and +20 ps
+* untrimmed: gain per generator from pairs at -20 and +20 ps, at mid-code and at codes 0 and 24
 .param code=12 tr=30p
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
@@ -16,38 +16,48 @@ set num_threads=1
 save v(y_a) v(y_b) v(in1_a) v(in2_a) v(half)
 let level = @vref[dc]
 let pair = 30n
-let tins = (vector(3) - 1)*20p
-let n = length(tins)
-let t_in1 = vector(n)
-let t_in2 = vector(n)
-let t_ya = vector(n)
-let t_yb = vector(n)
+let tins = vector(9)
+let codes = vector(9)
+let t_in1 = vector(9)
+let t_in2 = vector(9)
+let t_ya = vector(9)
+let t_yb = vector(9)
 setplot const
 let k = 0
-while k < n
-  let edge1 = pair - tins[k]/2
-  let edge2 = pair + tins[k]/2
-  let top1 = edge1 + 30p
-  let top2 = edge2 + 30p
-  alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
-  alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-  tran 50p 42n
-  meas tran m_in1 when v(in1_a)=v(half) rise=1 from=25n
-  meas tran m_in2 when v(in2_a)=v(half) rise=1 from=25n
-  meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
-  meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
-  let const.t_in1[k] = m_in1
-  let const.t_in2[k] = m_in2
-  let const.t_ya[k] = m_ya
-  let const.t_yb[k] = m_yb
-  setplot const
-  let k = k + 1
+foreach code 12 0 24
+  alter vcode dc = $code
+  foreach tin -20e-12 0 20e-12
+    let edge1 = pair - $tin/2
+    let edge2 = pair + $tin/2
+    let top1 = edge1 + 30p
+    let top2 = edge2 + 30p
+    alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+    alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+    tran 50p 42n
+    let m_in1 = -1
+    let m_in2 = -1
+    let m_ya = -1
+    let m_yb = -1
+    meas tran m_in1 when v(in1_a)=v(half) rise=1 from=25n
+    meas tran m_in2 when v(in2_a)=v(half) rise=1 from=25n
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    let const.tins[k] = $tin
+    let const.codes[k] = $code
+    let const.t_in1[k] = m_in1
+    let const.t_in2[k] = m_in2
+    let const.t_ya[k] = m_ya
+    let const.t_yb[k] = m_yb
+    setplot const
+    let k = k + 1
+  end
 end
 setplot const
 set wr_singlescale
 set wr_vecnames
 let tin = tins
+let code = codes
 setscale tin
-wrdata edges.txt t_in1 t_in2 t_ya t_yb
+wrdata edges.txt code t_in1 t_in2 t_ya t_yb
 .endc
 .end

@@ -3,6 +3,9 @@ namespace eval measure {
 
     # two tin values closer than this are the same point
     variable tin_tolerance 1e-14
+
+    # what a deck writes for an edge before its measure, kept when the measure fails
+    variable sentinel -1.0
 }
 
 # tables
@@ -49,6 +52,38 @@ proc measure::read_table {path} {
         }
     }
     return $table
+}
+
+# every field that still holds the sentinel fails the table
+proc measure::check_measured {table label} {
+    variable sentinel
+    set missing {}
+    dict for {name values} $table {
+        set row 0
+        foreach value $values {
+            incr row
+            if {$value == $sentinel} {
+                lappend missing "$name in row $row[row_label $table [expr {$row - 1}]]"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "$label: the deck measured nothing for [join $missing {, }] (the sentinel $sentinel is still there)"
+    }
+}
+
+proc measure::row_label {table index} {
+    set parts {}
+    if {[dict exists $table code]} {
+        lappend parts "code [format %g [lindex [dict get $table code] $index]]"
+    }
+    if {[dict exists $table tin]} {
+        lappend parts "tin [format %g [expr {[lindex [dict get $table tin] $index] * 1e12}]] ps"
+    }
+    if {![llength $parts]} {
+        return ""
+    }
+    return " ([join $parts {, }])"
 }
 
 proc measure::column {table name} {

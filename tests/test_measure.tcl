@@ -211,6 +211,17 @@ test lock_fractional_code {
     expect_error {measure::lock_cycles {12 13 12.5 13 12 13 12}} {*whole number*}
 }
 
+# sentinel
+
+test sentinel_found_with_its_row {
+    set table [dict create tin {-20e-12 20e-12} code {12.0 12.0} t_ya {1e-9 -1.0}]
+    expect_error {measure::check_measured $table edges.txt} {edges.txt: the deck measured nothing for t_ya in row 2 (code 12, tin 20 ps)*}
+}
+
+test sentinel_near_miss_accepted {
+    measure::check_measured [dict create t_ya {-0.999 -1.001 1e-9}] edges.txt
+}
+
 # function
 
 # 0 to 1.2 V with 20 ps edges, one {rise fall} a pulse, an empty fall for none

@@ -58,11 +58,32 @@ proc figures_of {result names} {
     return $figures
 }
 
+# exit 1 with no figures, and the reason on stderr
+proc post_fails {bench folder pattern} {
+    lassign [run_post $bench $folder] code figures errors
+    same $code 1
+    same $figures {}
+    if {![string match $pattern $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
+# gains of 33 and 31 at code 12, 27 and 25 at code 0, 39 and 37 at code 24, rows in the deck's order 12, 0, 24
 test post_untrimmed {
-    set figures [figures_of [run_post untrimmed measure_untrimmed] {gain gain_a gain_b}]
+    set figures [figures_of [run_post untrimmed measure_untrimmed_codes] {gain gain_a gain_b gain_code0 gain_code24}]
     near [dict get $figures gain] 32.0 1e-4
     near [dict get $figures gain_a] 33.0 1e-4
     near [dict get $figures gain_b] 31.0 1e-4
+    near [dict get $figures gain_code0] 26.0 1e-4
+    near [dict get $figures gain_code24] 38.0 1e-4
+}
+
+test post_untrimmed_without_codes {
+    post_fails untrimmed measure_untrimmed {*no column code*}
+}
+
+test post_untrimmed_missing_edge {
+    post_fails untrimmed measure_untrimmed_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 9 (code 24, tin 20 ps)*}
 }
 
 test post_offset {
@@ -70,6 +91,14 @@ test post_offset {
     near [dict get $figures input_ps] 0.5 1e-4
     near [dict get $figures input_ps_code0] 3.0 1e-4
     near [dict get $figures input_ps_code24] -3.0 1e-4
+}
+
+test post_offset_missing_edge {
+    post_fails offset measure_offset_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 5 (code 0, tin 0 ps)*}
+}
+
+test post_offset_mid_code_only {
+    post_fails offset measure_offset_mid_only {*edges.txt holds codes {12}, expected {0 12 24}*}
 }
 
 # a bow of 1 ps (tin / 10 ps)^2 leaves 2 ps over 2560 ps in the 20 ps window and 5 ps over 3840 ps in the 30 ps one
@@ -128,11 +157,7 @@ test post_missing_file {
 }
 
 test post_missing_point {
-    lassign [run_post offset measure_untrimmed] code figures errors
-    same $code 1
-    if {![string match "*rows at tin = -10 ps*" $errors]} {
-        error "unexpected message: $errors"
-    }
+    post_fails offset measure_offset_missing_point {*0 rows at tin = -10 ps*}
 }
 
 test post_without_run_folder {
