@@ -1,4 +1,4 @@
-* linearity: own trim search in the calibration arrangement, then a sweep over -30 to +30 ps at both dither codes
+* linearity: own trim search in the calibration arrangement, confirmed at both final codes, then a sweep over -30 to +30 ps at both
 .param code=12 tr=30p
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
@@ -29,23 +29,57 @@ alter @vsrc1_a[pwl] = [ 0 0 $&a1 0 $&a1t $&level 1 $&level ]
 alter @vsrc2_a[pwl] = [ 0 0 $&a2 0 $&a2t $&level 1 $&level ]
 alter @vsrc1_b[pwl] = [ 0 0 $&b1 0 $&b1t $&level 1 $&level ]
 alter @vsrc2_b[pwl] = [ 0 0 $&b2 0 $&b2t $&level 1 $&level ]
+setplot const
+let ran = vector(25)*0
+let seen_a = vector(25)*0 - 1
+let seen_b = vector(25)*0 - 1
 let low = 0
 let high = 24
 while high - low > 1
   let mid = floor((low + high)/2)
   alter vcode dc = $&mid
   tran 50p $&sample
-  meas tran grant find v(grant_a) at=$&sample
-  if grant gt level/2
+  let grant_volts_a = -1
+  let grant_volts_b = -1
+  meas tran grant_volts_a find v(grant_a) at=$&sample
+  meas tran grant_volts_b find v(grant_b) at=$&sample
+  let const.seen_a[mid] = grant_volts_a
+  let const.seen_b[mid] = grant_volts_b
+  let const.ran[mid] = 1
+  if grant_volts_a gt level/2
     let low = mid
   else
     let high = mid
   end
-  echo search code $&mid grant_a $&grant
+  echo search code $&mid grant_a $&grant_volts_a grant_b $&grant_volts_b
+  setplot const
 end
-echo dither codes $&low $&high
+echo search ended at codes $&low $&high
 
-* sweep at both dither codes, both pairs launched together as in use
+* confirm: grant_a at the lower code and grant_b at the upper one; the search never runs 0 or 24
+let ends = vector(2)
+let ends[0] = low
+let ends[1] = high
+let j = 0
+while j < 2
+  let c = ends[j]
+  if ran[c] eq 0
+    alter vcode dc = $&c
+    tran 50p $&sample
+    let grant_volts_a = -1
+    let grant_volts_b = -1
+    meas tran grant_volts_a find v(grant_a) at=$&sample
+    meas tran grant_volts_b find v(grant_b) at=$&sample
+    let const.seen_a[c] = grant_volts_a
+    let const.seen_b[c] = grant_volts_b
+    let const.ran[c] = 1
+    echo confirm code $&c grant_a $&grant_volts_a grant_b $&grant_volts_b
+  end
+  setplot const
+  let j = j + 1
+end
+
+* sweep at both final codes, both pairs launched together as in use
 setplot const
 let tins = vector(14)
 let codes = vector(14)
@@ -69,6 +103,8 @@ while d < 2
     alter @vsrc1_b[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2_b[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
     tran 50p $&sample
+    let m_ya = -1
+    let m_yb = -1
     meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
     meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
     let const.tins[k] = $tin
@@ -80,6 +116,8 @@ while d < 2
   end
   let d = d + 1
 end
+
+* records for the post script
 setplot const
 set wr_singlescale
 set wr_vecnames
@@ -87,5 +125,12 @@ let tin = tins
 let code = codes
 setscale tin
 wrdata edges.txt code t_ya t_yb
+let vdd = level
+let grant_a_low = seen_a[low]
+let grant_b_low = seen_b[low]
+let grant_a_high = seen_a[high]
+let grant_b_high = seen_b[high]
+setscale low
+wrdata search.txt high vdd grant_a_low grant_b_low grant_a_high grant_b_high
 .endc
 .end

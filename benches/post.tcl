@@ -2,12 +2,16 @@
 # Every file has a header line of column names and one row of numbers a line, times in seconds.
 #   untrimmed  edges.txt    tin code t_in1 t_in2 t_ya t_yb, rows at -20, 0 and +20 ps at codes 12, 0 and 24
 #   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at codes 12, 0 and 24
-#   linearity  edges.txt    tin t_ya t_yb, rows from -30 to +30 ps, optional code column
-#   trimmed    edges.txt    tin code t_ya t_yb, rows at -20 and +20 ps for each of two codes
+#   trimmed    search.txt   low high vdd grant_a_low grant_b_low grant_a_high grant_b_high, one row,
+#                           the final codes of the trim search and the grant voltages at each
+#              edges.txt    tin code t_ya t_yb, rows at -20 and +20 ps at both final codes
+#              repeat.txt   tin code t_ya t_yb, one row run again at the end
+#   linearity  search.txt   as for trimmed
+#              edges.txt    tin code t_ya t_yb, rows from -30 to +30 ps at both final codes
 #   function   wave.txt     time v(y_a) v(y_b), from wrdata with wr_singlescale and wr_vecnames
 #              windows.txt  start end tin, one row a pair
 #   calibrate  codes.txt    code, one row a cycle, the first row the reset code before any step
-# A deck writes -1 for an edge whose measure found nothing, and any -1 fails the bench.
+# A deck writes -1 for an edge or grant whose measure found nothing, and any -1 fails the bench.
 # The function threshold is half of $SIGNOFF_VDD (or $VDD).
 
 set here [file dirname [file normalize [info script]]]
@@ -21,13 +25,6 @@ proc input {name} {
     set table [measure::read_table [file join $::env(SIGNOFF_DIR) $name]]
     measure::check_measured $table $name
     return $table
-}
-
-proc codes_in {table} {
-    if {[dict exists $table code]} {
-        return [lsort -unique -real [measure::column $table code]]
-    }
-    return {}
 }
 
 proc need_codes {table name expected} {
@@ -65,44 +62,67 @@ proc offset {} {
     }
 }
 
-# With a code column the error is the worse of the codes and the gain is their mean.
+# outcome of the deck's trim search, whose two final codes edges.txt must hold
+proc search {edges} {
+    set outcome [measure::search_outcome [input search.txt]]
+    need_codes $edges edges.txt [list [dict get $outcome low] [dict get $outcome high]]
+    return $outcome
+}
+
+proc print_search {outcome} {
+    figure flipped [dict get $outcome flipped]
+    figure railed [dict get $outcome railed]
+}
+
+# The error is the worse of the two codes and the gain their mean. A railed search has the rail code only.
 proc linearity {} {
     set edges [input edges.txt]
-    set groups {}
-    foreach code [codes_in $edges] {
-        lappend groups [measure::select $edges code $code]
-    }
-    if {![llength $groups]} {
-        set groups [list $edges]
-    }
+    set outcome [search $edges]
     set error20 0.0
     set error30 0.0
     set gains {}
-    foreach group $groups {
+    foreach code [lsort -unique [dict get $outcome codes]] {
+        set group [measure::select $edges code $code]
         set error20 [expr {max($error20, [measure::linearity_pct $group -20e-12 20e-12])}]
         set error30 [expr {max($error30, [measure::linearity_pct $group -30e-12 30e-12])}]
         lappend gains [measure::gain $group -20e-12 20e-12]
+    }
+    print_search $outcome
+    foreach code [dict get $outcome codes] name {low high} {
+        figure code_$name $code
     }
     figure error_pct $error20
     figure error30_pct $error30
     figure gain [expr {[tcl::mathop::+ {*}$gains] / [llength $gains]}]
 }
 
-# The trimmed gain is the one of the two dither codes that lies farther from the target.
+# The trimmed gain is the one of the two codes that lies farther from the target. A railed search
+# gives the rail code at both.
 proc trimmed {} {
     set edges [input edges.txt]
-    set codes [codes_in $edges]
-    if {[llength $codes] != 2} {
-        error "edges.txt must hold exactly two dither codes, found [llength $codes]"
-    }
+    set outcome [search $edges]
     set gains {}
-    foreach code $codes name {low high} {
-        set gain [measure::gain [measure::select $edges code $code] -20e-12 20e-12]
-        lappend gains $gain
+    foreach code [dict get $outcome codes] {
+        lappend gains [measure::gain [measure::select $edges code $code] -20e-12 20e-12]
+    }
+
+    # one point again at the end, with no reset in between
+    set repeat [input repeat.txt]
+    if {[llength [measure::column $repeat tin]] != 1} {
+        error "repeat.txt must hold one row"
+    }
+    set code [lindex [measure::column $repeat code] 0]
+    set tin [lindex [measure::column $repeat tin] 0]
+    set first [measure::tout [measure::select $edges code $code] $tin]
+    set again [measure::tout $repeat $tin]
+
+    print_search $outcome
+    foreach code [dict get $outcome codes] name {low high} gain $gains {
         figure code_$name $code
         figure gain_$name $gain
     }
     figure gain [measure::farthest 32.0 $gains]
+    figure repeat_ps [expr {abs($again - $first) * 1e12}]
 }
 
 proc function {} {

@@ -4,8 +4,11 @@ namespace eval measure {
     # two tin values closer than this are the same point
     variable tin_tolerance 1e-14
 
-    # what a deck writes for an edge before its measure, kept when the measure fails
+    # what a deck writes for an edge or grant before its measure, kept when the measure fails
     variable sentinel -1.0
+
+    # trim codes run from 0 to top_code
+    variable top_code 24
 }
 
 # tables
@@ -250,6 +253,59 @@ proc measure::lock_cycles {codes {least_steps 4}} {
         error "code never settles into dither: [expr {$last - $cycle}] alternating steps at the end of [llength $codes] cycles"
     }
     return $cycle
+}
+
+# trim search
+
+# which grant one final code gave: a or b, from the grant voltages at the end of its transient
+proc measure::granted {grant_a grant_b vdd code} {
+    set high {}
+    foreach name {a b} level [list $grant_a $grant_b] {
+        if {$level > 0.8 * $vdd} {
+            lappend high $name
+        } elseif {$level >= 0.2 * $vdd} {
+            error "grant_$name at code $code is [format %.3g $level] V, neither low nor high"
+        }
+    }
+    if {[llength $high] != 1} {
+        error "code $code gave [expr {[llength $high] ? {both grants} : {no grant}}]"
+    }
+    return $high
+}
+
+# The search must end with grant_a at its lower code and grant_b at its upper one (flipped). If the
+# arbiter never flips, the search ends at 0/1 with grant_b at both or at 23/24 with grant_a at both
+# (railed), and only the rail code counts. Anything else is an inconsistent search.
+proc measure::search_outcome {table} {
+    variable top_code
+    check_measured $table "search record"
+    if {[llength [column $table low]] != 1} {
+        error "the search record must hold one row, found [llength [column $table low]]"
+    }
+    set low [lindex [column $table low] 0]
+    set high [lindex [column $table high] 0]
+    if {$low != round($low) || $high != $low + 1 || $low < 0 || $high > $top_code} {
+        error "the search ended at codes [format %g $low] and [format %g $high], not two adjacent codes from 0 to $top_code"
+    }
+    set low [expr {int(round($low))}]
+    set high [expr {int(round($high))}]
+    set vdd [lindex [column $table vdd] 0]
+    if {$vdd <= 0} {
+        error "the search record gives a supply of $vdd V"
+    }
+    set at_low [granted [lindex [column $table grant_a_low] 0] [lindex [column $table grant_b_low] 0] $vdd $low]
+    set at_high [granted [lindex [column $table grant_a_high] 0] [lindex [column $table grant_b_high] 0] $vdd $high]
+
+    if {$at_low eq "a" && $at_high eq "b"} {
+        return [dict create low $low high $high flipped 1 railed 0 codes [list $low $high]]
+    }
+    if {$low == 0 && $at_low eq "b" && $at_high eq "b"} {
+        return [dict create low $low high $high flipped 0 railed 1 codes {0 0}]
+    }
+    if {$high == $top_code && $at_low eq "a" && $at_high eq "a"} {
+        return [dict create low $low high $high flipped 0 railed 1 codes [list $top_code $top_code]]
+    }
+    error "inconsistent search: grant_$at_low at code $low and grant_$at_high at code $high"
 }
 
 # waveforms

@@ -222,6 +222,66 @@ test sentinel_near_miss_accepted {
     measure::check_measured [dict create t_ya {-0.999 -1.001 1e-9}] edges.txt
 }
 
+# trim search
+
+proc search_table {low high a_low b_low a_high b_high {vdd 1.2}} {
+    dict create low [list $low] high [list $high] vdd [list $vdd] grant_a_low [list $a_low] \
+        grant_b_low [list $b_low] grant_a_high [list $a_high] grant_b_high [list $b_high]
+}
+
+test search_flipped {
+    set outcome [measure::search_outcome [search_table 16.0 17.0 1.2 0.0 0.0 1.2]]
+    same [dict get $outcome codes] {16 17}
+    same [dict get $outcome flipped] 1
+    same [dict get $outcome railed] 0
+}
+
+test search_railed_at_either_end {
+    set top [measure::search_outcome [search_table 23 24 1.2 0.0 1.2 0.0]]
+    same [dict get $top codes] {24 24}
+    same [dict get $top railed] 1
+    same [dict get $top flipped] 0
+    set bottom [measure::search_outcome [search_table 0 1 0.0 1.2 0.0 1.2]]
+    same [dict get $bottom codes] {0 0}
+    same [dict get $bottom railed] 1
+}
+
+# the rail pattern away from a rail, and each rail's pattern at the other end
+test search_inconsistent {
+    expect_error {measure::search_outcome [search_table 5 6 1.2 0.0 1.2 0.0]} {inconsistent search*}
+    expect_error {measure::search_outcome [search_table 22 23 0.0 1.2 0.0 1.2]} {inconsistent search*}
+    expect_error {measure::search_outcome [search_table 0 1 1.2 0.0 1.2 0.0]} {inconsistent search*}
+    expect_error {measure::search_outcome [search_table 23 24 0.0 1.2 0.0 1.2]} {inconsistent search*}
+    expect_error {measure::search_outcome [search_table 16 17 0.0 1.2 1.2 0.0]} {inconsistent search: grant_b at code 16 and grant_a at code 17}
+}
+
+test search_codes_out_of_range {
+    expect_error {measure::search_outcome [search_table 15 17 1.2 0.0 0.0 1.2]} {*not two adjacent codes*}
+    expect_error {measure::search_outcome [search_table 24 25 1.2 0.0 0.0 1.2]} {*not two adjacent codes*}
+    expect_error {measure::search_outcome [search_table 15.5 16.5 1.2 0.0 0.0 1.2]} {*not two adjacent codes*}
+}
+
+test search_one_row_only {
+    set table [search_table 16 17 1.2 0.0 0.0 1.2]
+    dict for {name values} $table {
+        dict lappend table $name [lindex $values 0]
+    }
+    expect_error {measure::search_outcome $table} {*one row, found 2*}
+}
+
+# high above 80 % and low below 20 % of the supply
+test search_grant_levels {
+    same [measure::granted 0.97 0.23 1.2 16] a
+    expect_error {measure::granted 0.95 0.0 1.2 16} {grant_a at code 16 is 0.95 V, neither low nor high}
+    expect_error {measure::granted 1.2 0.25 1.2 16} {grant_b at code 16 is 0.25 V, neither low nor high}
+    expect_error {measure::granted 1.2 1.2 1.2 16} {code 16 gave both grants}
+    expect_error {measure::granted 0.0 0.0 1.2 16} {code 16 gave no grant}
+}
+
+test search_sentinel {
+    expect_error {measure::search_outcome [search_table 16 17 1.2 0.0 -1.0 1.2]} {*measured nothing for grant_a_high*}
+}
+
 # function
 
 # 0 to 1.2 V with 20 ps edges, one {rise fall} a pulse, an empty fall for none

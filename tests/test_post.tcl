@@ -101,9 +101,19 @@ test post_offset_mid_code_only {
     post_fails offset measure_offset_mid_only {*edges.txt holds codes {12}, expected {0 12 24}*}
 }
 
-# a bow of 1 ps (tin / 10 ps)^2 leaves 2 ps over 2560 ps in the 20 ps window and 5 ps over 3840 ps in the 30 ps one
-test post_linearity {
-    set figures [figures_of [run_post linearity measure_linearity] {error_pct error30_pct gain}]
+# an old record without the search fails
+test post_linearity_without_search {
+    post_fails linearity measure_linearity {*search.txt: no such file*}
+}
+
+# Railed at 24, where a bow of 1 ps (tin / 10 ps)^2 on a gain of 32 leaves 2 ps over 2560 ps in the
+# 20 ps window and 5 ps over 3840 ps in the 30 ps one. Code 23 has a gain of 30 and twice the bow.
+test post_linearity_railed {
+    set figures [figures_of [run_post linearity measure_linearity_railed] {flipped railed code_low code_high error_pct error30_pct gain}]
+    same [dict get $figures flipped] 0
+    same [dict get $figures railed] 1
+    same [dict get $figures code_low] 24
+    same [dict get $figures code_high] 24
     near [dict get $figures error_pct] [expr {100 * 2.0 / 2560}] 1e-5
     near [dict get $figures error30_pct] [expr {100 * 5.0 / 3840}] 1e-5
     near [dict get $figures gain] 32.0 1e-4
@@ -170,35 +180,100 @@ test post_unknown_bench {
 
 # gains of 31 and 33 at the two codes, and a bow of 2 ps on one of them: 4 ps of 62 * 40 ps
 # at code 11, or of 66 * 40 ps at code 12
+set linearity_names {flipped railed code_low code_high error_pct error30_pct gain}
+
 test post_linearity_worse_code_low {
-    set figures [figures_of [run_post linearity measure_linearity_codes_low] {error_pct error30_pct gain}]
+    set figures [figures_of [run_post linearity measure_linearity_codes_low] $linearity_names]
     near [dict get $figures error_pct] [expr {100 * 4.0 / 2480}] 1e-5
     near [dict get $figures error30_pct] [expr {100 * 10.0 / 3720}] 1e-5
     near [dict get $figures gain] 32.0 1e-4
+    same [dict get $figures flipped] 1
+    same [dict get $figures railed] 0
+    same [dict get $figures code_low] 11
+    same [dict get $figures code_high] 12
 }
 
 test post_linearity_worse_code_high {
-    set figures [figures_of [run_post linearity measure_linearity_codes_high] {error_pct error30_pct gain}]
+    set figures [figures_of [run_post linearity measure_linearity_codes_high] $linearity_names]
     near [dict get $figures error_pct] [expr {100 * 4.0 / 2640}] 1e-5
     near [dict get $figures error30_pct] [expr {100 * 10.0 / 3960}] 1e-5
     near [dict get $figures gain] 32.0 1e-4
 }
 
+set trimmed_names {flipped railed code_low gain_low code_high gain_high gain repeat_ps}
+
+# gains of 30 and 33 at codes 17 and 18, then 31.5 and 34; the repeat is 0.5 ps off in the second
 test post_trimmed_worse_first {
-    set figures [figures_of [run_post trimmed measure_trimmed_low_worse] {gain gain_low gain_high code_low code_high}]
+    set figures [figures_of [run_post trimmed measure_trimmed_low_worse] $trimmed_names]
     near [dict get $figures gain] 30.0 1e-4
+    near [dict get $figures gain_low] 30.0 1e-4
     near [dict get $figures gain_high] 33.0 1e-4
-    near [dict get $figures code_low] 17 0
+    same [dict get $figures code_low] 17
+    same [dict get $figures code_high] 18
+    same [dict get $figures flipped] 1
+    same [dict get $figures railed] 0
+    near [dict get $figures repeat_ps] 0.0 1e-4
 }
 
 test post_trimmed_worse_second {
-    set figures [figures_of [run_post trimmed measure_trimmed_high_worse] {gain gain_low gain_high code_low code_high}]
+    set figures [figures_of [run_post trimmed measure_trimmed_high_worse] $trimmed_names]
     near [dict get $figures gain] 34.0 1e-4
+    near [dict get $figures gain_low] 31.5 1e-4
+    near [dict get $figures repeat_ps] 0.5 1e-4
 }
 
-test post_trimmed_needs_two_codes {
-    lassign [run_post trimmed measure_trimmed_one_code] status
-    if {$status == 0} {
-        error "a single dither code was accepted"
-    }
+test post_trimmed_needs_both_codes {
+    post_fails trimmed measure_trimmed_one_code {*edges.txt holds codes {17}, expected {17 18}*}
+}
+
+# grant_a at 23 and 24: only code 24 counts (31.5), not 23 (30.0)
+test post_trimmed_railed_high {
+    set figures [figures_of [run_post trimmed measure_trimmed_railed_high] $trimmed_names]
+    same [dict get $figures flipped] 0
+    same [dict get $figures railed] 1
+    same [dict get $figures code_low] 24
+    same [dict get $figures code_high] 24
+    near [dict get $figures gain_low] 31.5 1e-4
+    near [dict get $figures gain_high] 31.5 1e-4
+    near [dict get $figures gain] 31.5 1e-4
+}
+
+# grant_b at 0 and 1: only code 0 counts (32.5), not 1 (34.0)
+test post_trimmed_railed_low {
+    set figures [figures_of [run_post trimmed measure_trimmed_railed_low] $trimmed_names]
+    same [dict get $figures flipped] 0
+    same [dict get $figures railed] 1
+    same [dict get $figures code_low] 0
+    same [dict get $figures code_high] 0
+    near [dict get $figures gain_low] 32.5 1e-4
+    near [dict get $figures gain_high] 32.5 1e-4
+    near [dict get $figures gain] 32.5 1e-4
+}
+
+test post_trimmed_inconsistent {
+    post_fails trimmed measure_trimmed_inconsistent {*inconsistent search: grant_a at code 15 and grant_a at code 16*}
+}
+
+test post_trimmed_unflipped {
+    post_fails trimmed measure_trimmed_unflipped {*inconsistent search: grant_b at code 15 and grant_a at code 16*}
+}
+
+test post_trimmed_railed_wrong_end {
+    post_fails trimmed measure_trimmed_railed_wrong_end {*inconsistent search: grant_a at code 0 and grant_a at code 1*}
+}
+
+test post_trimmed_no_grant_at_rail {
+    post_fails trimmed measure_trimmed_no_grant {*code 24 gave no grant*}
+}
+
+test post_trimmed_grant_halfway {
+    post_fails trimmed measure_trimmed_grant_halfway {*grant_a at code 16 is 0.6 V, neither low nor high*}
+}
+
+test post_trimmed_grant_sentinel {
+    post_fails trimmed measure_trimmed_grant_sentinel {*search.txt: the deck measured nothing for grant_b_high in row 1*}
+}
+
+test post_trimmed_missing_edge {
+    post_fails trimmed measure_trimmed_missing_edge {*edges.txt: the deck measured nothing for t_yb in row 3 (code 18, tin -20 ps)*}
 }
