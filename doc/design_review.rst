@@ -97,8 +97,9 @@ cases at the end of the table.
    * - R13
      - Offset was measured only at mid-code, while the calibrated code moves with the corner.
      - minor
-     - The offset bench runs mid-code only in the first cut.
-     - not built yet (listed).
+     - The offset bench runs -10, 0 and +10 ps at codes 12, 0 and 24. The row takes input_ps at
+       mid-code, and input_ps_code0 and input_ps_code24 are printed beside it.
+     - row offset; tests post_offset and post_offset_mid_code_only.
    * - P1
      - ngspice's reset redraws the kit's mismatch, so the five search transients and the gain runs
        would be different circuits and the offset of a sample would never meet its own trimmed gain.
@@ -122,3 +123,34 @@ cases at the end of the table.
      - serious
      - Listed until that review is held.
      - not run yet (listed).
+   * - G3
+     - The binary trim search always returns two adjacent codes, also when the arbiter never flips,
+       so a railed sample reported a dither pair where calibration never dithers.
+     - serious
+     - The trimmed and linearity benches run grant_a at the lower final code and grant_b at the upper
+       one, reusing the search's own transient where the code was already run, and write both grants
+       to search.txt. The post script prints flipped and railed. A railed sample (grant_b at 0 and 1,
+       or grant_a at 23 and 24) takes the gain of its rail code at both codes, and any other
+       unflipped search fails the bench.
+     - figures flipped and railed of the trimmed and linearity benches; tests post_trimmed_railed_high,
+       post_trimmed_railed_low, post_trimmed_inconsistent, post_trimmed_unflipped,
+       post_trimmed_no_grant_at_rail and post_linearity_railed.
+   * - G4
+     - The decks read m_ya and m_yb after a measure without clearing them, and ngspice keeps the old
+       value when a measure fails.
+     - serious
+     - Every edge and grant that a deck measures is set to -1 before its measure. These measures are
+       listed in may_fail, so that the post script, which fails on any -1 in a record, is the check
+       that stops the run. The resolve bench counts a missing edge as its 25 ns window explicitly.
+     - tests post_untrimmed_missing_edge, post_offset_missing_edge, post_trimmed_missing_edge and
+       post_trimmed_grant_sentinel.
+   * - G7
+     - The operating point of the function, untrimmed, trimmed and linearity benches converged only
+       by ngspice's transient fallback (seen at ss_cold in the trimmed and linearity benches).
+     - minor
+     - The operating point is taken at t = 0, where the supply ramp is still at 0 V, while the bench
+       held the trim lines of off legs at vdd. Each such line drove about 3 pA of gate current into
+       its leg, whose tail floated to 0.18 V between two unpowered PMOS (R at 13 mV), and Newton,
+       gmin stepping and source stepping all failed. The trim lines now take their high level from
+       vdd, as from logic on the same supply, so the operating point at t = 0 is the trivial one.
+     - signoff's notes on those benches.

@@ -56,7 +56,9 @@ clone, and all come from the schematic (no layout is drawn yet). Mismatch rows r
 | power | at most 120 uW | 26.3 | | | met |
 | model_gain, logic rows | | not built | | | pending |
 
-The trimmed gain is the worse of the two codes that the search dithers between. The datasheet in
+The trimmed gain is the worse of the two codes that the search dithers between. The search is
+confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
+arbiter never flips is printed as railed, and its gain is that of the rail code. The datasheet in
 doc/datasheet.rst gives the figures with their curves, doc/failures.rst the design failures met, the
 gain at a frozen slow phase and the recorded attempts, and doc/design_review.rst the review of the
 plan with the test that covers each finding.
