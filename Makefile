@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/ftda.toml
 APT_PACKAGES := tcl make patch gnuplot-nox
 
-.PHONY: all deps build sim test plots clean
+.PHONY: all deps build sim test plots clean crossings offset-terms
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -36,3 +36,10 @@ plots: build
 
 clean:
 	rm -rf $(BUILD)
+
+# outside CI: short benches at the crossings of the ranges, and the offset of one device group at a time
+crossings: build
+	tclsh benches/crossings.tcl 6
+
+offset-terms: build
+	tclsh benches/offset_terms.tcl 6

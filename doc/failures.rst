@@ -185,3 +185,53 @@ The latest output edge came 23.6 ns after the later input at tt and 22.8 ns at f
 of that commit). Fix: the legs and the C-PMOS were lengthened to 3.4 um, which brought it to 18.7 and
 18.3 ns (resolve bench by hand at tt and ff_hot). The trim step at the lock point fell to about 1.5 %
 and ff_hot now calibrates near code 21.
+
+Generator redesign for offset
+-----------------------------
+
+The offset row (sigma of at most 0.6 ps) is missed by the committed generator, which measured 7.29 ps
+over 30 samples in the sign-off run of the first cut. The review of the changed generator traced it
+to the fast phase, which ends about 240 ps after IN1 because N1 discharges the gates of the 24 legs on
+S, and to a slow phase of about 3 ns. Four redesigns were tried in this session on a single generator
+and on a pair of crossed generators with their input buffers, in a scratch bench outside the project
+(schematic, typical models, hand runs, not a sign-off run). None was adopted, so the generator stays
+as the first cut and the offset row stays pending.
+
+Attempt 1 moved the C-PMOS and the legs onto their own node K, a PMOS diode fed by a copy of the N1
+stack, and put an inverter pair between S and a switch in series with the wide branch of N2. N1 had
+its in1 device (4/1 um) below a 9/1 um R device. The fast phase ended 212 ps after IN1, because the
+in1 device first had to discharge the node between the two N1 devices together with the channel of
+the R device. With the in1 device above as a short switch and the R device below, it ended after 65
+ps, but K settled with a time constant near 300 ps and its diode was too weak, so the legs held R up
+and no edge came at code 12.
+
+Attempt 2 biased K statically: an always-on long NMOS (1.7/10 um) feeds the K diode (7/2 um), and the
+C-PMOS (2.8/2 um) and the legs (0.42/2 um) mirror it. The delay buffer (8/0.15 um and 0.5/2 um
+inverters) drives the gate of a 6 um switch in series with a 24/1 um wide device. N1 is a 4 um in1
+switch over a 9/1 um R device and B-PMOS is 8/0.13 um. At tt the fast phase ended 78 ps after IN1 and
+the gain at code 12 was about 16.5 s/s. The offset sigma was 1.89 ps over 12 samples. With mismatch
+in one device group at a time (16 samples each), the groups gave 0.87 ps for the delay buffer, 0.79
+ps for the input buffers, 0.77 ps for the XOR, 0.43 ps for N1, 0.30 ps for the wide branch, 0.16 ps
+for B-PMOS, 0.14 ps for the keepers, 0.09 ps for the narrow branch and 0.01 ps for the pull-ups. The
+XOR term arose because y rose when R crossed the XOR threshold during the slow phase, before the latch
+flipped, so that threshold's mismatch was divided by the slow slope.
+
+Attempt 3 read R through a low-threshold inverter, so that y follows the flip, and added a PMOS from
+the buffer's first output back to S. The offset sigma fell to 1.33 ps over 16 samples, with 0.96 ps
+from the delay buffer and 0.76 ps from the input buffers. With a static K, however, nothing weakens
+the keepers as R falls, and S follows R through the B-PMOS diode with a gain near one, so the latch
+took 300 to 600 ps to flip. The slope of the output per 10 ps of input fell from 24 to 15 s/s between
+-30 and +30 ps at tt, which fails the linearity row, and the gain at code 12 was 13.4 and 19.7 s/s
+at ss_cold and ff_hot.
+
+Attempt 4 made the end point a matched inverter on R (3/1 um NMOS, 6/1 um PMOS at a threshold near
+0.6 V) with a narrower wide branch. The slow current at code 12 then changed sign inside the window
+and the gain reversed between -10 and +10 ps at tt. It was not tuned further.
+
+What these runs show is that a fast phase near 40 ps needs both a light S and a large N1 current,
+while the issue's end point (an R device of at least 9 um² with L of at least 1 um) draws that current
+only down to about 0.45 V of R, so the flip sits below the window unless N1 is cascoded, and a
+cascoded N1 at 300 uA puts the knee near 1.1 V. The input buffers and the delay buffer, built from
+0.13 um devices whose 2 nm of length mismatch is 1.5 % of their current, each take more than the whole
+0.6 ps. A design that closes the row needs longer devices in both buffers, a keeper that weakens as R
+falls so the flip regenerates, and a fast phase near 40 ps at the same time.
