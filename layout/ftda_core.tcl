@@ -1,0 +1,637 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ftda_core.tcl
+# writes build/layout/ftda_core.gds; all sizes in um on the 5 nm grid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag]
+
+proc snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# square of half-size h around x y
+proc square {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc label_on {layer x y text} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $text c $layer
+    port make
+}
+
+# Via stacks. The metal around each cut reaches 0.05 past it along the wire and 0.01
+# across it, so that a landing is no wider than the wire that it sits on. Wires turn
+# at each level, so the first metal runs along and the next one across. A metal that
+# only joins two cuts is a square of its minimum area.
+proc via {from to x y {along h}} {
+    set metals {m1 m2 m3 m4 m5}
+    for {set level $from} {$level <= $to} {incr level} {
+        set across [expr {$level == 1 ? 0.105 : 0.1}]
+        lassign [expr {$along eq "h" ? [list 0.145 $across] : [list $across 0.145]}] hx hy
+        if {$level > $from && $level < $to} {
+            lassign {0.19 0.19} hx hy
+        }
+        rect [lindex $metals $level-1] [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+        if {$level < $to} {
+            square via$level $x $y 0.1
+        }
+        set along [expr {$along eq "h" ? "v" : "h"}]
+    }
+}
+
+# poly contact with its pad, and the metal over it
+proc poly_contact {x y} {
+    square poly $x $y 0.15
+    square pc $x $y 0.08
+}
+
+# A chain is one diffusion strip: contact, gate, contact, gate, ... contact, centred on yc.
+# Each gate is {w l}. Where a contact is taller than the gate beside it, the gate keeps
+# 0.14 from the contact instead of 0.11, so that the dogbone clears the poly (Gat.d).
+# Returns {contact centres} {gate left and right edges} {contact half-heights}.
+proc chain {type x0 yc gates} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set count [llength $gates]
+    set heights {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set h 0.30
+        foreach j [list [expr {$i - 1}] $i] {
+            if {$j >= 0 && $j < $count} {
+                set h [expr {max($h, [lindex $gates $j 0])}]
+            }
+        }
+        lappend heights $h
+    }
+
+    set centres {}
+    set edges {}
+    set cx [expr {$x0 + 0.15}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend centres $cx
+        set h [lindex $heights $i]
+        rect $diff [expr {$cx - 0.15}] [expr {$yc - $h / 2}] [expr {$cx + 0.15}] [expr {$yc + $h / 2}]
+        if {$i == $count} {
+            break
+        }
+        lassign [lindex $gates $i] w l
+        set left [expr {$h > $w + 0.001 ? 0.14 : 0.11}]
+        set right [expr {[lindex $heights $i+1] > $w + 0.001 ? 0.14 : 0.11}]
+        set gl [expr {$cx + 0.08 + $left}]
+        set gr [expr {$gl + $l}]
+        set next [expr {$gr + $right + 0.08}]
+        rect $diff $cx [expr {$yc - $w / 2}] $next [expr {$yc + $w / 2}]
+        lappend edges [list $gl $gr]
+        set cx $next
+    }
+
+    foreach {gl gr} [concat {*}$edges] w [lmap gate $gates {lindex $gate 0}] {
+        rect poly $gl [expr {$yc - $w / 2 - 0.18}] $gr [expr {$yc + $w / 2 + 0.18}]
+    }
+    foreach cx $centres h $heights {
+        rect $cont [expr {$cx - 0.08}] [expr {$yc - $h / 2 + 0.07}] [expr {$cx + 0.08}] [expr {$yc + $h / 2 - 0.07}]
+    }
+    list $centres $edges [lmap h $heights {expr {$h / 2}}]
+}
+
+# trim legs: mirror PMOS then switch PMOS, from trim_leg.sch
+set leg_mirror {0.15 3.4}
+set leg_switch {0.3 0.13}
+set leg_nets {a {gate s_a r r_a} b {gate s_b r r_b}}
+
+# Legs are stacked top to bottom as A0 B0 B1 A1 A2 B2 B3 A3 ... A23 between two dummies.
+# Every other leg is flipped, so that leg k of A and of B share one switch gate pad
+# (trim_n k) and neighbours of one generator share one mirror gate pad.
+set leg_switch_pitch 0.86
+set leg_mirror_pitch 0.86
+set leg_dummy_pitch 1.1
+
+# A dummy has every terminal on one metal plate, tied to vdd by the rail.
+proc dummy_leg {yc flipped} {
+    global leg_mirror leg_switch
+    lassign [chain p 0 $yc [list $leg_mirror $leg_switch]] centres edges
+    set side [expr {$flipped ? -1 : 1}]
+    set pads [list [lindex $edges 0] [expr {$yc + $side * ([lindex $leg_mirror 0] / 2 + 0.22)}] \
+        [lindex $edges 1] [expr {$yc - $side * ([lindex $leg_switch 0] / 2 + 0.22)}]]
+    foreach {edge y} $pads {
+        lassign $edge left right
+        set x [expr {($left + $right) / 2}]
+        rect poly $left [expr {min($yc, $y)}] $right [expr {max($yc, $y)}]
+        poly_contact $x $y
+        rect m1 [expr {$x - 0.08}] [expr {min($yc, $y - 0.13)}] [expr {$x + 0.08}] [expr {max($yc, $y + 0.13)}]
+    }
+    rect m1 -0.85 [expr {$yc - 0.13}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + 0.13}]
+}
+
+# Draws both banks with the origin at the centre of leg A0's vdd contact; returns the
+# places of the nets that the level above wires to, as {net x y} rows.
+proc trim_bank {} {
+    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch
+    set order {a b b a}
+    set count 48
+    set places {}
+
+    # leg rows
+    set yc 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set y($i) $yc
+        set yc [expr {$yc - ($i % 2 ? $leg_mirror_pitch : $leg_switch_pitch)}]
+    }
+    set top [expr {$y(0) + $leg_dummy_pitch}]
+    set bottom [expr {$y([expr {$count - 1}]) - $leg_dummy_pitch}]
+    dummy_leg $top 0
+    dummy_leg $bottom 1
+
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [chain p 0 $y($i) [list $leg_mirror $leg_switch]] centres edges
+        set tail_x [lindex $centres 1]
+        rect m1 [expr {$tail_x - 0.29}] [expr {$y($i) - 0.13}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.13}]
+    }
+    lassign $centres vdd_x tail_x r_x
+    lassign $edges mirror switch
+    set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
+    set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
+    set gate_track(a) [expr {$mirror_x - 0.85}]
+    set gate_track(b) [expr {$mirror_x + 0.85}]
+    set r_track(a) [expr {$r_x + 0.75}]
+    set r_track(b) [expr {$r_x + 1.35}]
+    set trim_end [expr {$r_track(b) + 0.8}]
+
+    # r of each leg to its own track; A's stubs run on to B's track, so that both load alike
+    for {set i 0} {$i < $count} {incr i} {
+        set gen [lindex $order [expr {$i % 4}]]
+        rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track(b) + 0.145}] [expr {$y($i) + 0.13}]
+        via 1 2 $r_track($gen) $y($i)
+    }
+
+    # switch pads, one for each trim line, between leg k of A and of B
+    for {set i 0} {$i < $count} {incr i 2} {
+        set k [expr {$i / 2}]
+        set mid [expr {($y($i) + $y([expr {$i + 1}])) / 2}]
+        rect poly {*}[lindex $switch 0] $y([expr {$i + 1}]) {*}[lindex $switch 1] $y($i)
+        poly_contact $switch_x $mid
+        rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
+        lappend places [list trim_n$k $trim_end $mid]
+    }
+
+    # mirror pads, shared by neighbours of one generator, and one more at each end
+    set pads {}
+    for {set i 1} {$i < $count - 1} {incr i 2} {
+        set j [expr {$i + 1}]
+        lappend pads [expr {($y($i) + $y($j)) / 2}] [list $y($i) $y($j)] [lindex $order [expr {$i % 4}]]
+    }
+    set last [expr {$count - 1}]
+    lappend pads [expr {$y(0) + $leg_mirror_pitch / 2}] $y(0) a
+    lappend pads [expr {$y($last) - $leg_mirror_pitch / 2}] $y($last) a
+    foreach {mid legs gen} $pads {
+        set ends [list {*}$legs [expr {$mid - 0.15}] [expr {$mid + 0.15}]]
+        rect poly [lindex $mirror 0] [tcl::mathfunc::min {*}$ends] [lindex $mirror 1] [tcl::mathfunc::max {*}$ends]
+        poly_contact $gate_track($gen) $mid
+        rect m1 [expr {$gate_track($gen) - 0.2}] [expr {$mid - 0.13}] [expr {$gate_track($gen) + 0.2}] [expr {$mid + 0.13}]
+        via 1 2 $gate_track($gen) $mid
+    }
+
+    # tracks
+    set high [expr {$y(0) + $leg_mirror_pitch / 2 + 0.145}]
+    set low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
+    foreach gen {a b} {
+        rect m2 [expr {$gate_track($gen) - 0.1}] $low [expr {$gate_track($gen) + 0.1}] $high
+        rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.4}]
+        lappend places [list [dict get $leg_nets $gen gate] $gate_track($gen) $high]
+        lappend places [list [dict get $leg_nets $gen r] $r_track($gen) [expr {$y(0) + 0.3}]]
+    }
+
+    # vdd rail over the sources, on an n tap that runs the height of the bank
+    set rail_low [expr {$bottom - 0.13}]
+    set rail_high [expr {$top + 0.13}]
+    rect nsd -0.80 $rail_low -0.50 $rail_high
+    rect nsc -0.73 [expr {$rail_low + 0.07}] -0.57 [expr {$rail_high - 0.07}]
+    rect m1 -0.85 $rail_low [expr {$vdd_x + 0.11}] $rail_high
+    rect nwell -1.05 [expr {$bottom - 0.46}] [expr {$r_x + 0.46}] [expr {$top + 0.46}]
+    lappend places [list vdd -0.25 [expr {$y(0) - $leg_switch_pitch / 2}]]
+    return $places
+}
+
+# generator devices from fog.sch: name type w l fingers drain gate source
+set devices {
+    M1  n 1.5  1    2 n1x  in1  vss
+    M2  n 12   0.13 8 sd   r    n1x
+    M3  p 0.5  0.13 1 sd   in1  vdd
+    M4  p 0.5  0.13 1 sd   r    vdd
+    M5  n 4    0.13 4 n2x  in2  vss
+    M6  n 1.6  1    2 r    shi  n2x
+    M7  n 0.33 4.5  2 r    vdd  n2x
+    M8  p 0.5  0.13 1 r    in2  vdd
+    M9  p 5    0.13 4 shin s    vdd
+    M10 n 0.15 6    1 shin vdd  vss
+    M11 p 0.5  0.13 2 shi  shin vdd
+    M12 n 2    0.13 2 shi  shin vss
+    M13 p 20   0.13 8 sd   s    vdd
+    M14 p 0.15 3.4  1 r    s    vdd
+    M15 n 1    0.13 1 sh_n s    vss
+    M16 p 0.15 0.5  1 sh_n s    vdd
+    M17 n 0.3  0.13 1 sh   sh_n vss
+    M18 p 0.6  0.13 1 sh   sh_n vdd
+    M19 n 0.3  0.13 1 r_n  r    vss
+    M20 p 0.6  0.13 1 r_n  r    vdd
+    M21 n 0.6  0.13 1 x_n  sh   xx1
+    M22 n 0.6  0.13 1 xx1  r    vss
+    M23 n 0.6  0.13 1 x_n  sh_n xx2
+    M24 n 0.6  0.13 1 xx2  r_n  vss
+    M25 p 1.2  0.13 1 xx3  sh_n vdd
+    M26 p 1.2  0.13 1 x_n  r    xx3
+    M27 p 1.2  0.13 1 xx4  sh   vdd
+    M28 p 1.2  0.13 1 x_n  r_n  xx4
+    M29 n 0.5  0.13 1 y_b  x_n  vss
+    M30 p 1    0.13 1 y_b  x_n  vdd
+    M31 n 1.5  0.13 1 y    y_b  vss
+    M32 p 3    0.13 2 y    y_b  vdd
+}
+
+# Rows from the bottom up: the type, then the left half from its outer end to the centre.
+# The right half is the mirror image. A device marked a or b is matched: each generator
+# has half of its fingers in each half, so that the row reads A B B A for it. A device
+# marked home sits whole in its own generator's half, A on the left and B on the right.
+set rows {
+    {n {M2 a} {M2 b}}
+    {n {M1 a} {M5 a} {M5 b} {M1 b}}
+    {n {M6 a} {M7 a} {M7 b} {M6 b}}
+    {n {M19 home} {M17 home} {M15 home} {M10 home} {M12 a} {M12 b}}
+    {n {M31 home} {M29 home} {M24 home} {M23 home} {M22 home} {M21 home}}
+    {p {M20 home} {M18 home} {M16 home} {M14 home} {M8 home} {M4 home} {M3 home}}
+    {p {M13 a} {M13 b}}
+    {p {M9 a} {M11 a} {M11 b} {M9 b}}
+    {p {M32 home} {M30 home} {M28 home} {M27 home} {M26 home} {M25 home}}
+}
+
+# vertical wires of the generator nets, A's left of the axis and B's right, nearest first
+set column_nets {r s in1 in2 y shi shin n1x n2x sh sh_n r_n x_n y_b}
+
+# fog B takes its inputs crossed, and sd is joined to s at this level
+proc net {gen local} {
+    if {$local in {vdd vss}} {
+        return $local
+    }
+    set local [string map {sd s} $local]
+    if {$gen eq "b" && $local in {in1 in2}} {
+        return [dict get {in1 in2_b in2 in1_b} $local]
+    }
+    return ${local}_$gen
+}
+
+proc device {name} {
+    global devices
+    foreach {device type w l fingers drain gate source} $devices {
+        if {$device eq $name} {
+            return [list $type $w $l $fingers $drain $gate $source]
+        }
+    }
+    error "no device $name"
+}
+
+# gap between the contacts of two fingers on either side of a gate
+proc finger_gap {w} {
+    expr {$w < 0.30 ? 0.14 : 0.11}
+}
+
+proc unit_width {w l fingers} {
+    expr {0.30 + $fingers * ($l + 0.16 + 2 * [finger_gap $w])}
+}
+
+# The units of one row, left to right: {device generator fingers mirrored width}.
+# A dummy is the device "dummy" with the finger of its neighbour.
+proc row_units {entries} {
+    set left {}
+    foreach entry $entries {
+        lassign $entry name kind
+        lassign [device $name] type w l fingers
+        if {$kind eq "home"} {
+            lappend left [list $name a $fingers $kind]
+        } else {
+            if {$fingers % 2} {
+                error "$name has an odd number of fingers and can't be split A B B A"
+            }
+            lappend left [list $name $kind [expr {$fingers / 2}] $kind]
+        }
+    }
+    set units {}
+    foreach half {left right} {
+        set list [expr {$half eq "left" ? $left : [lreverse $left]}]
+        foreach entry $list {
+            lassign $entry name gen fingers kind
+            if {$half eq "right" && $kind eq "home"} {
+                set gen b
+            }
+            lassign [device $name] type w l total
+            set wf [expr {double($w) / $total}]
+            lappend units [list $name $gen $fingers [expr {$half eq "right"}] $wf $l]
+        }
+    }
+    lassign [lindex $units 0] name gen fingers mirrored wf l
+    set dummy [list dummy - 1 0 $wf $l]
+    list $dummy {*}$units [lreplace $dummy 3 3 1]
+}
+
+# contact and gate nets of a unit, as {contact nets} gate
+proc unit_nets {unit rail} {
+    lassign $unit name gen fingers mirrored
+    if {$name eq "dummy"} {
+        return [list [lrepeat [expr {$fingers + 1}] $rail] $rail]
+    }
+    lassign [device $name] type w l total drain gate source
+    set contacts {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend contacts [net $gen [expr {$i % 2 ? $drain : $source}]]
+    }
+    if {$mirrored} {
+        set contacts [lreverse $contacts]
+    }
+    list $contacts [net $gen $gate]
+}
+
+proc local_of {net} {
+    if {$net in {vdd vss}} {
+        return [list - $net]
+    }
+    foreach gen {a b} {
+        foreach local $::column_nets {
+            if {[net $gen $local] eq $net} {
+                return [list $gen $local]
+            }
+        }
+    }
+    regexp {^(.*)_([ab])$} $net -> local gen
+    list $gen $local
+}
+
+# Tracks of a channel, nearest the devices first: supplies, then A's nets, then B's in the
+# reverse order, so that each pair sits mirrored about the middle of the channel.
+proc track_order {nets} {
+    set supplies {}
+    set pairs {}
+    foreach net $nets {
+        lassign [local_of $net] gen local
+        if {$gen eq "-"} {
+            lappend supplies $net
+        } elseif {$local ni $pairs} {
+            lappend pairs $local
+        }
+    }
+    set ranked [lsort -command {apply {{x y} {
+        set i [lsearch $::column_nets $x]
+        set j [lsearch $::column_nets $y]
+        if {$i < 0} {set i 999}
+        if {$j < 0} {set j 999}
+        expr {$i != $j ? $i - $j : [string compare $x $y]}
+    }}} $pairs]
+    set a [lmap local $ranked {net a $local}]
+    set b [lmap local [lreverse $ranked] {net b $local}]
+    concat [lsort $supplies] [lmap n $a {expr {$n in $nets ? $n : [continue]}}] \
+        [lmap n $b {expr {$n in $nets ? $n : [continue]}}]
+}
+
+set track_pitch 0.44
+set column_pitch 0.48
+
+# Plans a row from its bottom edge: places the units and its tracks, and returns a dict.
+proc plan_row {type entries bottom} {
+    global track_pitch
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set units [row_units $entries]
+    set width [expr {([llength $units] - 1) * 0.6}]
+    set height 0.30
+    foreach unit $units {
+        lassign $unit name gen fingers mirrored wf l
+        set width [expr {$width + [unit_width $wf $l $fingers]}]
+        set height [expr {max($height, $wf)}]
+    }
+    set x [expr {-$width / 2}]
+    set placed {}
+    set sd {}
+    set gates {}
+    foreach unit $units {
+        lassign $unit name gen fingers mirrored wf l
+        lassign [unit_nets $unit $rail] contacts gate
+        lappend placed [list $unit [snap $x] $contacts $gate]
+        set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
+        foreach net $contacts {
+            if {$net ne $rail && $net ni $sd} {
+                lappend sd $net
+            }
+        }
+        if {$name ne "dummy" && $gate ni $gates} {
+            lappend gates $gate
+        }
+    }
+    set sd [track_order $sd]
+    set gates [track_order $gates]
+
+    set rail_y [snap [expr {$bottom + 0.3}]]
+    set y [expr {$rail_y + 0.54 + [llength $sd] * $track_pitch}]
+    set sd_y {}
+    foreach net $sd {
+        set y [expr {$y - $track_pitch}]
+        dict set sd_y $net [snap $y]
+    }
+    set above [expr {[llength $sd] ? [lindex [dict values $sd_y] 0] + 0.145 : $rail_y + 0.2}]
+    set yc [snap [expr {$above + 0.3 + $height / 2}]]
+    set y [expr {$yc + $height / 2 + 0.47 + 0.35}]
+    set gate_y {}
+    foreach net $gates {
+        dict set gate_y $net [snap $y]
+        set y [expr {$y + $track_pitch}]
+    }
+    set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
+    dict create type $type rail $rail units $placed width $width height $height \
+        bottom $bottom rail_y $rail_y yc $yc sd $sd_y gates $gate_y top $top
+}
+
+set column_start 0.4
+
+# x of the vertical wire of a net, or "" for a net that stays in one channel
+proc column_x {net} {
+    global column_nets column_start column_pitch supply_x
+    lassign [local_of $net] gen local
+    if {$gen eq "-"} {
+        return [dict get $supply_x $net]
+    }
+    set k [lsearch $column_nets $local]
+    if {$k < 0} {
+        return ""
+    }
+    expr {($gen eq "a" ? -1 : 1) * ($column_start + $k * $column_pitch)}
+}
+
+proc draw_unit {type x yc unit contacts rail row} {
+    lassign $unit name gen fingers mirrored wf l
+    lassign [chain $type $x $yc [lrepeat $fingers [list $wf $l]]] centres edges
+    set ytop [expr {$yc + max(0.30, $wf) / 2}]
+    set bar [expr {$ytop + 0.32}]
+    set centers {}
+    foreach edge $edges {
+        lassign $edge gl gr
+        rect poly $gl $yc $gr [expr {$ytop + 0.47}]
+        lappend centers [expr {($gl + $gr) / 2}]
+        poly_contact [lindex $centers end] $bar
+    }
+    set first [lindex $centers 0]
+    set last [lindex $centers end]
+    rect poly [expr {min($first - 0.15, [lindex $edges 0 0])}] [expr {$bar - 0.15}] \
+        [expr {max($last + 0.15, [lindex $edges end 1])}] [expr {$bar + 0.15}]
+    rect m1 [expr {$first - 0.08}] [expr {$bar - 0.13}] [expr {$last + 0.08}] [expr {$bar + 0.13}]
+
+    set pins {}
+    foreach cx $centres net $contacts {
+        set top [expr {$name eq "dummy" ? $bar + 0.13 : $ytop - 0.02}]
+        if {$net eq $rail} {
+            rect m1 [expr {$cx - 0.11}] [dict get $row rail_y] [expr {$cx + 0.11}] $top
+        } else {
+            set y [dict get $row sd $net]
+            rect m1 [expr {$cx - 0.11}] [expr {$y - 0.145}] [expr {$cx + 0.11}] $top
+            via 1 2 $cx $y v
+            lappend pins sd $net $cx
+        }
+    }
+    if {$name eq "dummy"} {
+        rect m1 [expr {[lindex $centres 0] - 0.11}] [expr {$bar - 0.13}] [expr {[lindex $centres end] + 0.11}] [expr {$bar + 0.13}]
+    }
+    list $pins [expr {($first + $last) / 2}] [expr {$bar - 0.13}]
+}
+
+# track extents, as {channel net} -> {low high}
+proc draw_row {row} {
+    global supply_x wiring
+    set type [dict get $row type]
+    set rail [dict get $row rail]
+    set yc [dict get $row yc]
+    set half [expr {[dict get $row width] / 2}]
+    set outer [expr {[dict get $supply_x vdd] + 0.4}]
+
+    # rail over a tap the width of the row, tied to the supply columns at both ends
+    set ry [dict get $row rail_y]
+    rect m1 -$outer [expr {$ry - 0.2}] $outer [expr {$ry + 0.2}]
+    rect [expr {$type eq "n" ? "psd" : "nsd"}] -$half [expr {$ry - 0.15}] $half [expr {$ry + 0.15}]
+    rect [expr {$type eq "n" ? "psc" : "nsc"}] [expr {0.07 - $half}] [expr {$ry - 0.08}] [expr {$half - 0.07}] [expr {$ry + 0.08}]
+    foreach side {-1 1} {
+        set x [expr {$side * [dict get $supply_x $rail]}]
+        via 1 3 $x $ry h
+        dict lappend wiring $rail [list $x $ry]
+    }
+    if {$type eq "p"} {
+        rect nwell [expr {-$half - 0.31}] [expr {$ry - 0.46}] [expr {$half + 0.31}] [expr {$yc + [dict get $row height] / 2 + 0.31}]
+    }
+
+    # units, their strips to the tracks below and their gates up to the tracks above
+    set reach {}
+    foreach placed [dict get $row units] {
+        lassign $placed unit x contacts gate
+        lassign [draw_unit $type $x $yc $unit $contacts $rail $row] pins gx gy
+        foreach {kind net px} $pins {
+            dict lappend reach [list sd $net] $px
+        }
+        if {[lindex $unit 0] ne "dummy"} {
+            set ty [dict get $row gates $gate]
+            rect m1 [expr {$gx - 0.11}] $gy [expr {$gx + 0.11}] [expr {$ty + 0.145}]
+            via 1 2 $gx $ty v
+            dict lappend reach [list gates $gate] $gx
+        }
+    }
+
+    # Each track reaches its pins and its column. The tracks of a pair of nets take the
+    # union of their extents, mirrored, so that A and B carry the same length of wire.
+    set extent {}
+    dict for {key xs} $reach {
+        lassign $key channel net
+        set column [column_x $net]
+        if {[lindex [local_of $net] 0] eq "-"} {
+            set xs [list {*}$xs [expr {-abs($column)}] [expr {abs($column)}]]
+        } elseif {$column ne ""} {
+            lappend xs $column
+        }
+        dict set extent $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    dict for {key span} $extent {
+        lassign $key channel net
+        lassign [local_of $net] gen local
+        if {$gen ne "-"} {
+            set other [net [expr {$gen eq "a" ? "b" : "a"}] $local]
+            if {[dict exists $extent [list $channel $other]]} {
+                lassign [dict get $extent [list $channel $other]] low high
+                set span [list [expr {min([lindex $span 0], -$high)}] [expr {max([lindex $span 1], -$low)}]]
+            }
+        }
+        if {[lindex $span 1] - [lindex $span 0] < 0.45} {
+            set middle [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
+            set span [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]]
+        }
+        set y [dict get $row $channel $net]
+        rect m2 [expr {[lindex $span 0] - 0.145}] [expr {$y - 0.1}] [expr {[lindex $span 1] + 0.145}] [expr {$y + 0.1}]
+        set column [column_x $net]
+        if {$column eq ""} {
+            continue
+        }
+        set xs [expr {$gen eq "-" ? [list -$column $column] : [list $column]}]
+        foreach x $xs {
+            via 2 3 $x $y h
+            dict lappend wiring $net [list $x $y]
+        }
+    }
+}
+
+# vertical wires, from the points gathered in wiring: net -> {x y} rows
+proc draw_columns {} {
+    global wiring
+    dict for {net points} $wiring {
+        set byx {}
+        foreach point $points {
+            dict lappend byx [lindex $point 0] [lindex $point 1]
+        }
+        dict for {x ys} $byx {
+            if {[llength $ys] == 1} {
+                lappend ys [expr {[lindex $ys 0] + 0.45}]
+            }
+            rect m3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+        }
+    }
+}
+
+load ftda_core
+set wiring {}
+set planned {}
+set bottom 0.0
+foreach spec $rows {
+    set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
+    lappend planned $row
+    set bottom [dict get $row top]
+}
+set widest [tcl::mathfunc::max {*}[lmap row $planned {dict get $row width}]]
+set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
+
+set channels {}
+foreach row $planned {
+    foreach channel {sd gates} {
+        foreach net [dict keys [dict get $row $channel]] {
+            dict incr channels $net
+        }
+    }
+}
+dict for {net count} $channels {
+    if {$count > 1 && [column_x $net] eq ""} {
+        error "$net runs in $count channels but has no column"
+    }
+}
+
+foreach row $planned {
+    draw_row $row
+}
+draw_columns
+gds write ftda_core.gds
+quit -noprompt

@@ -1,0 +1,19 @@
+# ftda_core layout and the netlist that LVS compares it with
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := $(BUILD)/layout/ftda_core.gds
+LVS_NETLIST := $(BUILD)/lvs/ftda_core.spice
+
+BUILD_TARGETS += $(LAYOUT_GDS) $(LVS_NETLIST)
+
+# Magic goes on after a script error and leaves no GDS, so the GDS itself is the test.
+$(LAYOUT_GDS): layout/ftda_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/ftda_core.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/ftda_core.log; echo "$@ was not written"; exit 1; }
+
+# LVS compares no wire loads, so the cparasitic elements and their continuation lines are dropped.
+$(LVS_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
+	@mkdir -p $(@D)
+	awk '/^\+/ { if (!load) print; next } { load = (tolower($$0) ~ /cparasitic/) } !load' $^ > $@
