@@ -11,8 +11,12 @@ proc snap {value} {
     expr {round($value * 200.0) / 200.0}
 }
 
+# the bank is drawn in its own coordinates, shifted by origin
+set origin {0 0}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    lassign $::origin ox oy
+    box values [snap [expr {$x1 + $ox}]] [snap [expr {$y1 + $oy}]] [snap [expr {$x2 + $ox}]] [snap [expr {$y2 + $oy}]]
     paint $layer
 }
 
@@ -56,10 +60,8 @@ proc poly_contact {x y} {
 # A chain is one diffusion strip: contact, gate, contact, gate, ... contact, centred on yc.
 # Each gate is {w l}. Where a contact is taller than the gate beside it, the gate keeps
 # 0.14 from the contact instead of 0.11, so that the dogbone clears the poly (Gat.d).
-# Returns {contact centres} {gate left and right edges} {contact half-heights}.
-proc chain {type x0 yc gates} {
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+# chain_layout gives {contact centres} {gate left and right edges} {contact heights}.
+proc chain_layout {x0 gates} {
     set count [llength $gates]
     set heights {}
     for {set i 0} {$i <= $count} {incr i} {
@@ -71,30 +73,32 @@ proc chain {type x0 yc gates} {
         }
         lappend heights $h
     }
-
     set centres {}
     set edges {}
     set cx [expr {$x0 + 0.15}]
-    for {set i 0} {$i <= $count} {incr i} {
+    for {set i 0} {$i < $count} {incr i} {
         lappend centres $cx
-        set h [lindex $heights $i]
-        rect $diff [expr {$cx - 0.15}] [expr {$yc - $h / 2}] [expr {$cx + 0.15}] [expr {$yc + $h / 2}]
-        if {$i == $count} {
-            break
-        }
         lassign [lindex $gates $i] w l
-        set left [expr {$h > $w + 0.001 ? 0.14 : 0.11}]
-        set right [expr {[lindex $heights $i+1] > $w + 0.001 ? 0.14 : 0.11}]
-        set gl [expr {$cx + 0.08 + $left}]
+        set gl [expr {$cx + 0.08 + ([lindex $heights $i] > $w + 0.001 ? 0.14 : 0.11)}]
         set gr [expr {$gl + $l}]
-        set next [expr {$gr + $right + 0.08}]
-        rect $diff $cx [expr {$yc - $w / 2}] $next [expr {$yc + $w / 2}]
         lappend edges [list $gl $gr]
-        set cx $next
+        set cx [expr {$gr + 0.08 + ([lindex $heights $i+1] > $w + 0.001 ? 0.14 : 0.11)}]
     }
+    lappend centres $cx
+    list $centres $edges $heights
+}
 
-    foreach {gl gr} [concat {*}$edges] w [lmap gate $gates {lindex $gate 0}] {
-        rect poly $gl [expr {$yc - $w / 2 - 0.18}] $gr [expr {$yc + $w / 2 + 0.18}]
+proc chain {type x0 yc gates} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    lassign [chain_layout $x0 $gates] centres edges heights
+    foreach cx $centres h $heights {
+        rect $diff [expr {$cx - 0.15}] [expr {$yc - $h / 2}] [expr {$cx + 0.15}] [expr {$yc + $h / 2}]
+    }
+    foreach gate $gates left [lrange $centres 0 end-1] right [lrange $centres 1 end] edge $edges {
+        set w [lindex $gate 0]
+        rect $diff $left [expr {$yc - $w / 2}] $right [expr {$yc + $w / 2}]
+        rect poly [lindex $edge 0] [expr {$yc - $w / 2 - 0.18}] [lindex $edge 1] [expr {$yc + $w / 2 + 0.18}]
     }
     foreach cx $centres h $heights {
         rect $cont [expr {$cx - 0.08}] [expr {$yc - $h / 2 + 0.07}] [expr {$cx + 0.08}] [expr {$yc + $h / 2 - 0.07}]
@@ -105,7 +109,7 @@ proc chain {type x0 yc gates} {
 # trim legs: mirror PMOS then switch PMOS, from trim_leg.sch
 set leg_mirror {0.15 3.4}
 set leg_switch {0.3 0.13}
-set leg_nets {a {gate s_a r r_a} b {gate s_b r r_b}}
+set leg_nets {gate s r r}
 
 # Legs are stacked top to bottom as A0 B0 B1 A1 A2 B2 B3 A3 ... A23 between two dummies.
 # Every other leg is flipped, so that leg k of A and of B share one switch gate pad
@@ -131,13 +135,28 @@ proc dummy_leg {yc flipped} {
     rect m1 -0.85 [expr {$yc - 0.13}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + 0.13}]
 }
 
-# Draws both banks with the origin at the centre of leg A0's vdd contact; returns the
-# places of the nets that the level above wires to, as {net x y} rows.
-proc trim_bank {} {
-    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch
+# Draws both banks. The r tracks of A and B sit r_spread either side of x = 0 and the
+# mirror gate tracks gate_spread either side of the middle of the mirror gates, so that
+# they meet the columns of those nets with equal lengths. Trim lines run right to
+# trim_end. Returns the places of the nets that the level above wires to, as {net x y}.
+proc trim_bank {top r_spread gate_spread trim_end} {
+    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch origin
     set order {a b b a}
     set count 48
     set places {}
+    lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges
+    lassign $centres vdd_x tail_x r_x
+    lassign $edges mirror switch
+    set r_track(a) [expr {$r_x + 0.75}]
+    set r_track(b) [expr {$r_track(a) + 2 * $r_spread}]
+    set ox [expr {-($r_track(a) + $r_track(b)) / 2}]
+    set oy [expr {$top - $leg_dummy_pitch - 0.46}]
+    set origin [list $ox $oy]
+    set trim_end [expr {$trim_end - $ox}]
+    set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
+    set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
+    set gate_track(a) [expr {$mirror_x - $gate_spread}]
+    set gate_track(b) [expr {$mirror_x + $gate_spread}]
 
     # leg rows
     set yc 0.0
@@ -145,25 +164,15 @@ proc trim_bank {} {
         set y($i) $yc
         set yc [expr {$yc - ($i % 2 ? $leg_mirror_pitch : $leg_switch_pitch)}]
     }
-    set top [expr {$y(0) + $leg_dummy_pitch}]
-    set bottom [expr {$y([expr {$count - 1}]) - $leg_dummy_pitch}]
-    dummy_leg $top 0
-    dummy_leg $bottom 1
-
+    set last [expr {$count - 1}]
+    set high [expr {$y(0) + $leg_dummy_pitch}]
+    set low [expr {$y($last) - $leg_dummy_pitch}]
+    dummy_leg $high 0
+    dummy_leg $low 1
     for {set i 0} {$i < $count} {incr i} {
-        lassign [chain p 0 $y($i) [list $leg_mirror $leg_switch]] centres edges
-        set tail_x [lindex $centres 1]
+        chain p 0 $y($i) [list $leg_mirror $leg_switch]
         rect m1 [expr {$tail_x - 0.29}] [expr {$y($i) - 0.13}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.13}]
     }
-    lassign $centres vdd_x tail_x r_x
-    lassign $edges mirror switch
-    set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
-    set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
-    set gate_track(a) [expr {$mirror_x - 0.85}]
-    set gate_track(b) [expr {$mirror_x + 0.85}]
-    set r_track(a) [expr {$r_x + 0.75}]
-    set r_track(b) [expr {$r_x + 1.35}]
-    set trim_end [expr {$r_track(b) + 0.8}]
 
     # r of each leg to its own track; A's stubs run on to B's track, so that both load alike
     for {set i 0} {$i < $count} {incr i} {
@@ -175,20 +184,20 @@ proc trim_bank {} {
     # switch pads, one for each trim line, between leg k of A and of B
     for {set i 0} {$i < $count} {incr i 2} {
         set k [expr {$i / 2}]
-        set mid [expr {($y($i) + $y([expr {$i + 1}])) / 2}]
-        rect poly {*}[lindex $switch 0] $y([expr {$i + 1}]) {*}[lindex $switch 1] $y($i)
+        set j [expr {$i + 1}]
+        set mid [expr {($y($i) + $y($j)) / 2}]
+        rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
         poly_contact $switch_x $mid
         rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
-        lappend places [list trim_n$k $trim_end $mid]
+        lappend places [list trim_n$k [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
     }
 
     # mirror pads, shared by neighbours of one generator, and one more at each end
     set pads {}
-    for {set i 1} {$i < $count - 1} {incr i 2} {
+    for {set i 1} {$i < $last} {incr i 2} {
         set j [expr {$i + 1}]
         lappend pads [expr {($y($i) + $y($j)) / 2}] [list $y($i) $y($j)] [lindex $order [expr {$i % 4}]]
     }
-    set last [expr {$count - 1}]
     lappend pads [expr {$y(0) + $leg_mirror_pitch / 2}] $y(0) a
     lappend pads [expr {$y($last) - $leg_mirror_pitch / 2}] $y($last) a
     foreach {mid legs gen} $pads {
@@ -199,24 +208,27 @@ proc trim_bank {} {
         via 1 2 $gate_track($gen) $mid
     }
 
-    # tracks
-    set high [expr {$y(0) + $leg_mirror_pitch / 2 + 0.145}]
-    set low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
+    # tracks, which end at the top of the bank
+    set gate_low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
     foreach gen {a b} {
-        rect m2 [expr {$gate_track($gen) - 0.1}] $low [expr {$gate_track($gen) + 0.1}] $high
+        set gate_top [expr {$high + ($gen eq "a" ? 0.8 : 0.3)}]
+        rect m2 [expr {$gate_track($gen) - 0.1}] $gate_low [expr {$gate_track($gen) + 0.1}] [expr {$gate_top + 0.1}]
         rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.4}]
-        lappend places [list [dict get $leg_nets $gen gate] $gate_track($gen) $high]
-        lappend places [list [dict get $leg_nets $gen r] $r_track($gen) [expr {$y(0) + 0.3}]]
+        lappend places [list [net $gen [dict get $leg_nets gate]] [expr {$gate_track($gen) + $ox}] [expr {$gate_top + $oy}]]
+        lappend places [list [net $gen [dict get $leg_nets r]] [expr {$r_track($gen) + $ox}] [expr {$y(0) + 0.255 + $oy}]]
     }
 
     # vdd rail over the sources, on an n tap that runs the height of the bank
-    set rail_low [expr {$bottom - 0.13}]
-    set rail_high [expr {$top + 0.13}]
+    set rail_low [expr {$low - 0.13}]
+    set rail_high [expr {$high + 0.13}]
     rect nsd -0.80 $rail_low -0.50 $rail_high
     rect nsc -0.73 [expr {$rail_low + 0.07}] -0.57 [expr {$rail_high - 0.07}]
     rect m1 -0.85 $rail_low [expr {$vdd_x + 0.11}] $rail_high
-    rect nwell -1.05 [expr {$bottom - 0.46}] [expr {$r_x + 0.46}] [expr {$top + 0.46}]
-    lappend places [list vdd -0.25 [expr {$y(0) - $leg_switch_pitch / 2}]]
+    rect nwell -1.05 [expr {$low - 0.46}] [expr {$r_x + 0.46}] [expr {$high + 0.46}]
+    foreach end [list $low $high] {
+        lappend places [list vdd [expr {-0.85 + $ox}] [expr {$end + $oy}]]
+    }
+    set origin {0 0}
     return $places
 }
 
@@ -297,13 +309,9 @@ proc device {name} {
     error "no device $name"
 }
 
-# gap between the contacts of two fingers on either side of a gate
-proc finger_gap {w} {
-    expr {$w < 0.30 ? 0.14 : 0.11}
-}
-
 proc unit_width {w l fingers} {
-    expr {0.30 + $fingers * ($l + 0.16 + 2 * [finger_gap $w])}
+    lassign [chain_layout 0 [lrepeat $fingers [list $w $l]]] centres
+    expr {[lindex $centres end] + 0.15}
 }
 
 # The units of one row, left to right: {device generator fingers mirrored width}.
@@ -603,6 +611,67 @@ proc draw_columns {} {
     }
 }
 
+# capacitors from fog.sch: name w l top plate; the bottom plate is vss
+set capacitors {
+    C1 2    2    s
+    C2 10.5 10.5 r
+}
+
+# One MIM unit of w by l centred on x y, with its top plate on TopMetal1. The Vmim cuts
+# keep 0.36 inside the contact area, which is inset so that at least one fits. Returns
+# the x of the edge of the plate that faces the axis.
+proc mim_unit {x y w l} {
+    set inset [snap [expr {min(0.2, (min($w, $l) - 1.24) / 2)}]]
+    set px [expr {max($w / 2 - $inset, 0.82)}]
+    set py [expr {max($l / 2 - $inset, 0.82)}]
+    rect m5 [expr {$x - $w / 2 - 0.6}] [expr {$y - $l / 2 - 0.6}] [expr {$x + $w / 2 + 0.6}] [expr {$y + $l / 2 + 0.6}]
+    rect mimcap [expr {$x - $w / 2}] [expr {$y - $l / 2}] [expr {$x + $w / 2}] [expr {$y + $l / 2}]
+    rect m6 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
+    expr {$x > 0 ? $x - $px : $x + $px}
+}
+
+# A TopMetal1 tab from a plate edge to a TopVia1 on an island of Metal5, then Metal4,
+# turning to run at link, to the column of the net.
+proc mim_feed {edge y island link column} {
+    set side [expr {$island > $edge ? 1 : -1}]
+    rect m6 $edge [expr {$y - 0.82}] [expr {$island + $side * 0.82}] [expr {$y + 0.82}]
+    square m5 $island $y 0.31
+    square via5 $island $y 0.31
+    via 4 5 $island $y v
+    rect m4 [expr {$island - 0.1}] [expr {min($y, $link) - 0.1}] [expr {$island + 0.1}] [expr {max($y, $link) + 0.1}]
+    rect m4 [expr {min($island, $column) - 0.1}] [expr {$link - 0.1}] [expr {max($island, $column) + 0.145}] [expr {$link + 0.1}]
+    via 3 4 $column $link v
+}
+
+# The two halves of each generator's capacitor sit crosswise, A at top left and bottom
+# right. Each half feeds its plate from the side of the axis; the top pair is a mirror
+# image, and in the bottom pair the two feeds cross the axis on Metal4, one above the other.
+# Returns the middle and top of the quad and the x of its outer edges.
+proc mim_quad {local w l bottom} {
+    global wiring
+    set half [expr {$w * $l / 2.0}]
+    set uw [expr {floor(sqrt($half) * 100) / 100}]
+    set ul [expr {round($half / $uw * 100) / 100.0}]
+    set gap 6.0
+    set offset [expr {($uw + $gap) / 2}]
+    set island 1.7
+    set low [expr {$bottom + 0.6 + $ul / 2}]
+    set high [expr {$low + $ul + $gap}]
+    set feeds [list a -1 $high $high b 1 $high $high b -1 $low [expr {$low + 0.45}] a 1 $low [expr {$low - 0.45}]]
+    foreach {gen sx y link} $feeds {
+        set edge [mim_unit [expr {$sx * $offset}] $y $uw $ul]
+        set column [column_x [net $gen $local]]
+        mim_feed $edge $y [expr {$sx * $island}] $link $column
+        dict lappend wiring [net $gen $local] [list $column $link]
+    }
+    set outer [expr {$offset + $uw / 2 + 0.6}]
+    foreach sx {-1 1} {
+        rect m5 [expr {$sx * $outer}] [expr {$low - $ul / 2 - 0.6}] [expr {$sx * ($outer - 1.0)}] [expr {$high + $ul / 2 + 0.6}]
+    }
+    list [expr {($low + $high) / 2}] [expr {$high + $ul / 2 + 0.6}] $outer
+}
+
 load ftda_core
 set wiring {}
 set planned {}
@@ -632,6 +701,48 @@ dict for {net count} $channels {
 foreach row $planned {
     draw_row $row
 }
+
+# trim banks below the rows
+set bank [trim_bank -1.5 [expr {abs([column_x [net a r]])}] [expr {abs([column_x [net a [dict get $leg_nets gate]]])}] \
+    [expr {[dict get $supply_x vdd] + 0.4}]]
+foreach place $bank {
+    lassign $place name x y
+    if {[string match trim_n* $name]} {
+        label_on m1 $x $y $name
+    } elseif {$name eq "vdd"} {
+        set column [expr {-[dict get $supply_x vdd]}]
+        rect m1 $column [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+        via 1 3 $column $y h
+        dict lappend wiring vdd [list $column $y]
+    } else {
+        set column [column_x $name]
+        rect m2 [expr {min($x, $column) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $column) + 0.1}] [expr {$y + 0.1}]
+        via 2 3 $column $y h
+        dict lappend wiring $name [list $column $y]
+    }
+}
+
+# capacitors over the rows, R's quad below S's
+set quad_bottom 6.0
+foreach {name w l local} [lsort -stride 4 -index 1 -real -decreasing $capacitors] {
+    lassign [mim_quad $local $w $l $quad_bottom] middle top outer
+    foreach side {-1 1} {
+        set column [expr {$side * [dict get $supply_x vss]}]
+        rect m5 [expr {min($side * $outer, $column) - 0.3}] [expr {$middle - 0.5}] [expr {max($side * $outer, $column) + 0.3}] [expr {$middle + 0.5}]
+        via 3 5 $column $middle v
+        dict lappend wiring vss [list $column $middle]
+    }
+    set quad_bottom [expr {$top + 2.0}]
+}
+
 draw_columns
+
+# ports on the columns, at their top ends
+foreach name {in1_a in2_a in1_b in2_b y_a y_b r_a s_a r_b s_b vdd vss} {
+    set points [dict get $wiring $name]
+    set top [lindex [lsort -real -index 1 $points] end]
+    label_on m3 [lindex $top 0] [lindex $top 1] $name
+}
+
 gds write ftda_core.gds
 quit -noprompt
