@@ -2,6 +2,7 @@
 # Every file has a header line of column names and one row of numbers a line, in seconds.
 #   untrimmed  edges.txt    tin t_in1 t_in2 t_ya t_yb, rows at -20 and +20 ps
 #   offset     edges.txt    tin t_ya t_yb, rows at -10, 0 and +10 ps, optional code column
+#   core       edges.txt    tin t_ya t_yb, rows at -10, 0 and +10 ps, an edge not found as -1
 #   linearity  edges.txt    tin t_ya t_yb, rows from -30 to +30 ps, optional code column
 #   trimmed    edges.txt    tin code t_ya t_yb, rows at -20 and +20 ps for each of two codes
 #   function   wave.txt     time v(y_a) v(y_b), from wrdata with wr_singlescale and wr_vecnames
@@ -50,6 +51,19 @@ proc offset {} {
             figure input_ps_code[format %d [expr {round($code)}]] [measure::offset [measure::select $edges code $code] $points]
         }
     }
+}
+
+# The core deck presets each output edge to -1, so a missing edge is a negative time.
+proc core {} {
+    set edges [input edges.txt]
+    foreach name {t_ya t_yb} {
+        foreach tin [measure::column $edges tin] value [measure::column $edges $name] {
+            if {$value <= 0} {
+                error "no $name edge at tin = [format %g [expr {$tin * 1e12}]] ps"
+            }
+        }
+    }
+    figure offset_ps [measure::offset $edges {-10e-12 0.0 10e-12}]
 }
 
 # With a code column the error is the worse of the codes and the gain is their mean.
@@ -121,7 +135,7 @@ proc calibrate {} {
     figure lock_cycles [measure::lock_cycles [measure::column [input codes.txt] code]]
 }
 
-set benches {untrimmed offset linearity trimmed function calibrate}
+set benches {untrimmed offset core linearity trimmed function calibrate}
 if {[llength $argv] != 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh benches/post.tcl BENCH, with BENCH one of: $benches"
     exit 2

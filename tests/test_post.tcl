@@ -72,6 +72,21 @@ test post_offset {
     near [dict get $figures input_ps_code24] -3.0 1e-4
 }
 
+# tout = 64 (tin - 0.25 ps), so both edges coincide at +0.25 ps
+test post_core {
+    set figures [figures_of [run_post core measure_core] {offset_ps}]
+    near [dict get $figures offset_ps] 0.25 1e-6
+}
+
+test post_core_missing_edge {
+    lassign [run_post core measure_core_missing] code figures errors
+    same $code 1
+    same $figures {}
+    if {![string match "*no t_yb edge at tin = 10 ps*" $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
 # a bow of 1 ps (tin / 10 ps)^2 leaves 2 ps over 2560 ps in the 20 ps window and 5 ps over 3840 ps in the 30 ps one
 test post_linearity {
     set figures [figures_of [run_post linearity measure_linearity] {error_pct error30_pct gain}]
