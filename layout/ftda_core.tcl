@@ -97,8 +97,9 @@ proc chain {type x0 yc gates} {
     }
     foreach gate $gates left [lrange $centres 0 end-1] right [lrange $centres 1 end] edge $edges {
         set w [lindex $gate 0]
-        rect $diff $left [expr {$yc - $w / 2}] $right [expr {$yc + $w / 2}]
-        rect poly [lindex $edge 0] [expr {$yc - $w / 2 - 0.18}] [lindex $edge 1] [expr {$yc + $w / 2 + 0.18}]
+        set bottom [snap [expr {$yc - $w / 2}]]
+        rect $diff $left $bottom $right [expr {$bottom + $w}]
+        rect poly [lindex $edge 0] [expr {$bottom - 0.18}] [lindex $edge 1] [expr {$bottom + $w + 0.18}]
     }
     foreach cx $centres h $heights {
         rect $cont [expr {$cx - 0.08}] [expr {$yc - $h / 2 + 0.07}] [expr {$cx + 0.08}] [expr {$yc + $h / 2 - 0.07}]
@@ -116,7 +117,7 @@ set leg_nets {gate s r r}
 # (trim_n k) and neighbours of one generator share one mirror gate pad.
 set leg_switch_pitch 0.86
 set leg_mirror_pitch 0.86
-set leg_dummy_pitch 1.1
+set leg_dummy_pitch 2.0
 
 # A dummy has every terminal on one metal plate, tied to vdd by the rail.
 proc dummy_leg {yc flipped} {
@@ -380,86 +381,168 @@ proc local_of {net} {
     list $gen $local
 }
 
-# Tracks of a channel, nearest the devices first: supplies, then A's nets, then B's in the
-# reverse order, so that each pair sits mirrored about the middle of the channel.
-proc track_order {nets} {
-    set supplies {}
-    set pairs {}
-    foreach net $nets {
-        lassign [local_of $net] gen local
-        if {$gen eq "-"} {
-            lappend supplies $net
-        } elseif {$local ni $pairs} {
-            lappend pairs $local
-        }
-    }
-    set ranked [lsort -command {apply {{x y} {
-        set i [lsearch $::column_nets $x]
-        set j [lsearch $::column_nets $y]
-        if {$i < 0} {set i 999}
-        if {$j < 0} {set j 999}
-        expr {$i != $j ? $i - $j : [string compare $x $y]}
-    }}} $pairs]
-    set a [lmap local $ranked {net a $local}]
-    set b [lmap local [lreverse $ranked] {net b $local}]
-    concat [lsort $supplies] [lmap n $a {expr {$n in $nets ? $n : [continue]}}] \
-        [lmap n $b {expr {$n in $nets ? $n : [continue]}}]
-}
-
 set track_pitch 0.44
 set column_pitch 0.48
 
-# Plans a row from its bottom edge: places the units and its tracks, and returns a dict.
+proc rank {local} {
+    set k [lsearch $::column_nets $local]
+    expr {$k < 0 ? 999 : $k}
+}
+
+# Tracks of a channel, nearest the devices first: supplies, then the pairs of nets that
+# stay each on its own side of the axis, A on the left and B on the right of one track,
+# then the pairs that cross it, on two tracks nested about the middle of the crossing
+# group. That group lies between two guard tracks on the rail's net, so that A's track
+# and B's see alike neighbours. Which of them lies nearer the devices is chosen net by
+# net, to even out the count over the channels so far.
+set nearer {}
+
+proc assign_tracks {extents channel} {
+    global nearer
+    set supplies {}
+    set shared {}
+    set crossing {}
+    dict for {key span} $extents {
+        lassign $key which net
+        if {$which ne $channel} {
+            continue
+        }
+        lassign [local_of $net] gen local
+        if {$gen eq "-"} {
+            lappend supplies [list $net]
+            continue
+        }
+        set a [net a $local]
+        set b [net b $local]
+        set alone [expr {![dict exists $extents [list $channel $a]] || ![dict exists $extents [list $channel $b]]}]
+        if {!$alone && [lindex [dict get $extents [list $channel $a]] 1] < -0.31} {
+            if {[list $a $b] ni $shared} {
+                lappend shared [list $a $b]
+            }
+        } elseif {$local ni $crossing} {
+            lappend crossing $local
+        }
+    }
+    set by_rank {apply {{i j} {expr {[rank $i] != [rank $j] ? [rank $i] - [rank $j] : [string compare $i $j]}}}}
+    set shared [lsort -command $by_rank -index 1 [lmap pair $shared {list $pair [lindex [local_of [lindex $pair 0]] 1]}]]
+    set near {}
+    set far {}
+    foreach local [lsort -command $by_rank $crossing] {
+        set first [expr {[dict exists $nearer $local] && [dict get $nearer $local] > 0 ? "b" : "a"}]
+        set second [expr {$first eq "a" ? "b" : "a"}]
+        dict incr nearer $local [expr {$first eq "a" ? 1 : -1}]
+        foreach gen [list $first $second] list {near far} {
+            if {[dict exists $extents [list $channel [net $gen $local]]]} {
+                lappend $list [list [net $gen $local]]
+            }
+        }
+    }
+    set guarded [expr {[llength $near] ? [list guard {*}$near {*}[lreverse $far] guard] : {}}]
+    concat [lsort $supplies] [lmap pair $shared {lindex $pair 0}] $guarded
+}
+
+# Plans a row from its bottom edge: places the units, finds the extent of each track and
+# gives it a height, and returns a dict.
 proc plan_row {type entries bottom} {
     global track_pitch
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
     set units [row_units $entries]
     set width [expr {([llength $units] - 1) * 0.6}]
-    set height 0.30
+    set high 0.30
+    set low 999
     foreach unit $units {
         lassign $unit name gen fingers mirrored wf l
         set width [expr {$width + [unit_width $wf $l $fingers]}]
-        set height [expr {max($height, $wf)}]
+        set high [expr {max($high, $wf)}]
+        set low [expr {min($low, max(0.30, $wf))}]
     }
+
+    # units and pins
     set x [expr {-$width / 2}]
     set placed {}
-    set sd {}
-    set gates {}
+    set pins {}
     foreach unit $units {
         lassign $unit name gen fingers mirrored wf l
         lassign [unit_nets $unit $rail] contacts gate
+        lassign [chain_layout [snap $x] [lrepeat $fingers [list $wf $l]]] centres edges
         lappend placed [list $unit [snap $x] $contacts $gate]
         set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
-        foreach net $contacts {
-            if {$net ne $rail && $net ni $sd} {
-                lappend sd $net
+        foreach net $contacts cx $centres {
+            if {$net ne $rail} {
+                dict lappend pins [list sd $net] $cx
             }
         }
-        if {$name ne "dummy" && $gate ni $gates} {
-            lappend gates $gate
+        if {$name ne "dummy"} {
+            set gx [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
+            dict lappend pins [list gates $gate] $gx
         }
     }
-    set sd [track_order $sd]
-    set gates [track_order $gates]
 
-    set rail_y [snap [expr {$bottom + 0.3}]]
-    set y [expr {$rail_y + 0.54 + [llength $sd] * $track_pitch}]
-    set sd_y {}
-    foreach net $sd {
-        set y [expr {$y - $track_pitch}]
-        dict set sd_y $net [snap $y]
+    # Each track reaches its pins and its column. The tracks of a pair of nets take the
+    # union of their extents, mirrored, so that A and B carry the same length of wire.
+    set extents {}
+    dict for {key xs} $pins {
+        lassign $key channel net
+        set column [column_x $net]
+        if {[lindex [local_of $net] 0] eq "-"} {
+            lappend xs -$column $column
+        } elseif {$column ne ""} {
+            lappend xs $column
+        }
+        dict set extents $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set above [expr {[llength $sd] ? [lindex [dict values $sd_y] 0] + 0.145 : $rail_y + 0.2}]
-    set yc [snap [expr {$above + 0.3 + $height / 2}]]
-    set y [expr {$yc + $height / 2 + 0.47 + 0.35}]
-    set gate_y {}
-    foreach net $gates {
-        dict set gate_y $net [snap $y]
+    set mirrored {}
+    dict for {key span} $extents {
+        lassign $key channel net
+        lassign [local_of $net] gen local
+        if {$gen ne "-"} {
+            set other [list $channel [net [expr {$gen eq "a" ? "b" : "a"}] $local]]
+            if {[dict exists $extents $other]} {
+                lassign [dict get $extents $other] left right
+                set span [list [expr {min([lindex $span 0], -$right)}] [expr {max([lindex $span 1], -$left)}]]
+            }
+        }
+        lassign $span left right
+        if {$right - $left < 0.45} {
+            set middle [expr {($left + $right) / 2}]
+            set span [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]]
+        }
+        dict set mirrored $key $span
+    }
+
+    # tracks: the strips reach down to the first ones, which lie under the devices
+    set sd_slots [assign_tracks $mirrored sd]
+    set gate_slots [assign_tracks $mirrored gates]
+    set rail_y [snap [expr {$bottom + 0.3}]]
+    set count [llength $sd_slots]
+    set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $rail_y + 0.54 + ($count - 1) * $track_pitch + 0.165 - $low / 2)}]]
+    set tracks {}
+    set y [expr {$yc + $low / 2 - 0.165}]
+    set guards {}
+    foreach slot $sd_slots {
+        foreach net $slot {
+            if {$net eq "guard"} {
+                lappend guards [snap $y]
+            } else {
+                dict set tracks [list sd $net] [snap $y]
+            }
+        }
+        set y [expr {$y - $track_pitch}]
+    }
+    set y [expr {$yc + $high / 2 + 0.47 + 0.35}]
+    foreach slot $gate_slots {
+        foreach net $slot {
+            if {$net eq "guard"} {
+                lappend guards [snap $y]
+            } else {
+                dict set tracks [list gates $net] [snap $y]
+            }
+        }
         set y [expr {$y + $track_pitch}]
     }
     set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
-    dict create type $type rail $rail units $placed width $width height $height \
-        bottom $bottom rail_y $rail_y yc $yc sd $sd_y gates $gate_y top $top
+    dict create type $type rail $rail units $placed width $width height $high \
+        bottom $bottom rail_y $rail_y yc $yc tracks $tracks guards $guards extents $mirrored top $top
 }
 
 set column_start 0.4
@@ -478,10 +561,11 @@ proc column_x {net} {
     expr {($gen eq "a" ? -1 : 1) * ($column_start + $k * $column_pitch)}
 }
 
-proc draw_unit {type x yc unit contacts rail row} {
+proc draw_unit {type x yc unit contacts gate rail row} {
     lassign $unit name gen fingers mirrored wf l
     lassign [chain $type $x $yc [lrepeat $fingers [list $wf $l]]] centres edges
-    set ytop [expr {$yc + max(0.30, $wf) / 2}]
+    set h [expr {max(0.30, $wf)}]
+    set ytop [expr {$yc + $h / 2}]
     set bar [expr {$ytop + 0.32}]
     set centers {}
     foreach edge $edges {
@@ -496,25 +580,30 @@ proc draw_unit {type x yc unit contacts rail row} {
         [expr {max($last + 0.15, [lindex $edges end 1])}] [expr {$bar + 0.15}]
     rect m1 [expr {$first - 0.08}] [expr {$bar - 0.13}] [expr {$last + 0.08}] [expr {$bar + 0.13}]
 
-    set pins {}
+    # strips down to the rail or to a track
+    set tracks [dict get $row tracks]
     foreach cx $centres net $contacts {
         set top [expr {$name eq "dummy" ? $bar + 0.13 : $ytop - 0.02}]
         if {$net eq $rail} {
             rect m1 [expr {$cx - 0.11}] [dict get $row rail_y] [expr {$cx + 0.11}] $top
         } else {
-            set y [dict get $row sd $net]
-            rect m1 [expr {$cx - 0.11}] [expr {$y - 0.145}] [expr {$cx + 0.11}] $top
+            set y [dict get $tracks [list sd $net]]
+            rect m1 [expr {$cx - 0.11}] [expr {min($y - 0.145, $yc - $h / 2 + 0.02, $top - 0.41)}] [expr {$cx + 0.11}] $top
             via 1 2 $cx $y v
-            lappend pins sd $net $cx
         }
     }
+
+    # the gate up to its track, or a dummy's gate to its own strips
     if {$name eq "dummy"} {
         rect m1 [expr {[lindex $centres 0] - 0.11}] [expr {$bar - 0.13}] [expr {[lindex $centres end] + 0.11}] [expr {$bar + 0.13}]
+    } else {
+        set gx [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
+        set y [dict get $tracks [list gates $gate]]
+        rect m1 [expr {$gx - 0.11}] [expr {$bar - 0.13}] [expr {$gx + 0.11}] [expr {$y + 0.145}]
+        via 1 2 $gx $y v
     }
-    list $pins [expr {($first + $last) / 2}] [expr {$bar - 0.13}]
 }
 
-# track extents, as {channel net} -> {low high}
 proc draw_row {row} {
     global supply_x wiring
     set type [dict get $row type]
@@ -537,56 +626,30 @@ proc draw_row {row} {
         rect nwell [expr {-$half - 0.31}] [expr {$ry - 0.46}] [expr {$half + 0.31}] [expr {$yc + [dict get $row height] / 2 + 0.31}]
     }
 
-    # units, their strips to the tracks below and their gates up to the tracks above
-    set reach {}
     foreach placed [dict get $row units] {
         lassign $placed unit x contacts gate
-        lassign [draw_unit $type $x $yc $unit $contacts $rail $row] pins gx gy
-        foreach {kind net px} $pins {
-            dict lappend reach [list sd $net] $px
-        }
-        if {[lindex $unit 0] ne "dummy"} {
-            set ty [dict get $row gates $gate]
-            rect m1 [expr {$gx - 0.11}] $gy [expr {$gx + 0.11}] [expr {$ty + 0.145}]
-            via 1 2 $gx $ty v
-            dict lappend reach [list gates $gate] $gx
-        }
+        draw_unit $type $x $yc $unit $contacts $gate $rail $row
     }
 
-    # Each track reaches its pins and its column. The tracks of a pair of nets take the
-    # union of their extents, mirrored, so that A and B carry the same length of wire.
-    set extent {}
-    dict for {key xs} $reach {
-        lassign $key channel net
-        set column [column_x $net]
-        if {[lindex [local_of $net] 0] eq "-"} {
-            set xs [list {*}$xs [expr {-abs($column)}] [expr {abs($column)}]]
-        } elseif {$column ne ""} {
-            lappend xs $column
+    # tracks, and the vias up to the columns
+    set edge [dict get $supply_x $rail]
+    foreach y [dict get $row guards] {
+        rect m2 [expr {-$edge - 0.145}] [expr {$y - 0.1}] [expr {$edge + 0.145}] [expr {$y + 0.1}]
+        foreach x [list -$edge $edge] {
+            via 2 3 $x $y h
+            dict lappend wiring $rail [list $x $y]
         }
-        dict set extent $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    dict for {key span} $extent {
+    dict for {key span} [dict get $row extents] {
         lassign $key channel net
-        lassign [local_of $net] gen local
-        if {$gen ne "-"} {
-            set other [net [expr {$gen eq "a" ? "b" : "a"}] $local]
-            if {[dict exists $extent [list $channel $other]]} {
-                lassign [dict get $extent [list $channel $other]] low high
-                set span [list [expr {min([lindex $span 0], -$high)}] [expr {max([lindex $span 1], -$low)}]]
-            }
-        }
-        if {[lindex $span 1] - [lindex $span 0] < 0.45} {
-            set middle [expr {([lindex $span 0] + [lindex $span 1]) / 2}]
-            set span [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]]
-        }
-        set y [dict get $row $channel $net]
-        rect m2 [expr {[lindex $span 0] - 0.145}] [expr {$y - 0.1}] [expr {[lindex $span 1] + 0.145}] [expr {$y + 0.1}]
+        lassign $span left right
+        set y [dict get $row tracks $key]
+        rect m2 [expr {$left - 0.145}] [expr {$y - 0.1}] [expr {$right + 0.145}] [expr {$y + 0.1}]
         set column [column_x $net]
         if {$column eq ""} {
             continue
         }
-        set xs [expr {$gen eq "-" ? [list -$column $column] : [list $column]}]
+        set xs [expr {[lindex [local_of $net] 0] eq "-" ? [list -$column $column] : [list $column]}]
         foreach x $xs {
             via 2 3 $x $y h
             dict lappend wiring $net [list $x $y]
@@ -676,20 +739,27 @@ load ftda_core
 set wiring {}
 set planned {}
 set bottom 0.0
+set widest 0
+foreach spec $rows {
+    set width [expr {-0.6}]
+    foreach unit [row_units [lrange $spec 1 end]] {
+        lassign $unit name gen fingers mirrored wf l
+        set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
+    }
+    set widest [expr {max($widest, $width)}]
+}
+set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
+
 foreach spec $rows {
     set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
     lappend planned $row
     set bottom [dict get $row top]
 }
-set widest [tcl::mathfunc::max {*}[lmap row $planned {dict get $row width}]]
-set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
 
 set channels {}
 foreach row $planned {
-    foreach channel {sd gates} {
-        foreach net [dict keys [dict get $row $channel]] {
-            dict incr channels $net
-        }
+    foreach key [dict keys [dict get $row extents]] {
+        dict incr channels [lindex $key 1]
     }
 }
 dict for {net count} $channels {
