@@ -382,7 +382,7 @@ proc local_of {net} {
 }
 
 set track_pitch 0.44
-set column_pitch 0.48
+set column_pitch 0.8
 
 proc rank {local} {
     set k [lsearch $::column_nets $local]
