@@ -19,10 +19,9 @@ xdrive2_a in2_a src2 vdd 0 sg13g2_inv_1
 xdrive1_b in1_b src1 vdd 0 sg13g2_inv_1
 xdrive2_b in2_b src2 vdd 0 sg13g2_inv_1
 
-xcore in1_a in2_a in1_b in2_b y_a y_b r_a s_a r_b s_b trim_n0 trim_n1 trim_n2 trim_n3
-+ trim_n4 trim_n5 trim_n6 trim_n7 trim_n8 trim_n9 trim_n10 trim_n11 trim_n12 trim_n13
-+ trim_n14 trim_n15 trim_n16 trim_n17 trim_n18 trim_n19 trim_n20 trim_n21 trim_n22
-+ trim_n23 vdd 0 ftda_core
+xcore in1_a in2_a in1_b in2_b y_a y_b trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5
++ trim_n6 trim_n7 trim_n8 trim_n9 trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15
++ trim_n16 trim_n17 trim_n18 trim_n19 trim_n20 trim_n21 trim_n22 trim_n23 vdd 0 ftda_core
 
 * each output drives a kit inverter and a wire
 xload_a load_a y_a vdd 0 sg13g2_inv_1

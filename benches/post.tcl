@@ -64,6 +64,7 @@ proc core {} {
         }
     }
     figure offset_ps [measure::offset $edges {-10e-12 0.0 10e-12}]
+    figure gain [measure::gain $edges -10e-12 10e-12]
 }
 
 # With a code column the error is the worse of the codes and the gain is their mean.

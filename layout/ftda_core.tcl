@@ -11,12 +11,18 @@ proc snap {value} {
     expr {round($value * 200.0) / 200.0}
 }
 
-# the bank is drawn in its own coordinates, shifted by origin
+# The banks are drawn in their own coordinates, shifted by origin. B's half of the core
+# is A's half turned about the origin, drawn by the same code with turned set.
 set origin {0 0}
+set turned 0
 
 proc rect {layer x1 y1 x2 y2} {
     lassign $::origin ox oy
-    box values [snap [expr {$x1 + $ox}]] [snap [expr {$y1 + $oy}]] [snap [expr {$x2 + $ox}]] [snap [expr {$y2 + $oy}]]
+    set box [lmap value [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {snap $value}]
+    if {$::turned} {
+        set box [lmap value [list [lindex $box 2] [lindex $box 3] [lindex $box 0] [lindex $box 1]] {expr {-$value}}]
+    }
+    box values {*}$box
     paint $layer
 }
 
@@ -112,12 +118,12 @@ set leg_mirror {0.15 3.4}
 set leg_switch {0.3 0.13}
 set leg_nets {gate s r r}
 
-# Legs are stacked top to bottom as A0 B0 B1 A1 A2 B2 B3 A3 ... A23 between two dummies.
-# Every other leg is flipped, so that leg k of A and of B share one switch gate pad
-# (trim_n k) and neighbours of one generator share one mirror gate pad.
+# Each half of the core holds 24 legs, stacked top to bottom as A B B A ... A between two
+# dummies. Every other leg is flipped, so that leg k of A and of B share one switch gate
+# pad (trim_n k) and neighbours of one generator share one mirror gate pad.
 set leg_switch_pitch 0.86
 set leg_mirror_pitch 0.86
-set leg_dummy_pitch 2.0
+set leg_dummy_pitch 1.1
 
 # A dummy has every terminal on one metal plate, tied to vdd by the rail.
 proc dummy_leg {yc flipped} {
@@ -136,30 +142,32 @@ proc dummy_leg {yc flipped} {
     rect m1 -0.85 [expr {$yc - 0.13}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + 0.13}]
 }
 
-# Draws both banks. The r tracks of A and B sit r_spread either side of x = 0 and the
-# mirror gate tracks gate_spread either side of the middle of the mirror gates, so that
-# they meet the columns of those nets with equal lengths. Trim lines run right to
-# trim_end. Returns the places of the nets that the level above wires to, as {net x y}.
-proc trim_bank {top r_spread gate_spread trim_end} {
+# Draws the legs of one half with its lowest edge at bottom, its r tracks at the x of the
+# columns of r and its even trim lines running right to trim_end. The turned half holds
+# the odd ones, so that at every even code the legs that are on sit point-symmetric.
+# Returns the places where the level above wires to it, as {net x y}.
+proc bank_half {bottom trim_end} {
     global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch origin
     set order {a b b a}
-    set count 48
+    set count 24
     set places {}
     lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges
     lassign $centres vdd_x tail_x r_x
     lassign $edges mirror switch
-    set r_track(a) [expr {$r_x + 0.75}]
-    set r_track(b) [expr {$r_track(a) + 2 * $r_spread}]
-    set ox [expr {-($r_track(a) + $r_track(b)) / 2}]
-    set oy [expr {$top - $leg_dummy_pitch - 0.46}]
-    set origin [list $ox $oy]
-    set trim_end [expr {$trim_end - $ox}]
+    foreach gen {a b} {
+        set r_column($gen) [column_x [net $gen [dict get $leg_nets r]]]
+    }
+    set ox [expr {min($r_column(a), $r_column(b)) - 0.75 - $r_x}]
+    foreach gen {a b} {
+        set r_track($gen) [expr {$r_column($gen) - $ox}]
+    }
+    set far [expr {max($r_track(a), $r_track(b))}]
     set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
     set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
-    set gate_track(a) [expr {$mirror_x - $gate_spread}]
-    set gate_track(b) [expr {$mirror_x + $gate_spread}]
+    set gate_track(a) [expr {$mirror_x - 0.85}]
+    set gate_track(b) [expr {$mirror_x + 0.85}]
 
-    # leg rows
+    # leg rows, in the bank's own coordinates from the first leg down
     set yc 0.0
     for {set i 0} {$i < $count} {incr i} {
         set y($i) $yc
@@ -168,6 +176,8 @@ proc trim_bank {top r_spread gate_spread trim_end} {
     set last [expr {$count - 1}]
     set high [expr {$y(0) + $leg_dummy_pitch}]
     set low [expr {$y($last) - $leg_dummy_pitch}]
+    set oy [expr {$bottom - $low + 0.46}]
+    set origin [list $ox $oy]
     dummy_leg $high 0
     dummy_leg $low 1
     for {set i 0} {$i < $count} {incr i} {
@@ -175,22 +185,22 @@ proc trim_bank {top r_spread gate_spread trim_end} {
         rect m1 [expr {$tail_x - 0.29}] [expr {$y($i) - 0.13}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.13}]
     }
 
-    # r of each leg to its own track; A's stubs run on to B's track, so that both load alike
+    # r of each leg to its own track
     for {set i 0} {$i < $count} {incr i} {
         set gen [lindex $order [expr {$i % 4}]]
-        rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track(b) + 0.145}] [expr {$y($i) + 0.13}]
+        rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track($gen) + 0.145}] [expr {$y($i) + 0.13}]
         via 1 2 $r_track($gen) $y($i)
     }
 
     # switch pads, one for each trim line, between leg k of A and of B
+    set trim_end [expr {$trim_end - $ox}]
     for {set i 0} {$i < $count} {incr i 2} {
-        set k [expr {$i / 2}]
         set j [expr {$i + 1}]
         set mid [expr {($y($i) + $y($j)) / 2}]
         rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
         poly_contact $switch_x $mid
         rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
-        lappend places [list trim_n$k [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
+        lappend places [list trim_n$i [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
     }
 
     # mirror pads, shared by neighbours of one generator, and one more at each end
@@ -209,7 +219,8 @@ proc trim_bank {top r_spread gate_spread trim_end} {
         via 1 2 $gate_track($gen) $mid
     }
 
-    # tracks, which end at the top of the bank
+    # Tracks end above the top dummy. A's gate track ends higher, so that the link from it
+    # can pass over the end of B's.
     set gate_low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
     foreach gen {a b} {
         set gate_top [expr {$high + ($gen eq "a" ? 0.8 : 0.3)}]
@@ -230,23 +241,25 @@ proc trim_bank {top r_spread gate_spread trim_end} {
         lappend places [list vdd [expr {-0.85 + $ox}] [expr {$end + $oy}]]
     }
     set origin {0 0}
+    lappend places [list top 0 [expr {$high + 0.46 + $oy}]]
     return $places
 }
 
-# generator devices from fog.sch: name type w l fingers drain gate source
+# generator devices from fog.sch: name type w l fingers drain gate source; a device that is
+# split four ways has a multiple of four fingers
 set devices {
-    M1  n 1.5  1    2 n1x  in1  vss
+    M1  n 1.5  1    4 n1x  in1  vss
     M2  n 12   0.13 8 sd   r    n1x
     M3  p 0.5  0.13 1 sd   in1  vdd
     M4  p 0.5  0.13 1 sd   r    vdd
     M5  n 4    0.13 4 n2x  in2  vss
-    M6  n 1.6  1    2 r    shi  n2x
+    M6  n 1.6  1    4 r    shi  n2x
     M7  n 0.33 4.5  2 r    vdd  n2x
     M8  p 0.5  0.13 1 r    in2  vdd
     M9  p 5    0.13 4 shin s    vdd
     M10 n 0.15 6    1 shin vdd  vss
     M11 p 0.5  0.13 2 shi  shin vdd
-    M12 n 2    0.13 2 shi  shin vss
+    M12 n 2    0.13 4 shi  shin vss
     M13 p 20   0.13 8 sd   s    vdd
     M14 p 0.15 3.4  1 r    s    vdd
     M15 n 1    0.13 1 sh_n s    vss
@@ -269,24 +282,35 @@ set devices {
     M32 p 3    0.13 2 y    y_b  vdd
 }
 
-# Rows from the bottom up: the type, then the left half from its outer end to the centre.
-# The right half is the mirror image. A device marked a or b is matched: each generator
-# has half of its fingers in each half, so that the row reads A B B A for it. A device
-# marked home sits whole in its own generator's half, A on the left and B on the right.
-set rows {
-    {n {M2 a} {M2 b}}
-    {n {M1 a} {M5 a} {M5 b} {M1 b}}
-    {n {M6 a} {M7 a} {M7 b} {M6 b}}
-    {n {M19 home} {M17 home} {M15 home} {M10 home} {M12 a} {M12 b}}
-    {n {M31 home} {M29 home} {M24 home} {M23 home} {M22 home} {M21 home}}
-    {p {M20 home} {M18 home} {M16 home} {M14 home} {M8 home} {M4 home} {M3 home}}
-    {p {M13 a} {M13 b}}
-    {p {M9 a} {M11 a} {M11 b} {M9 b}}
-    {p {M32 home} {M30 home} {M28 home} {M27 home} {M26 home} {M25 home}}
+# capacitors from fog.sch: name w l top plate; the bottom plate is vss
+set capacitors {
+    C1 2    2    s
+    C2 10.5 10.5 r
 }
 
-# vertical wires of the generator nets, A's left of the axis and B's right, nearest first
-set column_nets {r s in1 in2 y shi shin n1x n2x sh sh_n r_n x_n y_b}
+# Rows of A's half from the axis outwards; B's half is the same turned about the origin.
+# abba puts a quarter of the device in each of A B B A here, so that with the turned
+# copy, which reads B A A B, each generator has four units around a common centre. ab
+# puts half of each generator's device in A B, for devices too narrow to cut in four,
+# and home puts A's whole device here and B's in the turned copy. flip puts the drain
+# first. The detector next to the axis keeps shin short, since the gain falls fast with
+# the load on that node.
+set rows {
+    {p {M11 ab} {M9 abba}}
+    {n {M12 abba} {M10 home flip}}
+    {n {M7 ab} {M6 abba} {M5 abba}}
+    {n {M1 abba} {M2 abba}}
+    {p {M14 home} {M16 home} {M3 home} {M13 abba} {M4 home} {M8 home}}
+    {n {M19 home} {M15 home} {M17 home} {M21 home} {M22 home} {M23 home} {M24 home} {M29 home} {M31 home}}
+    {p {M18 home} {M20 home} {M25 home} {M26 home} {M27 home} {M28 home} {M30 home} {M32 home}}
+}
+
+# Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
+# B's left of it.
+set column_nets {shin shi n1x n2x r s in1 in2 sh sh_n r_n x_n y_b y}
+set column_start 0.4
+set column_pitch 0.8
+set track_pitch 0.44
 
 # fog B takes its inputs crossed, and sd is joined to s at this level
 proc net {gen local} {
@@ -298,72 +322,6 @@ proc net {gen local} {
         return [dict get {in1 in2_b in2 in1_b} $local]
     }
     return ${local}_$gen
-}
-
-proc device {name} {
-    global devices
-    foreach {device type w l fingers drain gate source} $devices {
-        if {$device eq $name} {
-            return [list $type $w $l $fingers $drain $gate $source]
-        }
-    }
-    error "no device $name"
-}
-
-proc unit_width {w l fingers} {
-    lassign [chain_layout 0 [lrepeat $fingers [list $w $l]]] centres
-    expr {[lindex $centres end] + 0.15}
-}
-
-# The units of one row, left to right: {device generator fingers mirrored width}.
-# A dummy is the device "dummy" with the finger of its neighbour.
-proc row_units {entries} {
-    set left {}
-    foreach entry $entries {
-        lassign $entry name kind
-        lassign [device $name] type w l fingers
-        if {$kind eq "home"} {
-            lappend left [list $name a $fingers $kind]
-        } else {
-            if {$fingers % 2} {
-                error "$name has an odd number of fingers and can't be split A B B A"
-            }
-            lappend left [list $name $kind [expr {$fingers / 2}] $kind]
-        }
-    }
-    set units {}
-    foreach half {left right} {
-        set list [expr {$half eq "left" ? $left : [lreverse $left]}]
-        foreach entry $list {
-            lassign $entry name gen fingers kind
-            if {$half eq "right" && $kind eq "home"} {
-                set gen b
-            }
-            lassign [device $name] type w l total
-            set wf [expr {double($w) / $total}]
-            lappend units [list $name $gen $fingers [expr {$half eq "right"}] $wf $l]
-        }
-    }
-    lassign [lindex $units 0] name gen fingers mirrored wf l
-    set dummy [list dummy - 1 0 $wf $l]
-    list $dummy {*}$units [lreplace $dummy 3 3 1]
-}
-
-# contact and gate nets of a unit, as {contact nets} gate
-proc unit_nets {unit rail} {
-    lassign $unit name gen fingers mirrored
-    if {$name eq "dummy"} {
-        return [list [lrepeat [expr {$fingers + 1}] $rail] $rail]
-    }
-    lassign [device $name] type w l total drain gate source
-    set contacts {}
-    for {set i 0} {$i <= $fingers} {incr i} {
-        lappend contacts [net $gen [expr {$i % 2 ? $drain : $source}]]
-    }
-    if {$mirrored} {
-        set contacts [lreverse $contacts]
-    }
-    list $contacts [net $gen $gate]
 }
 
 proc local_of {net} {
@@ -381,64 +339,101 @@ proc local_of {net} {
     list $gen $local
 }
 
-set track_pitch 0.44
-set column_pitch 0.8
-
-proc rank {local} {
-    set k [lsearch $::column_nets $local]
-    expr {$k < 0 ? 999 : $k}
+# x of the vertical wire of a net, or "" for a net that needs none; supplies have one at
+# each side
+proc column_x {net} {
+    global column_nets column_start column_pitch supply_x
+    lassign [local_of $net] gen local
+    if {$gen eq "-"} {
+        return [dict get $supply_x $net]
+    }
+    set k [lsearch $column_nets $local]
+    if {$k < 0} {
+        return ""
+    }
+    expr {($gen eq "a" ? 1 : -1) * ($column_start + $k * $column_pitch)}
 }
 
-# Tracks of a channel, nearest the devices first: supplies, then the pairs of nets that
-# stay each on its own side of the axis, A on the left and B on the right of one track,
-# then the pairs that cross it, on two tracks nested about the middle of the crossing
-# group. That group lies between two guard tracks on the rail's net, so that A's track
-# and B's see alike neighbours. Which of them lies nearer the devices is chosen net by
-# net, to even out the count over the channels so far.
-set nearer {}
+proc device {name} {
+    global devices
+    foreach {device type w l fingers drain gate source} $devices {
+        if {$device eq $name} {
+            return [list $type $w $l $fingers $drain $gate $source]
+        }
+    }
+    error "no device $name"
+}
 
+proc unit_width {w l fingers} {
+    lassign [chain_layout 0 [lrepeat $fingers [list $w $l]]] centres
+    expr {[lindex $centres end] + 0.15}
+}
+
+# The units of one row, left to right, as {device generator fingers finger_width l flipped},
+# with
+# a dummy at each end that copies the finger of its neighbour.
+proc row_units {entries} {
+    set units {}
+    foreach entry $entries {
+        lassign $entry name kind flip
+        lassign [device $name] type w l fingers
+        set parts [dict get {abba 4 ab 2 home 1} $kind]
+        if {$fingers % $parts} {
+            error "$name has $fingers fingers, which do not split into $parts"
+        }
+        set wf [expr {double($w) / $fingers}]
+        foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
+            lappend units [list $name $gen [expr {$fingers / $parts}] $wf $l [expr {$flip ne ""}]]
+        }
+    }
+    set left [list dummy - 1 {*}[lrange [lindex $units 0] 3 4] 0]
+    set right [list dummy - 1 {*}[lrange [lindex $units end] 3 4] 0]
+    list $left {*}$units $right
+}
+
+# contact and gate nets of a unit, as {contact nets} gate
+proc unit_nets {unit rail} {
+    lassign $unit name gen fingers wf l flipped
+    if {$name eq "dummy"} {
+        return [list [lrepeat [expr {$fingers + 1}] $rail] $rail]
+    }
+    lassign [device $name] type w l total drain gate source
+    set contacts {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend contacts [net $gen [expr {$i % 2 ? $drain : $source}]]
+    }
+    if {$flipped} {
+        set contacts [lreverse $contacts]
+    }
+    list $contacts [net $gen $gate]
+}
+
+# Tracks of a channel by the left edge first: each net takes the first track, nearest
+# the devices, on which it fits after the nets already there.
 proc assign_tracks {extents channel} {
-    global nearer
-    set supplies {}
-    set shared {}
-    set crossing {}
+    set spans {}
     dict for {key span} $extents {
-        lassign $key which net
-        if {$which ne $channel} {
-            continue
-        }
-        lassign [local_of $net] gen local
-        if {$gen eq "-"} {
-            lappend supplies [list $net]
-            continue
-        }
-        set a [net a $local]
-        set b [net b $local]
-        set alone [expr {![dict exists $extents [list $channel $a]] || ![dict exists $extents [list $channel $b]]}]
-        if {!$alone && [lindex [dict get $extents [list $channel $a]] 1] < -0.31} {
-            if {[list $a $b] ni $shared} {
-                lappend shared [list $a $b]
-            }
-        } elseif {$local ni $crossing} {
-            lappend crossing $local
+        if {[lindex $key 0] eq $channel} {
+            lappend spans [list [lindex $key 1] {*}$span]
         }
     }
-    set by_rank {apply {{i j} {expr {[rank $i] != [rank $j] ? [rank $i] - [rank $j] : [string compare $i $j]}}}}
-    set shared [lsort -command $by_rank -index 1 [lmap pair $shared {list $pair [lindex [local_of [lindex $pair 0]] 1]}]]
-    set near {}
-    set far {}
-    foreach local [lsort -command $by_rank $crossing] {
-        set first [expr {[dict exists $nearer $local] && [dict get $nearer $local] > 0 ? "b" : "a"}]
-        set second [expr {$first eq "a" ? "b" : "a"}]
-        dict incr nearer $local [expr {$first eq "a" ? 1 : -1}]
-        foreach gen [list $first $second] list {near far} {
-            if {[dict exists $extents [list $channel [net $gen $local]]]} {
-                lappend $list [list [net $gen $local]]
-            }
+    set slots {}
+    set ends {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net left right
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $left - 0.5} {
+            incr k
+        }
+        if {$k == [llength $ends]} {
+            lappend slots [list $net]
+            lappend ends $right
+        } else {
+            lset slots $k [list {*}[lindex $slots $k] $net]
+            lset ends $k $right
         }
     }
-    set guarded [expr {[llength $near] ? [list guard {*}$near {*}[lreverse $far] guard] : {}}]
-    concat [lsort $supplies] [lmap pair $shared {lindex $pair 0}] $guarded
+    return $slots
 }
 
 # Plans a row from its bottom edge: places the units, finds the extent of each track and
@@ -451,7 +446,7 @@ proc plan_row {type entries bottom} {
     set high 0.30
     set low 999
     foreach unit $units {
-        lassign $unit name gen fingers mirrored wf l
+        lassign $unit name gen fingers wf l
         set width [expr {$width + [unit_width $wf $l $fingers]}]
         set high [expr {max($high, $wf)}]
         set low [expr {min($low, max(0.30, $wf))}]
@@ -462,7 +457,7 @@ proc plan_row {type entries bottom} {
     set placed {}
     set pins {}
     foreach unit $units {
-        lassign $unit name gen fingers mirrored wf l
+        lassign $unit name gen fingers wf l
         lassign [unit_nets $unit $rail] contacts gate
         lassign [chain_layout [snap $x] [lrepeat $fingers [list $wf $l]]] centres edges
         lappend placed [list $unit [snap $x] $contacts $gate]
@@ -473,96 +468,57 @@ proc plan_row {type entries bottom} {
             }
         }
         if {$name ne "dummy"} {
-            set gx [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
-            dict lappend pins [list gates $gate] $gx
+            dict lappend pins [list gates $gate] [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
         }
     }
 
-    # Each track reaches its pins and its column. The tracks of a pair of nets take the
-    # union of their extents, mirrored, so that A and B carry the same length of wire.
+    # each track reaches its pins and its column, supplies both of theirs
     set extents {}
     dict for {key xs} $pins {
-        lassign $key channel net
-        set column [column_x $net]
-        if {[lindex [local_of $net] 0] eq "-"} {
+        set column [column_x [lindex $key 1]]
+        if {[lindex [local_of [lindex $key 1]] 0] eq "-"} {
             lappend xs -$column $column
         } elseif {$column ne ""} {
             lappend xs $column
         }
-        dict set extents $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set mirrored {}
-    dict for {key span} $extents {
-        lassign $key channel net
-        lassign [local_of $net] gen local
-        if {$gen ne "-"} {
-            set other [list $channel [net [expr {$gen eq "a" ? "b" : "a"}] $local]]
-            if {[dict exists $extents $other]} {
-                lassign [dict get $extents $other] left right
-                set span [list [expr {min([lindex $span 0], -$right)}] [expr {max([lindex $span 1], -$left)}]]
-            }
-        }
-        lassign $span left right
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
         if {$right - $left < 0.45} {
             set middle [expr {($left + $right) / 2}]
-            set span [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]]
+            lassign [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]] left right
         }
-        dict set mirrored $key $span
+        dict set extents $key [list $left $right]
     }
 
-    # tracks: the strips reach down to the first ones, which lie under the devices
-    set sd_slots [assign_tracks $mirrored sd]
-    set gate_slots [assign_tracks $mirrored gates]
+    # The first source and drain tracks lie under the devices themselves, as high as the
+    # shortest contact lets its strip reach down to them.
+    set sd_slots [assign_tracks $extents sd]
+    set gate_slots [assign_tracks $extents gates]
     set rail_y [snap [expr {$bottom + 0.3}]]
     set count [llength $sd_slots]
     set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $rail_y + 0.54 + ($count - 1) * $track_pitch + 0.165 - $low / 2)}]]
     set tracks {}
     set y [expr {$yc + $low / 2 - 0.165}]
-    set guards {}
     foreach slot $sd_slots {
         foreach net $slot {
-            if {$net eq "guard"} {
-                lappend guards [snap $y]
-            } else {
-                dict set tracks [list sd $net] [snap $y]
-            }
+            dict set tracks [list sd $net] [snap $y]
         }
         set y [expr {$y - $track_pitch}]
     }
     set y [expr {$yc + $high / 2 + 0.47 + 0.35}]
     foreach slot $gate_slots {
         foreach net $slot {
-            if {$net eq "guard"} {
-                lappend guards [snap $y]
-            } else {
-                dict set tracks [list gates $net] [snap $y]
-            }
+            dict set tracks [list gates $net] [snap $y]
         }
         set y [expr {$y + $track_pitch}]
     }
     set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
     dict create type $type rail $rail units $placed width $width height $high \
-        bottom $bottom rail_y $rail_y yc $yc tracks $tracks guards $guards extents $mirrored top $top
-}
-
-set column_start 0.4
-
-# x of the vertical wire of a net, or "" for a net that stays in one channel
-proc column_x {net} {
-    global column_nets column_start column_pitch supply_x
-    lassign [local_of $net] gen local
-    if {$gen eq "-"} {
-        return [dict get $supply_x $net]
-    }
-    set k [lsearch $column_nets $local]
-    if {$k < 0} {
-        return ""
-    }
-    expr {($gen eq "a" ? -1 : 1) * ($column_start + $k * $column_pitch)}
+        bottom $bottom rail_y $rail_y yc $yc tracks $tracks extents $extents top $top
 }
 
 proc draw_unit {type x yc unit contacts gate rail row} {
-    lassign $unit name gen fingers mirrored wf l
+    lassign $unit name gen fingers wf l
     lassign [chain $type $x $yc [lrepeat $fingers [list $wf $l]]] centres edges
     set h [expr {max(0.30, $wf)}]
     set ytop [expr {$yc + $h / 2}]
@@ -604,8 +560,17 @@ proc draw_unit {type x yc unit contacts gate rail row} {
     }
 }
 
+# A point where a net meets its column. Points are gathered while A's half is drawn, and
+# the turned half reuses them.
+proc meet {net x y} {
+    global wiring turned
+    if {!$turned} {
+        dict lappend wiring $net [list $x $y]
+    }
+}
+
 proc draw_row {row} {
-    global supply_x wiring
+    global supply_x
     set type [dict get $row type]
     set rail [dict get $row rail]
     set yc [dict get $row yc]
@@ -620,7 +585,7 @@ proc draw_row {row} {
     foreach side {-1 1} {
         set x [expr {$side * [dict get $supply_x $rail]}]
         via 1 3 $x $ry h
-        dict lappend wiring $rail [list $x $ry]
+        meet $rail $x $ry
     }
     if {$type eq "p"} {
         rect nwell [expr {-$half - 0.31}] [expr {$ry - 0.46}] [expr {$half + 0.31}] [expr {$yc + [dict get $row height] / 2 + 0.31}]
@@ -632,14 +597,6 @@ proc draw_row {row} {
     }
 
     # tracks, and the vias up to the columns
-    set edge [dict get $supply_x $rail]
-    foreach y [dict get $row guards] {
-        rect m2 [expr {-$edge - 0.145}] [expr {$y - 0.1}] [expr {$edge + 0.145}] [expr {$y + 0.1}]
-        foreach x [list -$edge $edge] {
-            via 2 3 $x $y h
-            dict lappend wiring $rail [list $x $y]
-        }
-    }
     dict for {key span} [dict get $row extents] {
         lassign $key channel net
         lassign $span left right
@@ -652,109 +609,156 @@ proc draw_row {row} {
         set xs [expr {[lindex [local_of $net] 0] eq "-" ? [list -$column $column] : [list $column]}]
         foreach x $xs {
             via 2 3 $x $y h
-            dict lappend wiring $net [list $x $y]
+            meet $net $x $y
         }
     }
 }
 
-# vertical wires, from the points gathered in wiring: net -> {x y} rows
+# One MIM unit of w by l centred on x y, with its top plate on TopMetal1. The Vmim cuts
+# keep 0.36 inside the contact area, which is inset so that at least one fits. The bottom
+# plate is drawn by the caller.
+proc mim_unit {x y w l} {
+    set inset [snap [expr {min(0.2, (min($w, $l) - 1.24) / 2)}]]
+    set px [expr {max($w / 2 - $inset, 0.82)}]
+    set py [expr {max($l / 2 - $inset, 0.82)}]
+    rect mimcap [expr {$x - $w / 2}] [expr {$y - $l / 2}] [expr {$x + $w / 2}] [expr {$y + $l / 2}]
+    rect m6 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
+}
+
+# The capacitors of A's half in one row over the devices: R's in A B B A, a quarter of
+# each generator's in each unit, then S's, which is too small to cut and sits whole.
+# Each unit feeds its plate up a TopMetal1 tab to a TopVia1 on an island of Metal5,
+# whence Metal4 runs to the column of its net, each feed at its own height.
+proc mim_row {bottom} {
+    global capacitors supply_x
+    set units {}
+    foreach {name w l local} $capacitors {
+        if {$local eq "r"} {
+            set area [expr {$w * $l / 4.0}]
+            set uw [expr {floor(sqrt($area) * 100) / 100}]
+            set ul [expr {round($area / $uw * 100) / 100.0}]
+            foreach gen {a b b a} {
+                lappend units [list [net $gen $local] $uw $ul]
+            }
+        }
+    }
+    foreach {name w l local} $capacitors {
+        if {$local ne "r"} {
+            lappend units [list [net a $local] $w $l]
+        }
+    }
+    set gap 1.8
+    set width [expr {-$gap}]
+    set tall 0
+    foreach unit $units {
+        lassign $unit net uw ul
+        set width [expr {$width + $uw + $gap}]
+        set tall [expr {max($tall, $ul)}]
+    }
+    set x [expr {-$width / 2}]
+    set y [expr {$bottom + 0.6 + $tall / 2}]
+    set plate_top [expr {$y + $tall / 2 + 0.6}]
+    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {-$x + 0.6}] $plate_top
+    set feed [expr {$plate_top + 0.95}]
+    foreach unit $units {
+        lassign $unit net uw ul
+        set cx [expr {$x + $uw / 2}]
+        mim_unit $cx $y $uw $ul
+        rect m6 [expr {$cx - 0.82}] $y [expr {$cx + 0.82}] [expr {$feed + 0.82}]
+        square m5 $cx $feed 0.31
+        square via5 $cx $feed 0.31
+        via 4 5 $cx $feed h
+        set column [column_x $net]
+        rect m4 [expr {min($cx, $column) - 0.145}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.145}] [expr {$feed + 0.1}]
+        via 3 4 $column $feed v
+        meet $net $column $feed
+        set x [expr {$x + $uw + $gap}]
+        set feed [expr {$feed + 0.5}]
+    }
+
+    # bottom plates to vss at both sides
+    set middle [expr {$bottom + 0.6 + $tall / 2}]
+    foreach side {-1 1} {
+        set column [expr {$side * [dict get $supply_x vss]}]
+        rect m5 [expr {min(0, $column) - 0.3}] [expr {$middle - 0.5}] [expr {max(0, $column) + 0.3}] [expr {$middle + 0.5}]
+        via 3 5 $column $middle v
+        meet vss $column $middle
+    }
+    return $feed
+}
+
+# Columns of A's half. A column of a net that B's half also reaches runs down to the axis,
+# where it meets the turned copy of its partner's column.
 proc draw_columns {} {
     global wiring
     dict for {net points} $wiring {
+        lassign [local_of $net] gen local
         set byx {}
         foreach point $points {
             dict lappend byx [lindex $point 0] [lindex $point 1]
         }
         dict for {x ys} $byx {
-            if {[llength $ys] == 1} {
-                lappend ys [expr {[lindex $ys 0] + 0.45}]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            if {$gen eq "-" || [dict exists $wiring [net [expr {$gen eq "a" ? "b" : "a"}] $local]]} {
+                set low 0
             }
-            rect m3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+            set high [expr {max($high, $low + 0.45)}]
+            rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
         }
     }
 }
 
-# capacitors from fog.sch: name w l top plate; the bottom plate is vss
-set capacitors {
-    C1 2    2    s
-    C2 10.5 10.5 r
-}
-
-# One MIM unit of w by l centred on x y, with its top plate on TopMetal1. The Vmim cuts
-# keep 0.36 inside the contact area, which is inset so that at least one fits. Returns
-# the x of the edge of the plate that faces the axis.
-proc mim_unit {x y w l} {
-    set inset [snap [expr {min(0.2, (min($w, $l) - 1.24) / 2)}]]
-    set px [expr {max($w / 2 - $inset, 0.82)}]
-    set py [expr {max($l / 2 - $inset, 0.82)}]
-    rect m5 [expr {$x - $w / 2 - 0.6}] [expr {$y - $l / 2 - 0.6}] [expr {$x + $w / 2 + 0.6}] [expr {$y + $l / 2 + 0.6}]
-    rect mimcap [expr {$x - $w / 2}] [expr {$y - $l / 2}] [expr {$x + $w / 2}] [expr {$y + $l / 2}]
-    rect m6 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
-    rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
-    expr {$x > 0 ? $x - $px : $x + $px}
-}
-
-# A TopMetal1 tab from a plate edge to a TopVia1 on an island of Metal5, then Metal4,
-# turning to run at link, to the column of the net.
-proc mim_feed {edge y island link column} {
-    set side [expr {$island > $edge ? 1 : -1}]
-    rect m6 $edge [expr {$y - 0.82}] [expr {$island + $side * 0.82}] [expr {$y + 0.82}]
-    square m5 $island $y 0.31
-    square via5 $island $y 0.31
-    via 4 5 $island $y v
-    rect m4 [expr {$island - 0.1}] [expr {min($y, $link) - 0.1}] [expr {$island + 0.1}] [expr {max($y, $link) + 0.1}]
-    rect m4 [expr {min($island, $column) - 0.1}] [expr {$link - 0.1}] [expr {max($island, $column) + 0.145}] [expr {$link + 0.1}]
-    via 3 4 $column $link v
-}
-
-# The two halves of each generator's capacitor sit crosswise, A at top left and bottom
-# right. Each half feeds its plate from the side of the axis; the top pair is a mirror
-# image, and in the bottom pair the two feeds cross the axis on Metal4, one above the other.
-# Returns the middle and top of the quad and the x of its outer edges.
-proc mim_quad {local w l bottom} {
-    global wiring
-    set half [expr {$w * $l / 2.0}]
-    set uw [expr {floor(sqrt($half) * 100) / 100}]
-    set ul [expr {round($half / $uw * 100) / 100.0}]
-    set gap 6.0
-    set offset [expr {($uw + $gap) / 2}]
-    set island 1.7
-    set low [expr {$bottom + 0.6 + $ul / 2}]
-    set high [expr {$low + $ul + $gap}]
-    set feeds [list a -1 $high $high b 1 $high $high b -1 $low [expr {$low + 0.45}] a 1 $low [expr {$low - 0.45}]]
-    foreach {gen sx y link} $feeds {
-        set edge [mim_unit [expr {$sx * $offset}] $y $uw $ul]
-        set column [column_x [net $gen $local]]
-        mim_feed $edge $y [expr {$sx * $island}] $link $column
-        dict lappend wiring [net $gen $local] [list $column $link]
+proc draw_half {} {
+    global planned mim_bottom bank_bottom supply_x trims
+    foreach row $planned {
+        draw_row $row
     }
-    set outer [expr {$offset + $uw / 2 + 0.6}]
-    foreach sx {-1 1} {
-        rect m5 [expr {$sx * $outer}] [expr {$low - $ul / 2 - 0.6}] [expr {$sx * ($outer - 1.0)}] [expr {$high + $ul / 2 + 0.6}]
+    mim_row $mim_bottom
+
+    set edge [expr {[dict get $supply_x vdd] + 0.4}]
+    foreach place [bank_half $bank_bottom $edge] {
+        lassign $place name x y
+        if {[string match trim_n* $name]} {
+            dict set trims $name [list $x $y]
+        } elseif {$name eq "vdd"} {
+            set column [expr {-[dict get $supply_x vdd]}]
+            rect m1 $column [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+            via 1 3 $column $y h
+            meet vdd $column $y
+        } elseif {$name ne "top"} {
+            set column [column_x $name]
+            rect m2 [expr {min($x, $column) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $column) + 0.1}] [expr {$y + 0.1}]
+            via 2 3 $column $y h
+            meet $name $column $y
+        }
     }
-    list [expr {($low + $high) / 2}] [expr {$high + $ul / 2 + 0.6}] $outer
+    draw_columns
 }
 
-load ftda_core
-set wiring {}
-set planned {}
-set bottom 0.0
+# widths, for the supply columns at both sides
 set widest 0
 foreach spec $rows {
     set width [expr {-0.6}]
     foreach unit [row_units [lrange $spec 1 end]] {
-        lassign $unit name gen fingers mirrored wf l
+        lassign $unit name gen fingers wf l
         set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
     }
     set widest [expr {max($widest, $width)}]
 }
 set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
 
+# rows from the axis, whose rail is shared with the turned half
+set planned {}
+set bottom -0.3
 foreach spec $rows {
     set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
     lappend planned $row
     set bottom [dict get $row top]
 }
+set mim_bottom [expr {[dict get [lindex $planned 1] top] + 0.5}]
+set bank_bottom [expr {$bottom + 1.0}]
 
 set channels {}
 foreach row $planned {
@@ -762,56 +766,44 @@ foreach row $planned {
         dict incr channels [lindex $key 1]
     }
 }
+# A net of A's runs in its own channels here and in the turned copies of B's.
 dict for {net count} $channels {
+    lassign [local_of $net] gen local
+    if {$gen ne "-" && [dict exists $channels [net [expr {$gen eq "a" ? "b" : "a"}] $local]]} {
+        incr count
+    }
     if {$count > 1 && [column_x $net] eq ""} {
-        error "$net runs in $count channels but has no column"
+        error "$net runs in more than one channel but has no column"
     }
 }
 
-foreach row $planned {
-    draw_row $row
-}
+load ftda_core
+set wiring {}
+set trims {}
+draw_half
+set turned 1
+draw_half
+set turned 0
 
-# trim banks below the rows
-set bank [trim_bank -1.5 [expr {abs([column_x [net a r]])}] [expr {abs([column_x [net a [dict get $leg_nets gate]]])}] \
-    [expr {[dict get $supply_x vdd] + 0.4}]]
-foreach place $bank {
-    lassign $place name x y
-    if {[string match trim_n* $name]} {
-        label_on m1 $x $y $name
-    } elseif {$name eq "vdd"} {
-        set column [expr {-[dict get $supply_x vdd]}]
-        rect m1 $column [expr {$y - 0.13}] $x [expr {$y + 0.13}]
-        via 1 3 $column $y h
-        dict lappend wiring vdd [list $column $y]
+# Ports on metal, each at the top of its column in A's half, or at the turned image of
+# its partner's where the net has none there.
+foreach name {in1_a in2_a in1_b in2_b y_a y_b} {
+    lassign [local_of $name] gen local
+    if {[dict exists $wiring $name]} {
+        set top [lindex [lsort -real -index 1 [dict get $wiring $name]] end]
     } else {
-        set column [column_x $name]
-        rect m2 [expr {min($x, $column) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $column) + 0.1}] [expr {$y + 0.1}]
-        via 2 3 $column $y h
-        dict lappend wiring $name [list $column $y]
+        set partner [net [expr {$gen eq "a" ? "b" : "a"}] $local]
+        set top [lmap value [lindex [lsort -real -index 1 [dict get $wiring $partner]] end] {expr {-$value}}]
     }
+    label_on m3 {*}$top $name
 }
-
-# capacitors over the rows, R's quad below S's
-set quad_bottom 6.0
-foreach {name w l local} [lsort -stride 4 -index 1 -real -decreasing $capacitors] {
-    lassign [mim_quad $local $w $l $quad_bottom] middle top outer
-    foreach side {-1 1} {
-        set column [expr {$side * [dict get $supply_x vss]}]
-        rect m5 [expr {min($side * $outer, $column) - 0.3}] [expr {$middle - 0.5}] [expr {max($side * $outer, $column) + 0.3}] [expr {$middle + 0.5}]
-        via 3 5 $column $middle v
-        dict lappend wiring vss [list $column $middle]
-    }
-    set quad_bottom [expr {$top + 2.0}]
+foreach name {vdd vss} {
+    label_on m3 [dict get $supply_x $name] 0.5 $name
 }
-
-draw_columns
-
-# ports on the columns, at their top ends
-foreach name {in1_a in2_a in1_b in2_b y_a y_b r_a s_a r_b s_b vdd vss} {
-    set points [dict get $wiring $name]
-    set top [lindex [lsort -real -index 1 $points] end]
-    label_on m3 [lindex $top 0] [lindex $top 1] $name
+dict for {name place} $trims {
+    lassign $place x y
+    label_on m1 $x $y $name
+    label_on m1 [expr {-$x}] [expr {-$y}] trim_n[expr {[string range $name 6 end] + 1}]
 }
 
 gds write ftda_core.gds

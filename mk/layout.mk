@@ -17,3 +17,8 @@ $(LAYOUT_GDS): layout/ftda_core.tcl
 $(LVS_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
 	@mkdir -p $(@D)
 	awk '/^\+/ { if (!load) print; next } { load = (tolower($$0) ~ /cparasitic/) } !load' $^ > $@
+
+# the picture in the documents, remade by hand after a change of the drawing
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	klayout -zz -r layout/png.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/layout.png

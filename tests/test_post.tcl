@@ -74,8 +74,9 @@ test post_offset {
 
 # tout = 64 (tin - 0.25 ps), so both edges coincide at +0.25 ps
 test post_core {
-    set figures [figures_of [run_post core measure_core] {offset_ps}]
+    set figures [figures_of [run_post core measure_core] {offset_ps gain}]
     near [dict get $figures offset_ps] 0.25 1e-6
+    near [dict get $figures gain] 32.0 1e-6
 }
 
 test post_core_missing_edge {
