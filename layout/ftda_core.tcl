@@ -161,7 +161,6 @@ proc bank_half {bottom trim_end} {
     foreach gen {a b} {
         set r_track($gen) [expr {$r_column($gen) - $ox}]
     }
-    set far [expr {max($r_track(a), $r_track(b))}]
     set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
     set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
     set gate_track(a) [expr {$mirror_x - 0.85}]
