@@ -368,9 +368,8 @@ proc unit_width {w l fingers} {
     expr {[lindex $centres end] + 0.15}
 }
 
-# The units of one row, left to right, as {device generator fingers finger_width l flipped},
-# with
-# a dummy at each end that copies the finger of its neighbour.
+# The units of one row, left to right, as {device generator fingers finger_width l
+# flipped}, with a dummy at each end that copies the finger of its neighbour.
 proc row_units {entries} {
     set units {}
     foreach entry $entries {
