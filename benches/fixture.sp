@@ -1,5 +1,7 @@
 * fixture shared by the benches: supply, inputs, dut and its loads
 .include sg13g2_stdcell.spice
+.include $ROOT/spice/trim_bank.spice
+.include $ROOT/spice/ftda_core.spice
 .include $ROOT/spice/gouge_ftda.spice
 
 * supply through its bond wire and decoupling
