@@ -8,6 +8,7 @@
 #              repeat.txt   tin code t_ya t_yb, one row run again at the end
 #   linearity  search.txt   as for trimmed
 #              edges.txt    tin code t_ya t_yb, rows from -30 to +30 ps at both final codes
+#   core       edges.txt    tin t_ya t_yb, rows at -10, 0 and +10 ps, an edge not found as -1
 #   function   wave.txt     time v(y_a) v(y_b), from wrdata with wr_singlescale and wr_vecnames
 #              windows.txt  start end tin, one row a pair
 #   calibrate  codes.txt    code, one row a cycle, the first row the reset code before any step
@@ -72,6 +73,20 @@ proc search {edges} {
 proc print_search {outcome} {
     figure flipped [dict get $outcome flipped]
     figure railed [dict get $outcome railed]
+}
+
+# The core deck presets each output edge to -1, so a missing edge is a negative time.
+proc core {} {
+    set edges [input edges.txt]
+    foreach name {t_ya t_yb} {
+        foreach tin [measure::column $edges tin] value [measure::column $edges $name] {
+            if {$value <= 0} {
+                error "no $name edge at tin = [format %g [expr {$tin * 1e12}]] ps"
+            }
+        }
+    }
+    figure offset_ps [measure::offset $edges {-10e-12 0.0 10e-12}]
+    figure gain [measure::gain $edges -10e-12 10e-12]
 }
 
 # The error is the worse of the two codes and the gain their mean. A railed search has the rail code only.
@@ -154,7 +169,7 @@ proc calibrate {} {
     figure lock_cycles [measure::lock_cycles [measure::column [input codes.txt] code]]
 }
 
-set benches {untrimmed offset linearity trimmed function calibrate}
+set benches {untrimmed offset core linearity trimmed function calibrate}
 if {[llength $argv] != 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh benches/post.tcl BENCH, with BENCH one of: $benches"
     exit 2

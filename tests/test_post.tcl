@@ -93,6 +93,22 @@ test post_offset {
     near [dict get $figures input_ps_code24] -3.0 1e-4
 }
 
+# tout = 64 (tin - 0.25 ps), so both edges coincide at +0.25 ps
+test post_core {
+    set figures [figures_of [run_post core measure_core] {offset_ps gain}]
+    near [dict get $figures offset_ps] 0.25 1e-6
+    near [dict get $figures gain] 32.0 1e-6
+}
+
+test post_core_missing_edge {
+    lassign [run_post core measure_core_missing] code figures errors
+    same $code 1
+    same $figures {}
+    if {![string match "*measured nothing for t_yb in row 3 (tin 10 ps)*" $errors]} {
+        error "unexpected message: $errors"
+    }
+}
+
 test post_offset_missing_edge {
     post_fails offset measure_offset_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 5 (code 0, tin 0 ps)*}
 }

@@ -1,0 +1,808 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ftda_core.tcl
+# writes build/layout/ftda_core.gds; all sizes in um on the 5 nm grid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag]
+
+proc snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+# The banks are drawn in their own coordinates, shifted by origin. B's half of the core
+# is A's half turned about the origin, drawn by the same code with turned set.
+set origin {0 0}
+set turned 0
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign $::origin ox oy
+    set box [lmap value [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {snap $value}]
+    if {$::turned} {
+        set box [lmap value [list [lindex $box 2] [lindex $box 3] [lindex $box 0] [lindex $box 1]] {expr {-$value}}]
+    }
+    box values {*}$box
+    paint $layer
+}
+
+# square of half-size h around x y
+proc square {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc label_on {layer x y text} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $text c $layer
+    port make
+}
+
+# Via stacks. The metal around each cut reaches 0.05 past it along the wire and 0.01
+# across it, so that a landing is no wider than the wire that it sits on. Wires turn
+# at each level, so the first metal runs along and the next one across. A metal that
+# only joins two cuts is a square of its minimum area.
+proc via {from to x y {along h}} {
+    set metals {m1 m2 m3 m4 m5}
+    for {set level $from} {$level <= $to} {incr level} {
+        set across [expr {$level == 1 ? 0.105 : 0.1}]
+        lassign [expr {$along eq "h" ? [list 0.145 $across] : [list $across 0.145]}] hx hy
+        if {$level > $from && $level < $to} {
+            lassign {0.19 0.19} hx hy
+        }
+        rect [lindex $metals $level-1] [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+        if {$level < $to} {
+            square via$level $x $y 0.1
+        }
+        set along [expr {$along eq "h" ? "v" : "h"}]
+    }
+}
+
+# poly contact with its pad, and the metal over it
+proc poly_contact {x y} {
+    square poly $x $y 0.15
+    square pc $x $y 0.08
+}
+
+# A chain is one diffusion strip: contact, gate, contact, gate, ... contact, centred on yc.
+# Each gate is {w l}. Where a contact is taller than the gate beside it, the gate keeps
+# 0.14 from the contact instead of 0.11, so that the dogbone clears the poly (Gat.d).
+# chain_layout gives {contact centres} {gate left and right edges} {contact heights}.
+proc chain_layout {x0 gates} {
+    set count [llength $gates]
+    set heights {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set h 0.30
+        foreach j [list [expr {$i - 1}] $i] {
+            if {$j >= 0 && $j < $count} {
+                set h [expr {max($h, [lindex $gates $j 0])}]
+            }
+        }
+        lappend heights $h
+    }
+    set centres {}
+    set edges {}
+    set cx [expr {$x0 + 0.15}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres $cx
+        lassign [lindex $gates $i] w l
+        set gl [expr {$cx + 0.08 + ([lindex $heights $i] > $w + 0.001 ? 0.14 : 0.11)}]
+        set gr [expr {$gl + $l}]
+        lappend edges [list $gl $gr]
+        set cx [expr {$gr + 0.08 + ([lindex $heights $i+1] > $w + 0.001 ? 0.14 : 0.11)}]
+    }
+    lappend centres $cx
+    list $centres $edges $heights
+}
+
+proc chain {type x0 yc gates} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    lassign [chain_layout $x0 $gates] centres edges heights
+    foreach cx $centres h $heights {
+        rect $diff [expr {$cx - 0.15}] [expr {$yc - $h / 2}] [expr {$cx + 0.15}] [expr {$yc + $h / 2}]
+    }
+    foreach gate $gates left [lrange $centres 0 end-1] right [lrange $centres 1 end] edge $edges {
+        set w [lindex $gate 0]
+        set bottom [snap [expr {$yc - $w / 2}]]
+        rect $diff $left $bottom $right [expr {$bottom + $w}]
+        rect poly [lindex $edge 0] [expr {$bottom - 0.18}] [lindex $edge 1] [expr {$bottom + $w + 0.18}]
+    }
+    foreach cx $centres h $heights {
+        rect $cont [expr {$cx - 0.08}] [expr {$yc - $h / 2 + 0.07}] [expr {$cx + 0.08}] [expr {$yc + $h / 2 - 0.07}]
+    }
+    list $centres $edges [lmap h $heights {expr {$h / 2}}]
+}
+
+# trim legs: mirror PMOS then switch PMOS, from trim_leg.sch
+set leg_mirror {0.15 3.4}
+set leg_switch {0.3 0.13}
+set leg_nets {gate s r r}
+
+# Each half of the core holds 24 legs, stacked top to bottom as A B B A ... A between two
+# dummies. Every other leg is flipped, so that leg k of A and of B share one switch gate
+# pad (trim_n k) and neighbours of one generator share one mirror gate pad.
+set leg_switch_pitch 0.86
+set leg_mirror_pitch 0.86
+set leg_dummy_pitch 1.1
+
+# A dummy has every terminal on one metal plate, tied to vdd by the rail.
+proc dummy_leg {yc flipped} {
+    global leg_mirror leg_switch
+    lassign [chain p 0 $yc [list $leg_mirror $leg_switch]] centres edges
+    set side [expr {$flipped ? -1 : 1}]
+    set pads [list [lindex $edges 0] [expr {$yc + $side * ([lindex $leg_mirror 0] / 2 + 0.22)}] \
+        [lindex $edges 1] [expr {$yc - $side * ([lindex $leg_switch 0] / 2 + 0.22)}]]
+    foreach {edge y} $pads {
+        lassign $edge left right
+        set x [expr {($left + $right) / 2}]
+        rect poly $left [expr {min($yc, $y)}] $right [expr {max($yc, $y)}]
+        poly_contact $x $y
+        rect m1 [expr {$x - 0.08}] [expr {min($yc, $y - 0.13)}] [expr {$x + 0.08}] [expr {max($yc, $y + 0.13)}]
+    }
+    rect m1 -0.85 [expr {$yc - 0.13}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + 0.13}]
+}
+
+# Draws the legs of one half with its lowest edge at bottom, its r tracks at the x of the
+# columns of r and its even trim lines running right to trim_end. The turned half holds
+# the odd ones, so that at every even code the legs that are on sit point-symmetric.
+# Returns the places where the level above wires to it, as {net x y}.
+proc bank_half {bottom trim_end} {
+    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch origin
+    set order {a b b a}
+    set count 24
+    set places {}
+    lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges
+    lassign $centres vdd_x tail_x r_x
+    lassign $edges mirror switch
+    foreach gen {a b} {
+        set r_column($gen) [column_x [net $gen [dict get $leg_nets r]]]
+    }
+    set ox [expr {min($r_column(a), $r_column(b)) - 0.75 - $r_x}]
+    foreach gen {a b} {
+        set r_track($gen) [expr {$r_column($gen) - $ox}]
+    }
+    set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
+    set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
+    set gate_track(a) [expr {$mirror_x - 0.85}]
+    set gate_track(b) [expr {$mirror_x + 0.85}]
+
+    # leg rows, in the bank's own coordinates from the first leg down
+    set yc 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set y($i) $yc
+        set yc [expr {$yc - ($i % 2 ? $leg_mirror_pitch : $leg_switch_pitch)}]
+    }
+    set last [expr {$count - 1}]
+    set high [expr {$y(0) + $leg_dummy_pitch}]
+    set low [expr {$y($last) - $leg_dummy_pitch}]
+    set oy [expr {$bottom - $low + 0.46}]
+    set origin [list $ox $oy]
+    dummy_leg $high 0
+    dummy_leg $low 1
+    for {set i 0} {$i < $count} {incr i} {
+        chain p 0 $y($i) [list $leg_mirror $leg_switch]
+        rect m1 [expr {$tail_x - 0.29}] [expr {$y($i) - 0.13}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.13}]
+    }
+
+    # r of each leg to its own track
+    for {set i 0} {$i < $count} {incr i} {
+        set gen [lindex $order [expr {$i % 4}]]
+        rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track($gen) + 0.145}] [expr {$y($i) + 0.13}]
+        via 1 2 $r_track($gen) $y($i)
+    }
+
+    # switch pads, one for each trim line, between leg k of A and of B
+    set trim_end [expr {$trim_end - $ox}]
+    for {set i 0} {$i < $count} {incr i 2} {
+        set j [expr {$i + 1}]
+        set mid [expr {($y($i) + $y($j)) / 2}]
+        rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
+        poly_contact $switch_x $mid
+        rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
+        lappend places [list trim_n$i [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
+    }
+
+    # mirror pads, shared by neighbours of one generator, and one more at each end
+    set pads {}
+    for {set i 1} {$i < $last} {incr i 2} {
+        set j [expr {$i + 1}]
+        lappend pads [expr {($y($i) + $y($j)) / 2}] [list $y($i) $y($j)] [lindex $order [expr {$i % 4}]]
+    }
+    lappend pads [expr {$y(0) + $leg_mirror_pitch / 2}] $y(0) a
+    lappend pads [expr {$y($last) - $leg_mirror_pitch / 2}] $y($last) a
+    foreach {mid legs gen} $pads {
+        set ends [list {*}$legs [expr {$mid - 0.15}] [expr {$mid + 0.15}]]
+        rect poly [lindex $mirror 0] [tcl::mathfunc::min {*}$ends] [lindex $mirror 1] [tcl::mathfunc::max {*}$ends]
+        poly_contact $gate_track($gen) $mid
+        rect m1 [expr {$gate_track($gen) - 0.2}] [expr {$mid - 0.13}] [expr {$gate_track($gen) + 0.2}] [expr {$mid + 0.13}]
+        via 1 2 $gate_track($gen) $mid
+    }
+
+    # Tracks end above the top dummy. A's gate track ends higher, so that the link from it
+    # can pass over the end of B's.
+    set gate_low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
+    foreach gen {a b} {
+        set gate_top [expr {$high + ($gen eq "a" ? 0.8 : 0.3)}]
+        rect m2 [expr {$gate_track($gen) - 0.1}] $gate_low [expr {$gate_track($gen) + 0.1}] [expr {$gate_top + 0.1}]
+        rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.4}]
+        lappend places [list [net $gen [dict get $leg_nets gate]] [expr {$gate_track($gen) + $ox}] [expr {$gate_top + $oy}]]
+        lappend places [list [net $gen [dict get $leg_nets r]] [expr {$r_track($gen) + $ox}] [expr {$y(0) + 0.255 + $oy}]]
+    }
+
+    # vdd rail over the sources, on an n tap that runs the height of the bank
+    set rail_low [expr {$low - 0.13}]
+    set rail_high [expr {$high + 0.13}]
+    rect nsd -0.80 $rail_low -0.50 $rail_high
+    rect nsc -0.73 [expr {$rail_low + 0.07}] -0.57 [expr {$rail_high - 0.07}]
+    rect m1 -0.85 $rail_low [expr {$vdd_x + 0.11}] $rail_high
+    rect nwell -1.05 [expr {$low - 0.46}] [expr {$r_x + 0.46}] [expr {$high + 0.46}]
+    foreach end [list $low $high] {
+        lappend places [list vdd [expr {-0.85 + $ox}] [expr {$end + $oy}]]
+    }
+    set origin {0 0}
+    lappend places [list top 0 [expr {$high + 0.46 + $oy}]]
+    return $places
+}
+
+# generator devices from fog.sch: name type w l fingers drain gate source; a device that is
+# split four ways has a multiple of four fingers
+set devices {
+    M1  n 1.5  1    4 n1x  in1  vss
+    M2  n 12   0.13 8 sd   r    n1x
+    M3  p 0.5  0.13 1 sd   in1  vdd
+    M4  p 0.5  0.13 1 sd   r    vdd
+    M5  n 4    0.13 4 n2x  in2  vss
+    M6  n 1.6  1    4 r    shi  n2x
+    M7  n 0.33 4.5  2 r    vdd  n2x
+    M8  p 0.5  0.13 1 r    in2  vdd
+    M9  p 5    0.13 4 shin s    vdd
+    M10 n 0.15 6    1 shin vdd  vss
+    M11 p 0.5  0.13 2 shi  shin vdd
+    M12 n 2    0.13 4 shi  shin vss
+    M13 p 20   0.13 8 sd   s    vdd
+    M14 p 0.15 3.4  1 r    s    vdd
+    M15 n 1    0.13 1 sh_n s    vss
+    M16 p 0.15 0.5  1 sh_n s    vdd
+    M17 n 0.3  0.13 1 sh   sh_n vss
+    M18 p 0.6  0.13 1 sh   sh_n vdd
+    M19 n 0.3  0.13 1 r_n  r    vss
+    M20 p 0.6  0.13 1 r_n  r    vdd
+    M21 n 0.6  0.13 1 x_n  sh   xx1
+    M22 n 0.6  0.13 1 xx1  r    vss
+    M23 n 0.6  0.13 1 x_n  sh_n xx2
+    M24 n 0.6  0.13 1 xx2  r_n  vss
+    M25 p 1.2  0.13 1 xx3  sh_n vdd
+    M26 p 1.2  0.13 1 x_n  r    xx3
+    M27 p 1.2  0.13 1 xx4  sh   vdd
+    M28 p 1.2  0.13 1 x_n  r_n  xx4
+    M29 n 0.5  0.13 1 y_b  x_n  vss
+    M30 p 1    0.13 1 y_b  x_n  vdd
+    M31 n 1.5  0.13 1 y    y_b  vss
+    M32 p 3    0.13 2 y    y_b  vdd
+}
+
+# capacitors from fog.sch: name w l top plate; the bottom plate is vss
+set capacitors {
+    C1 2    2    s
+    C2 10.5 10.5 r
+}
+
+# Rows of A's half from the axis outwards; B's half is the same turned about the origin.
+# abba puts a quarter of the device in each of A B B A here, so that with the turned
+# copy, which reads B A A B, each generator has four units around a common centre. ab
+# puts half of each generator's device in A B, for devices too narrow to cut in four,
+# and home puts A's whole device here and B's in the turned copy. flip puts the drain
+# first. The detector next to the axis keeps shin short, since the gain falls fast with
+# the load on that node.
+set rows {
+    {p {M11 ab} {M9 abba}}
+    {n {M12 abba} {M10 home flip}}
+    {n {M7 ab} {M6 abba} {M5 abba}}
+    {n {M1 abba} {M2 abba}}
+    {p {M14 home} {M16 home} {M3 home} {M13 abba} {M4 home} {M8 home}}
+    {n {M19 home} {M15 home} {M17 home} {M21 home} {M22 home} {M23 home} {M24 home} {M29 home} {M31 home}}
+    {p {M18 home} {M20 home} {M25 home} {M26 home} {M27 home} {M28 home} {M30 home} {M32 home}}
+}
+
+# Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
+# B's left of it.
+set column_nets {shin shi n1x n2x r s in1 in2 sh sh_n r_n x_n y_b y}
+set column_start 0.4
+set column_pitch 0.8
+set track_pitch 0.44
+
+# fog B takes its inputs crossed, and sd is joined to s at this level
+proc net {gen local} {
+    if {$local in {vdd vss}} {
+        return $local
+    }
+    set local [string map {sd s} $local]
+    if {$gen eq "b" && $local in {in1 in2}} {
+        return [dict get {in1 in2_b in2 in1_b} $local]
+    }
+    return ${local}_$gen
+}
+
+proc local_of {net} {
+    if {$net in {vdd vss}} {
+        return [list - $net]
+    }
+    foreach gen {a b} {
+        foreach local $::column_nets {
+            if {[net $gen $local] eq $net} {
+                return [list $gen $local]
+            }
+        }
+    }
+    regexp {^(.*)_([ab])$} $net -> local gen
+    list $gen $local
+}
+
+# x of the vertical wire of a net, or "" for a net that needs none; supplies have one at
+# each side
+proc column_x {net} {
+    global column_nets column_start column_pitch supply_x
+    lassign [local_of $net] gen local
+    if {$gen eq "-"} {
+        return [dict get $supply_x $net]
+    }
+    set k [lsearch $column_nets $local]
+    if {$k < 0} {
+        return ""
+    }
+    expr {($gen eq "a" ? 1 : -1) * ($column_start + $k * $column_pitch)}
+}
+
+proc device {name} {
+    global devices
+    foreach {device type w l fingers drain gate source} $devices {
+        if {$device eq $name} {
+            return [list $type $w $l $fingers $drain $gate $source]
+        }
+    }
+    error "no device $name"
+}
+
+proc unit_width {w l fingers} {
+    lassign [chain_layout 0 [lrepeat $fingers [list $w $l]]] centres
+    expr {[lindex $centres end] + 0.15}
+}
+
+# The units of one row, left to right, as {device generator fingers finger_width l
+# flipped}, with a dummy at each end that copies the finger of its neighbour.
+proc row_units {entries} {
+    set units {}
+    foreach entry $entries {
+        lassign $entry name kind flip
+        lassign [device $name] type w l fingers
+        set parts [dict get {abba 4 ab 2 home 1} $kind]
+        if {$fingers % $parts} {
+            error "$name has $fingers fingers, which do not split into $parts"
+        }
+        set wf [expr {double($w) / $fingers}]
+        foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
+            lappend units [list $name $gen [expr {$fingers / $parts}] $wf $l [expr {$flip ne ""}]]
+        }
+    }
+    set left [list dummy - 1 {*}[lrange [lindex $units 0] 3 4] 0]
+    set right [list dummy - 1 {*}[lrange [lindex $units end] 3 4] 0]
+    list $left {*}$units $right
+}
+
+# contact and gate nets of a unit, as {contact nets} gate
+proc unit_nets {unit rail} {
+    lassign $unit name gen fingers wf l flipped
+    if {$name eq "dummy"} {
+        return [list [lrepeat [expr {$fingers + 1}] $rail] $rail]
+    }
+    lassign [device $name] type w l total drain gate source
+    set contacts {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend contacts [net $gen [expr {$i % 2 ? $drain : $source}]]
+    }
+    if {$flipped} {
+        set contacts [lreverse $contacts]
+    }
+    list $contacts [net $gen $gate]
+}
+
+# Tracks of a channel by the left edge first: each net takes the first track, nearest
+# the devices, on which it fits after the nets already there.
+proc assign_tracks {extents channel} {
+    set spans {}
+    dict for {key span} $extents {
+        if {[lindex $key 0] eq $channel} {
+            lappend spans [list [lindex $key 1] {*}$span]
+        }
+    }
+    set slots {}
+    set ends {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net left right
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $left - 0.5} {
+            incr k
+        }
+        if {$k == [llength $ends]} {
+            lappend slots [list $net]
+            lappend ends $right
+        } else {
+            lset slots $k [list {*}[lindex $slots $k] $net]
+            lset ends $k $right
+        }
+    }
+    return $slots
+}
+
+# Plans a row from its bottom edge: places the units, finds the extent of each track and
+# gives it a height, and returns a dict.
+proc plan_row {type entries bottom} {
+    global track_pitch
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set units [row_units $entries]
+    set width [expr {([llength $units] - 1) * 0.6}]
+    set high 0.30
+    set low 999
+    foreach unit $units {
+        lassign $unit name gen fingers wf l
+        set width [expr {$width + [unit_width $wf $l $fingers]}]
+        set high [expr {max($high, $wf)}]
+        set low [expr {min($low, max(0.30, $wf))}]
+    }
+
+    # units and pins
+    set x [expr {-$width / 2}]
+    set placed {}
+    set pins {}
+    foreach unit $units {
+        lassign $unit name gen fingers wf l
+        lassign [unit_nets $unit $rail] contacts gate
+        lassign [chain_layout [snap $x] [lrepeat $fingers [list $wf $l]]] centres edges
+        lappend placed [list $unit [snap $x] $contacts $gate]
+        set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
+        foreach net $contacts cx $centres {
+            if {$net ne $rail} {
+                dict lappend pins [list sd $net] $cx
+            }
+        }
+        if {$name ne "dummy"} {
+            dict lappend pins [list gates $gate] [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
+        }
+    }
+
+    # each track reaches its pins and its column, supplies both of theirs
+    set extents {}
+    dict for {key xs} $pins {
+        set column [column_x [lindex $key 1]]
+        if {[lindex [local_of [lindex $key 1]] 0] eq "-"} {
+            lappend xs -$column $column
+        } elseif {$column ne ""} {
+            lappend xs $column
+        }
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        if {$right - $left < 0.45} {
+            set middle [expr {($left + $right) / 2}]
+            lassign [list [expr {$middle - 0.225}] [expr {$middle + 0.225}]] left right
+        }
+        dict set extents $key [list $left $right]
+    }
+
+    # The first source and drain tracks lie under the devices themselves, as high as the
+    # shortest contact lets its strip reach down to them.
+    set sd_slots [assign_tracks $extents sd]
+    set gate_slots [assign_tracks $extents gates]
+    set rail_y [snap [expr {$bottom + 0.3}]]
+    set count [llength $sd_slots]
+    set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $rail_y + 0.54 + ($count - 1) * $track_pitch + 0.165 - $low / 2)}]]
+    set tracks {}
+    set y [expr {$yc + $low / 2 - 0.165}]
+    foreach slot $sd_slots {
+        foreach net $slot {
+            dict set tracks [list sd $net] [snap $y]
+        }
+        set y [expr {$y - $track_pitch}]
+    }
+    set y [expr {$yc + $high / 2 + 0.47 + 0.35}]
+    foreach slot $gate_slots {
+        foreach net $slot {
+            dict set tracks [list gates $net] [snap $y]
+        }
+        set y [expr {$y + $track_pitch}]
+    }
+    set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
+    dict create type $type rail $rail units $placed width $width height $high \
+        bottom $bottom rail_y $rail_y yc $yc tracks $tracks extents $extents top $top
+}
+
+proc draw_unit {type x yc unit contacts gate rail row} {
+    lassign $unit name gen fingers wf l
+    lassign [chain $type $x $yc [lrepeat $fingers [list $wf $l]]] centres edges
+    set h [expr {max(0.30, $wf)}]
+    set ytop [expr {$yc + $h / 2}]
+    set bar [expr {$ytop + 0.32}]
+    set centers {}
+    foreach edge $edges {
+        lassign $edge gl gr
+        rect poly $gl $yc $gr [expr {$ytop + 0.47}]
+        lappend centers [expr {($gl + $gr) / 2}]
+        poly_contact [lindex $centers end] $bar
+    }
+    set first [lindex $centers 0]
+    set last [lindex $centers end]
+    rect poly [expr {min($first - 0.15, [lindex $edges 0 0])}] [expr {$bar - 0.15}] \
+        [expr {max($last + 0.15, [lindex $edges end 1])}] [expr {$bar + 0.15}]
+    rect m1 [expr {$first - 0.08}] [expr {$bar - 0.13}] [expr {$last + 0.08}] [expr {$bar + 0.13}]
+
+    # strips down to the rail or to a track
+    set tracks [dict get $row tracks]
+    foreach cx $centres net $contacts {
+        set top [expr {$name eq "dummy" ? $bar + 0.13 : $ytop - 0.02}]
+        if {$net eq $rail} {
+            rect m1 [expr {$cx - 0.11}] [dict get $row rail_y] [expr {$cx + 0.11}] $top
+        } else {
+            set y [dict get $tracks [list sd $net]]
+            rect m1 [expr {$cx - 0.11}] [expr {min($y - 0.145, $yc - $h / 2 + 0.02, $top - 0.41)}] [expr {$cx + 0.11}] $top
+            via 1 2 $cx $y v
+        }
+    }
+
+    # the gate up to its track, or a dummy's gate to its own strips
+    if {$name eq "dummy"} {
+        rect m1 [expr {[lindex $centres 0] - 0.11}] [expr {$bar - 0.13}] [expr {[lindex $centres end] + 0.11}] [expr {$bar + 0.13}]
+    } else {
+        set gx [expr {([lindex $edges 0 0] + [lindex $edges end 1]) / 2}]
+        set y [dict get $tracks [list gates $gate]]
+        rect m1 [expr {$gx - 0.11}] [expr {$bar - 0.13}] [expr {$gx + 0.11}] [expr {$y + 0.145}]
+        via 1 2 $gx $y v
+    }
+}
+
+# A point where a net meets its column. Points are gathered while A's half is drawn, and
+# the turned half reuses them.
+proc meet {net x y} {
+    global wiring turned
+    if {!$turned} {
+        dict lappend wiring $net [list $x $y]
+    }
+}
+
+proc draw_row {row} {
+    global supply_x
+    set type [dict get $row type]
+    set rail [dict get $row rail]
+    set yc [dict get $row yc]
+    set half [expr {[dict get $row width] / 2}]
+    set outer [expr {[dict get $supply_x vdd] + 0.4}]
+
+    # rail over a tap the width of the row, tied to the supply columns at both ends
+    set ry [dict get $row rail_y]
+    rect m1 -$outer [expr {$ry - 0.2}] $outer [expr {$ry + 0.2}]
+    rect [expr {$type eq "n" ? "psd" : "nsd"}] -$half [expr {$ry - 0.15}] $half [expr {$ry + 0.15}]
+    rect [expr {$type eq "n" ? "psc" : "nsc"}] [expr {0.07 - $half}] [expr {$ry - 0.08}] [expr {$half - 0.07}] [expr {$ry + 0.08}]
+    foreach side {-1 1} {
+        set x [expr {$side * [dict get $supply_x $rail]}]
+        via 1 3 $x $ry h
+        meet $rail $x $ry
+    }
+    if {$type eq "p"} {
+        rect nwell [expr {-$half - 0.31}] [expr {$ry - 0.46}] [expr {$half + 0.31}] [expr {$yc + [dict get $row height] / 2 + 0.31}]
+    }
+
+    foreach placed [dict get $row units] {
+        lassign $placed unit x contacts gate
+        draw_unit $type $x $yc $unit $contacts $gate $rail $row
+    }
+
+    # tracks, and the vias up to the columns
+    dict for {key span} [dict get $row extents] {
+        lassign $key channel net
+        lassign $span left right
+        set y [dict get $row tracks $key]
+        rect m2 [expr {$left - 0.145}] [expr {$y - 0.1}] [expr {$right + 0.145}] [expr {$y + 0.1}]
+        set column [column_x $net]
+        if {$column eq ""} {
+            continue
+        }
+        set xs [expr {[lindex [local_of $net] 0] eq "-" ? [list -$column $column] : [list $column]}]
+        foreach x $xs {
+            via 2 3 $x $y h
+            meet $net $x $y
+        }
+    }
+}
+
+# One MIM unit of w by l centred on x y, with its top plate on TopMetal1. The Vmim cuts
+# keep 0.36 inside the contact area, which is inset so that at least one fits. The bottom
+# plate is drawn by the caller.
+proc mim_unit {x y w l} {
+    set inset [snap [expr {min(0.2, (min($w, $l) - 1.24) / 2)}]]
+    set px [expr {max($w / 2 - $inset, 0.82)}]
+    set py [expr {max($l / 2 - $inset, 0.82)}]
+    rect mimcap [expr {$x - $w / 2}] [expr {$y - $l / 2}] [expr {$x + $w / 2}] [expr {$y + $l / 2}]
+    rect m6 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
+}
+
+# The capacitors of A's half in one row over the devices: R's in A B B A, a quarter of
+# each generator's in each unit, then S's, which is too small to cut and sits whole.
+# Each unit feeds its plate up a TopMetal1 tab to a TopVia1 on an island of Metal5,
+# whence Metal4 runs to the column of its net, each feed at its own height.
+proc mim_row {bottom} {
+    global capacitors supply_x
+    set units {}
+    foreach {name w l local} $capacitors {
+        if {$local eq "r"} {
+            set area [expr {$w * $l / 4.0}]
+            set uw [expr {floor(sqrt($area) * 100) / 100}]
+            set ul [expr {round($area / $uw * 100) / 100.0}]
+            foreach gen {a b b a} {
+                lappend units [list [net $gen $local] $uw $ul]
+            }
+        }
+    }
+    foreach {name w l local} $capacitors {
+        if {$local ne "r"} {
+            lappend units [list [net a $local] $w $l]
+        }
+    }
+    set gap 1.8
+    set width [expr {-$gap}]
+    set tall 0
+    foreach unit $units {
+        lassign $unit net uw ul
+        set width [expr {$width + $uw + $gap}]
+        set tall [expr {max($tall, $ul)}]
+    }
+    set x [expr {-$width / 2}]
+    set y [expr {$bottom + 0.6 + $tall / 2}]
+    set plate_top [expr {$y + $tall / 2 + 0.6}]
+    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {-$x + 0.6}] $plate_top
+    set feed [expr {$plate_top + 0.95}]
+    foreach unit $units {
+        lassign $unit net uw ul
+        set cx [expr {$x + $uw / 2}]
+        mim_unit $cx $y $uw $ul
+        rect m6 [expr {$cx - 0.82}] $y [expr {$cx + 0.82}] [expr {$feed + 0.82}]
+        square m5 $cx $feed 0.31
+        square via5 $cx $feed 0.31
+        via 4 5 $cx $feed h
+        set column [column_x $net]
+        rect m4 [expr {min($cx, $column) - 0.145}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.145}] [expr {$feed + 0.1}]
+        via 3 4 $column $feed v
+        meet $net $column $feed
+        set x [expr {$x + $uw + $gap}]
+        set feed [expr {$feed + 0.5}]
+    }
+
+    # bottom plates to vss at both sides
+    set middle [expr {$bottom + 0.6 + $tall / 2}]
+    foreach side {-1 1} {
+        set column [expr {$side * [dict get $supply_x vss]}]
+        rect m5 [expr {min(0, $column) - 0.3}] [expr {$middle - 0.5}] [expr {max(0, $column) + 0.3}] [expr {$middle + 0.5}]
+        via 3 5 $column $middle v
+        meet vss $column $middle
+    }
+    return $feed
+}
+
+# Columns of A's half. A column of a net that B's half also reaches runs down to the axis,
+# where it meets the turned copy of its partner's column.
+proc draw_columns {} {
+    global wiring
+    dict for {net points} $wiring {
+        lassign [local_of $net] gen local
+        set byx {}
+        foreach point $points {
+            dict lappend byx [lindex $point 0] [lindex $point 1]
+        }
+        dict for {x ys} $byx {
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            if {$gen eq "-" || [dict exists $wiring [net [expr {$gen eq "a" ? "b" : "a"}] $local]]} {
+                set low 0
+            }
+            set high [expr {max($high, $low + 0.45)}]
+            rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+        }
+    }
+}
+
+proc draw_half {} {
+    global planned mim_bottom bank_bottom supply_x trims
+    foreach row $planned {
+        draw_row $row
+    }
+    mim_row $mim_bottom
+
+    set edge [expr {[dict get $supply_x vdd] + 0.4}]
+    foreach place [bank_half $bank_bottom $edge] {
+        lassign $place name x y
+        if {[string match trim_n* $name]} {
+            dict set trims $name [list $x $y]
+        } elseif {$name eq "vdd"} {
+            set column [expr {-[dict get $supply_x vdd]}]
+            rect m1 $column [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+            via 1 3 $column $y h
+            meet vdd $column $y
+        } elseif {$name ne "top"} {
+            set column [column_x $name]
+            rect m2 [expr {min($x, $column) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $column) + 0.1}] [expr {$y + 0.1}]
+            via 2 3 $column $y h
+            meet $name $column $y
+        }
+    }
+    draw_columns
+}
+
+# widths, for the supply columns at both sides
+set widest 0
+foreach spec $rows {
+    set width [expr {-0.6}]
+    foreach unit [row_units [lrange $spec 1 end]] {
+        lassign $unit name gen fingers wf l
+        set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
+    }
+    set widest [expr {max($widest, $width)}]
+}
+set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
+
+# rows from the axis, whose rail is shared with the turned half
+set planned {}
+set bottom -0.3
+foreach spec $rows {
+    set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
+    lappend planned $row
+    set bottom [dict get $row top]
+}
+set mim_bottom [expr {[dict get [lindex $planned 1] top] + 0.5}]
+set bank_bottom [expr {$bottom + 1.0}]
+
+set channels {}
+foreach row $planned {
+    foreach key [dict keys [dict get $row extents]] {
+        dict incr channels [lindex $key 1]
+    }
+}
+# A net of A's runs in its own channels here and in the turned copies of B's.
+dict for {net count} $channels {
+    lassign [local_of $net] gen local
+    if {$gen ne "-" && [dict exists $channels [net [expr {$gen eq "a" ? "b" : "a"}] $local]]} {
+        incr count
+    }
+    if {$count > 1 && [column_x $net] eq ""} {
+        error "$net runs in more than one channel but has no column"
+    }
+}
+
+load ftda_core
+set wiring {}
+set trims {}
+draw_half
+set turned 1
+draw_half
+set turned 0
+
+# Ports on metal, each at the top of its column in A's half, or at the turned image of
+# its partner's where the net has none there.
+foreach name {in1_a in2_a in1_b in2_b y_a y_b} {
+    lassign [local_of $name] gen local
+    if {[dict exists $wiring $name]} {
+        set top [lindex [lsort -real -index 1 [dict get $wiring $name]] end]
+    } else {
+        set partner [net [expr {$gen eq "a" ? "b" : "a"}] $local]
+        set top [lmap value [lindex [lsort -real -index 1 [dict get $wiring $partner]] end] {expr {-$value}}]
+    }
+    label_on m3 {*}$top $name
+}
+foreach name {vdd vss} {
+    label_on m3 [dict get $supply_x $name] 0.5 $name
+}
+dict for {name place} $trims {
+    lassign $place x y
+    label_on m1 $x $y $name
+    label_on m1 [expr {-$x}] [expr {-$y}] trim_n[expr {[string range $name 6 end] + 1}]
+}
+
+gds write ftda_core.gds
+quit -noprompt
