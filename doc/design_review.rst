@@ -112,17 +112,52 @@ cases at the end of the table.
      - Trimmed gain, linearity and offset are required on extracted transistors but judged only in the
        schematic configuration, so a layout that shifts the offset by 1.5 ps would pass.
      - serious
-     - A configuration of kind analog for ftda_core that runs trimmed, linearity and offset on the
-       extracted netlist.
-     - not built yet (listed).
+     - ftda_core is drawn point-symmetric, passes DRC and LVS in its own configuration of kind
+       analog, and its core bench runs on the extracted netlist. The models configuration still
+       simulates the schematic, because the present generator loses its gain to the drawn wiring
+       (0.58 s/s at tt on the extracted core, see the failure notes), so the extracted rows stay
+       listed.
+     - row offset of the ftda_core configuration, stretch row core_gain; pending item
+       extracted_core_gain.
    * - P3
      - The plan's delay buffer from T to S was replaced by a diode-connected B-PMOS on the joined node,
        N2 was split into a switched wide branch and a fixed narrow branch, and a detector of S high
-       was added. This change of the architecture has not had its own review by reviewers who had no
-       part in it.
+       was added, without a review of its own.
      - serious
-     - Listed until that review is held.
-     - not run yet (listed).
+     - The changed generator was reviewed by a reviewer with no part in it, who worked cases by hand
+       and checked them against the first cut's sign-off run. The findings are G1 to G7 below.
+     - rows G1 to G7.
+   * - G1
+     - The fast phase ends about 240 ps after IN1, because N1 discharges about 120 fF of gates on
+       S (12 of the 16 um2 there are the legs), and the slow phase at Tin = 0 lasts about 3 ns.
+       Every relative mismatch of the fast phase enters the offset multiplied by that time. The
+       sign-off run measured 7.29 ps sigma.
+     - serious
+     - Not fixed. Four redesigns with the keepers on their own node and a delay buffer were tried
+       and none was adopted (failure notes, generator redesign for offset). The threshold shifts of
+       the committed generator show where its offset comes from: the XOR reading R during the slow
+       phase (4.1 ps), the detector of S high (2.9 ps), the wide branch (1.4 ps) and N1 (1.2 ps).
+     - row offset (pending), make offset-terms.
+   * - G2
+     - The 3.4 um legs move G by about 1.5 % a step, so twelve legs reach 25.8 to 36.4 s/s at tt and
+       a part at 24 s/s untrimmed can't reach 32 s/s.
+     - serious
+     - Not fixed. Stronger legs bring code 24 past 20 ns at tt (23.6 ns with 2.2 um legs), so the
+       reach waits for the shorter slow phase of G1. The untrimmed bench prints the gain at codes 0
+       and 24 at every corner.
+     - figures gain_code0 and gain_code24 of the untrimmed bench, rows calibration, gain_trimmed
+       and gain_trimmed_mismatch (pending).
+   * - G5
+     - The specification names a delay buffer in each generator, and the changed generator has none
+       that can be pointed at.
+     - minor
+     - Not fixed with G1. The detector of S high (M9 to M12) is what ends the fast phase.
+     - pending item generator_redesign.
+   * - G6
+     - The latest edge at code 24 and Tin of +2 ns is 18.7 ns at tt against the 20 ns row.
+     - minor
+     - Not fixed with G1. The row is met at every corner.
+     - row stability_resolve.
    * - G3
      - The binary trim search always returns two adjacent codes, also when the arbiter never flips,
        so a railed sample reported a dither pair where calibration never dithers.

@@ -235,3 +235,70 @@ cascoded N1 at 300 uA puts the knee near 1.1 V. The input buffers and the delay 
 0.13 um devices whose 2 nm of length mismatch is 1.5 % of their current, each take more than the whole
 0.6 ps. A design that closes the row needs longer devices in both buffers, a keeper that weakens as R
 falls so the flip regenerates, and a fast phase near 40 ps at the same time.
+
+Attempt 5 kept the committed generator and changed only its end point. The threshold shifts of
+``make offset-terms`` (below) put 4.1 ps of the committed generator's offset on the XOR devices
+that R drives directly (M22 and M26, 0.6 and 1.2 um at 0.13 um), because y rises when R crosses
+their threshold during the slow phase. R was read instead through a 1.5/1 um and 3/1 um inverter
+followed by a small one. The same target then gave 3.96 ps for the root sum against 5.36 ps, the
+function bench worked at all three corners and the untrimmed gain was 28.8 and 33.5 s/s at tt and
+ss_cold. At ff_hot code 24 no longer resolved within the window of the untrimmed bench. It was not
+adopted, because it moves the gain, fails at code 24 and would need the layout redrawn.
+
+Threshold shifts of the committed generator
+-------------------------------------------
+
+``make offset-terms`` shifts the threshold of each device of generator A and of its two input
+buffers by its own sigma (the kit's 3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of its
+area) and measures the offset at tt and mid-code. Each group's figure is the root sum of squares of
+its devices, doubled in power for generator B. It covers the threshold only, not the kit's current
+factor, width and length terms, so its root sum is below the 7.29 ps of the mismatch row. The run on
+the schematic of this commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (ps)
+     - Largest device, per sigma (ps)
+   * - XOR and output pair
+     - 4.07
+     - M22 +2.63, M26 -1.14
+   * - detector of S high
+     - 2.85
+     - M9 +1.84, M12 +0.68
+   * - N2 wide branch
+     - 1.41
+     - M6 -1.00
+   * - N1
+     - 1.20
+     - M1 +0.69, M2 +0.50
+   * - B-PMOS
+     - 0.48
+     - M13 -0.34
+   * - input buffers
+     - 0.45
+     - M2 of the in1 buffer +0.26
+   * - N2 narrow branch, in2 device
+     - 0.24 each
+     - M7 -0.17, M5 -0.17
+   * - legs, C-PMOS, pull-ups
+     - below 0.1 each
+     -
+   * - root sum
+     - 5.36
+     -
+
+Generator gain lost to the drawn wiring
+---------------------------------------
+
+The drawn core passes DRC and LVS, but on its extracted netlist the gain per generator is 0.58 s/s
+at tt (core bench of ``signoff run signoff/ftda_core.toml``), against 32.8 s/s for the same netlist
+with the wiring removed. The extraction adds 81 fF on R, 71 fF on S and 15 to 18 fF on the
+detector nodes, N2's foot and the inputs. In a single generator of the schematic with those loads
+added by hand, the output moved from 2168 to 3392 ps between -20 and +20 ps without them and from
+1243 to 1263 ps with them. The longer fast phase, which the load on S and on the detector's weak node
+draws out, takes R past the XOR threshold before the slow phase begins, so the output follows the
+fast phase and not the input interval. S must reach all 48 legs, so its wiring can't be made small
+while the legs hang on it. The models configuration therefore still simulates the schematic, and
+the fix is the same as for the offset: the legs off S and a fast phase set by a light node.
