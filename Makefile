@@ -39,7 +39,7 @@ clean:
 
 # outside CI: short benches at the crossings of the ranges, and the offset of one device group at a time
 crossings: build
-	tclsh benches/crossings.tcl 6
+	tclsh benches/crossings.tcl
 
 offset-terms: build
 	tclsh benches/offset_terms.tcl 6

@@ -1,10 +1,11 @@
 # Runs the short benches once at the crossings of the specification's ranges, outside CI.
-# tclsh benches/crossings.tcl ?JOBS?  writes build/crossings/ftda.crossings.toml and summary.txt
+# tclsh benches/crossings.tcl  writes build/crossings/ftda.crossings.toml and summary.txt
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
+source lib/runs.tcl
 set folder build/crossings
+file delete -force $folder
 file mkdir $folder
 
 # name process vdd temp res cap hbt
@@ -31,54 +32,53 @@ foreach {name process vdd temp res cap hbt} $crossings {
 }
 close $out
 
-set queue {}
-foreach {name process vdd temp res cap hbt} $crossings {
-    foreach bench $benches {
-        lappend queue [list $bench $name]
+# signoff sim empties its folder for each bench, so one bench's corners run one after the other
+set chains {}
+foreach bench [concat $benches calibrate] {
+    set corners {}
+    foreach {name process vdd temp res cap hbt} $crossings {
+        if {$bench ne "calibrate" || $name in $calibrated} {
+            lappend corners $name
+        }
     }
-    if {$name in $calibrated} {
-        lappend queue [list calibrate $name]
-    }
+    lappend chains $bench $corners
 }
 
-# one signoff sim a job, each in its own log
-set running {}
-set failed 0
-set summary [open [file join $folder summary.txt] w]
-while {[llength $queue] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $queue]} {
-        set queue [lassign $queue job]
-        lassign $job bench corner
-        set log [file join $folder $bench.$corner.log]
-        set channel [open "|signoff sim $config $bench --corner $corner >$log 2>@1" r]
-        fconfigure $channel -blocking 0
-        lappend running [list $channel $job $log]
+set queue {}
+foreach {bench corners} $chains {
+    set script ""
+    foreach corner $corners {
+        append script "signoff sim $config $bench --corner $corner --samples 0 > $folder/$bench.$corner.log 2>&1 || echo $corner >> $folder/$bench.failed; "
     }
-    after 500
-    set still {}
-    foreach entry $running {
-        lassign $entry channel job log
-        read $channel
-        if {![eof $channel]} {
-            lappend still $entry
-            continue
-        }
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel}]} {
-            incr failed
-            puts $summary "$job: signoff sim failed, see $log"
-        }
-        set text [read [set file [open $log]]]
-        close $file
-        foreach line [split $text \n] {
-            if {[string match "row *" $line] || [regexp {^\S+ \S+: } $line]} {
-                puts $summary "$job: $line"
-            }
-        }
-        flush $summary
-    }
-    set running $still
+    lappend queue [list $bench $corners] $script
 }
+
+proc summarise {job status} {
+    global folder summary failed
+    lassign $job bench corners
+    foreach corner $corners {
+        set log [file join $folder $bench.$corner.log]
+        set file [open $log]
+        set text [read $file]
+        close $file
+        set lines [lsearch -all -inline -regexp [split $text \n] {^(row |\S+ \S+: )}]
+        if {![llength $lines]} {
+            incr failed
+            lappend lines "no figures, see $log"
+        }
+        foreach line $lines {
+            puts $summary "$bench $corner: $line"
+        }
+    }
+    if {$status || [file exists [file join $folder $bench.failed]]} {
+        incr failed
+    }
+    flush $summary
+}
+
+set summary [open [file join $folder summary.txt] w]
+set failed 0
+runs::pool $queue [expr {[llength $chains] / 2}] summarise
 close $summary
 puts [string trimright [read [set file [open [file join $folder summary.txt]]]]]
 close $file

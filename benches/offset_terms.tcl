@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source lib/measure.tcl
+source lib/runs.tcl
 set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
 set folder [file normalize build/offset_terms]
 file delete -force $folder
@@ -85,11 +86,14 @@ if {[llength $runs] < 6 * 20} {
     error "only [expr {[llength $runs] / 6}] devices found in the netlist"
 }
 
-proc offset_of {folder} {
-    measure::offset [measure::read_table $folder/edges.txt] {-10e-12 0.0 10e-12}
+set devices {}
+foreach {group path type w l weight} $runs {
+    set sigma [expr {$coefficient($type) / sqrt($w * $l)}]
+    lappend devices [list $group $path $type $sigma $w $l $weight]
 }
 
-proc start {folder deck path type sigma} {
+# a copy of the deck in its own folder, with one threshold shifted
+proc prepare {folder deck path type sigma} {
     file mkdir $folder
     file copy -force $::source/cells.spice $folder/cells.spice
     set line ""
@@ -99,44 +103,27 @@ proc start {folder deck path type sigma} {
     set channel [open $folder/run.sp w]
     puts $channel [string map [list "set num_threads=1\n" "set num_threads=1\n$line\n"] $deck]
     close $channel
-    set channel [open "|sh -c {cd $folder && SPICE_USERINIT_DIR=$::init PDK=ihp-sg13g2 ngspice -b run.sp >run.log 2>&1}" r]
-    fconfigure $channel -blocking 0
-    return $channel
+    return "cd $folder && SPICE_USERINIT_DIR=$::init PDK=ihp-sg13g2 ngspice -b run.sp >run.log 2>&1"
+}
+
+proc collect {tag status} {
+    lassign $tag job run
+    if {$status || [catch {measure::offset [measure::read_table $run/edges.txt] {-10e-12 0.0 10e-12}} offset]} {
+        error "run [lindex $job 1] failed: see $run/run.log"
+    }
+    lappend ::results [list {*}$job $offset]
 }
 
 # nominal first, then one device a run
-set queue [list [list nominal "" "" 0 0 1]]
-foreach {group path type w l weight} $runs {
-    set sigma [expr {$coefficient($type) / sqrt($w * $l)}]
-    lappend queue [list $group $path $type $sigma $w $l $weight]
+set queue {}
+set index 0
+foreach job [list [list nominal "" "" 0 0 0 1] {*}$devices] {
+    lassign $job group path type sigma
+    set run $folder/run[incr index]
+    lappend queue [list $job $run] [prepare $run $deck $path $type $sigma]
 }
 set results {}
-set running {}
-set index 0
-while {[llength $queue] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $queue]} {
-        set queue [lassign $queue job]
-        lassign $job group path type sigma
-        set run $folder/run[incr index]
-        lappend running [list [start $run $deck $path $type $sigma] $job $run]
-    }
-    after 200
-    set still {}
-    foreach entry $running {
-        lassign $entry channel job run
-        read $channel
-        if {![eof $channel]} {
-            lappend still $entry
-            continue
-        }
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message] || [catch {offset_of $run} offset]} {
-            error "run [lindex $job 1] failed: see $run/run.log"
-        }
-        lappend results [list {*}$job $offset]
-    }
-    set running $still
-}
+runs::pool $queue $jobs collect
 
 set nominal [lindex [lsearch -inline -index 0 $results nominal] end]
 foreach result $results {

@@ -302,3 +302,20 @@ draws out, takes R past the XOR threshold before the slow phase begins, so the o
 fast phase and not the input interval. S must reach all 48 legs, so its wiring can't be made small
 while the legs hang on it. The models configuration therefore still simulates the schematic, and
 the fix is the same as for the offset: the legs off S and a fast phase set by a light node.
+
+Crossings
+---------
+
+``make crossings`` ran the short benches once at sf, fs, ss_cold with MIM bcs, ff_hot at 1.14 V and ff
+with MIM wcs (schematic, no mismatch). Three crossings miss a row, and none was mended in this
+commit, so each stands in the pending list.
+
+At ss_cold with the MIM capacitors at their best case (0.9 of nominal), the untrimmed gain is 8.4
+s/s and the trim search rails at code 24 with 10.0 s/s. The fast phase of about 240 ps, at the fast
+slope raised by the smaller C_R, takes R past the XOR threshold before the slow phase starts, the same
+failure as with the drawn wiring. It shows how little margin the long fast phase leaves on C_R.
+
+At ff_hot with 1.14 V and at ff with MIM wcs, the latest edge at code 24 with a 2 ns lead is 20.4 and
+21.0 ns against the 20 ns row. The slow phase then runs from vdd at the smallest slow current, and the
+larger C_R of MIM wcs or the lower supply lengthens it. The shorter slow phase that the offset needs
+is also the fix here.

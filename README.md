@@ -36,8 +36,10 @@ first output edge, and trim_search steps the code up after grant_a and down afte
 
 ## Results
 
-The figures below come from `signoff run signoff/ftda.toml` on this commit, in the CI run on a clean
-clone, and all come from the schematic (no layout is drawn yet). Mismatch rows run at tt.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 939100f, whose circuit
+and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
+signoff/ftda_core.toml`). The rows of ftda.toml come from the schematic, and the two rows of the
+ftda_core configuration from the extracted layout. Mismatch rows run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,30 +47,40 @@ clone, and all come from the schematic (no layout is drawn yet). Mismatch rows r
 | function | works | 1 | 1 | 1 | met |
 | stability (phase margin) | at least 45 deg | 71.8 | 72.4 | 71.3 | met |
 | stability_resolve | at most 20 ns | 18.7 | 4.3 | 18.3 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.2 | 31.2 | 27.5 | met |
-| gain_trimmed | 30.72 to 33.28 s/s | 31.36 (codes 15, 16) | 31.21 (12, 13) | 31.46 (21, 22) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.36 | 31.21 | 31.46 | missed at ss_cold |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 26.4 to 36.0, 7 of 20 outside | | | pending |
-| linearity | at most 2 % | 0.69 | 0.94 | 0.76 | met |
-| linearity_30ps (stretch) | at most 2 % | 0.48 | 1.15 | 0.58 | met |
-| offset (sigma) | at most 0.6 ps | 7.29 | | | pending |
+| gain_untrimmed | 24 to 40 s/s | 30.2 | 31.2 | 27.4 | met |
+| gain at codes 0 and 24 (printed) | | 26.5, 35.4 | 26.5, 37.3 | 23.5, 33.1 | |
+| gain_trimmed | 30.72 to 33.28 s/s | 31.73 (codes 16, 17) | 31.19 (12, 13) | 31.45 (21, 22) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.73 | 31.19 | 31.45 | missed at ss_cold |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 26.4 to 36.0, 7 of 20 outside, 13 railed | | | pending |
+| linearity | at most 2 % | 0.68 | 0.95 | 0.76 | met |
+| linearity_30ps (stretch) | at most 2 % | 0.46 | 1.16 | 0.58 | met |
+| offset (sigma) | at most 0.6 ps | 7.30 | | | pending |
 | calibration | at most 20 cycles | 5 | 5 | 10 | met |
 | power | at most 120 uW | 26.3 | | | met |
+| ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
+| ftda_core gain, extracted (stretch) | 24 to 40 s/s | 0.59 | 0.42 | 7.38 | missed |
 | model_gain, logic rows | | not built | | | pending |
 
 The trimmed gain is the worse of the two codes that the search dithers between. The search is
 confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
-arbiter never flips is printed as railed, and its gain is that of the rail code. The datasheet in
-doc/datasheet.rst gives the figures with their curves, doc/failures.rst the design failures met, the
-gain at a frozen slow phase and the recorded attempts, and doc/design_review.rst the review of the
-plan with the test that covers each finding.
+arbiter never flips is printed as railed, and its gain is that of the rail code.
+
+ftda_core is drawn point-symmetric and passes DRC and LVS, but its generator loses its gain to the
+drawn wiring, so the extracted core does not amplify and every row of ftda.toml still runs on the
+schematic. Its offset row is met only because the two halves are exact images of each other. The
+offset of the generator and its trim reach also remain open. The datasheet in doc/datasheet.rst gives
+the figures with their curves, doc/failures.rst the design failures and the recorded attempts,
+doc/layout.rst the layout, and doc/design_review.rst the review with the test that covers each
+finding.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, whose last line is the
-verdict. Only SIGNOFF PASS is signed off, and this first cut ends SIGNOFF OPEN, with every unmet row,
-part and planted fault still to come in signoff/pending. It also calls ngspice 45 with the kit's models, xschem, Icarus Verilog 13, Yosys,
-tclsh 8.6 and gnuplot, from the machine or from Debian's packages.
+verdict. Only SIGNOFF PASS is signed off. The models configuration ends SIGNOFF OPEN, with every
+unmet row, part and planted fault still to come in signoff/pending, and the ftda_core configuration
+ends SIGNOFF PASS. The project also calls ngspice 45 with the kit's models, xschem, Magic, Icarus
+Verilog 13, Yosys, tclsh 8.6 and gnuplot, from the machine or from Debian's packages, and KLayout for
+the layout picture.
 
 ## Setup and use
 
@@ -81,7 +93,10 @@ make test    # runs signoff on every configuration, prints signoff/pending and r
 
 `make test` is what CI runs (.ci/run installs the Debian packages first). It ends with the line
 `N passed, N failed` of the project's tests. `make plots` redraws the datasheet curves from the last
-sign-off run.
+sign-off run and `make layout-png` the layout picture. Two targets run outside CI: `make
+offset-terms` shifts the threshold of each device of one generator by its own sigma and prints the
+offset that each device group contributes, and `make crossings` runs the short benches at the
+crossings of the supply, temperature and passive corners.
 
 | Folder | Contents |
 |---|---|
@@ -90,12 +105,15 @@ sign-off run.
 | rtl/, cosim/ | trim_search in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench, and the Tcl that turns their records into figures |
 | lib/ | the measurement library |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code and the trim logic, cases and the planted fault |
-| doc/ | datasheet, design review, failure notes and curves |
+| layout/ | the Magic script that draws ftda_core, and the KLayout script for its picture |
+| signoff/ | ftda.toml (kind models, every row), ftda_core.toml (kind analog, the drawn core), the locked limits and the pending list |
+| tests/ | tests of the measurement code and the trim logic, cases and the planted faults |
+| doc/ | datasheet, layout, design review, failure notes, curves and the layout picture |
 
 ## CI time
 
-`.ci/run` on a clean clone of this commit took 12 minutes 40 seconds of wall time on 8 cores (66
-minutes of CPU time), most of it in the 50 mismatch samples of the trimmed and offset benches and the
-three 3 us calibration runs. The target is 30 minutes.
+`.ci/run` on a clean clone of commit 939100f took 12 minutes 13 seconds of wall time on 8 cores (61
+minutes of CPU time), almost all of it in the models configuration: the 50 mismatch samples of the
+trimmed and offset benches, the offset bench's nine transients a sample, and the three 3 us
+calibration runs. The ftda_core configuration (DRC, LVS, extraction, core bench and its fault) took
+about 30 seconds. The target is 30 minutes.
