@@ -3,7 +3,7 @@ gouge-timer datasheet
 
 gouge-timer is a self-trimmed feedback time-difference amplifier for the fine stage of a coarse-fine
 TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet comes from the
-schematic with estimated wire loads, in the CI run of ``.ci/run`` on a clean clone of commit 939100f
+schematic with estimated wire loads, in the CI run of ``.ci/run`` on a clean clone of commit 1d1f82e
 (``signoff run signoff/ftda.toml``), whose circuit and benches this commit keeps. The drawn core's
 figures come from its extracted layout in the same run (``signoff run signoff/ftda_core.toml``). No
 figure comes from the timed model, which is not built yet. The corners are tt (1.2 V, 27 C), ss_cold

@@ -36,7 +36,7 @@ first output edge, and trim_search steps the code up after grant_a and down afte
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 939100f, whose circuit
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 1d1f82e, whose circuit
 and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
 signoff/ftda_core.toml`). The rows of ftda.toml come from the schematic, and the two rows of the
 ftda_core configuration from the extracted layout. Mismatch rows run at tt.
@@ -112,7 +112,7 @@ crossings of the supply, temperature and passive corners.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 939100f took 12 minutes 13 seconds of wall time on 8 cores (61
+`.ci/run` on a clean clone of commit 1d1f82e took 11 minutes 17 seconds of wall time on 8 cores (57
 minutes of CPU time), almost all of it in the models configuration: the 50 mismatch samples of the
 trimmed and offset benches, the offset bench's nine transients a sample, and the three 3 us
 calibration runs. The ftda_core configuration (DRC, LVS, extraction, core bench and its fault) took
