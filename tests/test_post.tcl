@@ -242,28 +242,26 @@ test post_trimmed_needs_both_codes {
     post_fails trimmed measure_trimmed_one_code {*edges.txt holds codes {17}, expected {17 18}*}
 }
 
-# grant_a at 23 and 24: only code 24 counts (31.5), not 23 (30.0)
-test post_trimmed_railed_high {
-    set figures [figures_of [run_post trimmed measure_trimmed_railed_high] $trimmed_names]
+# a railed sample reports its rail code and that code's gain at both codes
+proc expect_railed {case code gain} {
+    set figures [figures_of [run_post trimmed $case] $::trimmed_names]
     same [dict get $figures flipped] 0
     same [dict get $figures railed] 1
-    same [dict get $figures code_low] 24
-    same [dict get $figures code_high] 24
-    near [dict get $figures gain_low] 31.5 1e-4
-    near [dict get $figures gain_high] 31.5 1e-4
-    near [dict get $figures gain] 31.5 1e-4
+    same [dict get $figures code_low] $code
+    same [dict get $figures code_high] $code
+    near [dict get $figures gain_low] $gain 1e-4
+    near [dict get $figures gain_high] $gain 1e-4
+    near [dict get $figures gain] $gain 1e-4
+}
+
+# grant_a at 23 and 24: only code 24 counts (31.5), not 23 (30.0)
+test post_trimmed_railed_high {
+    expect_railed measure_trimmed_railed_high 24 31.5
 }
 
 # grant_b at 0 and 1: only code 0 counts (32.5), not 1 (34.0)
 test post_trimmed_railed_low {
-    set figures [figures_of [run_post trimmed measure_trimmed_railed_low] $trimmed_names]
-    same [dict get $figures flipped] 0
-    same [dict get $figures railed] 1
-    same [dict get $figures code_low] 0
-    same [dict get $figures code_high] 0
-    near [dict get $figures gain_low] 32.5 1e-4
-    near [dict get $figures gain_high] 32.5 1e-4
-    near [dict get $figures gain] 32.5 1e-4
+    expect_railed measure_trimmed_railed_low 0 32.5
 }
 
 test post_trimmed_inconsistent {
