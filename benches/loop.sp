@@ -13,8 +13,8 @@ lbreak sd s 1
 cinject s inject 1
 vinject inject 0 dc 0 ac 1
 
-xfog in1 in2 y r s sd vdd 0 fog
-xbank r s trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_n6 trim_n7 trim_n8 trim_n9
+xfog in1 in2 y r s sd k vdd 0 fog
+xbank r k trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_n6 trim_n7 trim_n8 trim_n9
 + trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15 trim_n16 trim_n17 trim_n18
 + trim_n19 trim_n20 trim_n21 trim_n22 trim_n23 vdd 0 trim_bank
 xload load y vdd 0 sg13g2_inv_1
