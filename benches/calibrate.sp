@@ -1,5 +1,6 @@
 * calibrate: whole ftda with the trim search in d_cosim, 30 cycles from mid-code
 .param tr=30p start=30n
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 
 * calibration pairs: in1 leads in2 by 20 ps at both pairs, and pair b starts 1280 ps after pair a

@@ -6,7 +6,7 @@ vref ref 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * supply through its bond wire and decoupling
-vsupply vdd_pad 0 pwl(0 0 5n {vdd})
+vsupply vdd_pad 0 {vdd}
 rsupply vdd_pad vdd 2
 cdecouple vdd 0 50p
 

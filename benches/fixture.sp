@@ -4,8 +4,9 @@
 .include $ROOT/spice/ftda_core.spice
 .include $ROOT/spice/gouge_ftda.spice
 
-* supply through its bond wire and decoupling
-vsupply vdd_pad 0 pwl(0 0 20n {vdd})
+* supply through its bond wire and decoupling; supply_from is 0 for a power-up ramp and vdd
+* for a run that starts from the settled operating point, because k takes about 150 ns to settle
+vsupply vdd_pad 0 pwl(0 {supply_from} 20n {vdd})
 rsupply vdd_pad vdd 2
 cdecouple vdd 0 50p
 vhalf half 0 {vdd/2}

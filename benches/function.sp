@@ -7,6 +7,7 @@
 .param t5={t4+period} tin5=-20p
 .param t6={t5+period} tin6=0
 .param tr=30p
+.param supply_from=0
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 

@@ -1,5 +1,6 @@
 * linearity: own trim search in the calibration arrangement, confirmed at both final codes, then a sweep over -30 to +30 ps at both
 .param code=12 tr=30p
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 vref ref 0 {vdd}

@@ -4,6 +4,7 @@
 .param t2={t1+100n} tin2=20p
 .param t3={t2+100n} tin3=-20p
 .param t4={t3+100n} tin4=20p
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 

@@ -1,5 +1,6 @@
 * resolve: latest generator edge after the later input, codes 0 and 24, inputs from -2 ns to +2 ns
 .param code=0 tr=30p
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 vref ref 0 {vdd}

@@ -1,5 +1,6 @@
 * trimmed: binary trim search in the calibration arrangement, confirmed at both final codes, then gain at both
 .param code=12 tr=30p
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 vref ref 0 {vdd}

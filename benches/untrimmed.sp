@@ -1,5 +1,6 @@
 * untrimmed: gain per generator from pairs at -20 and +20 ps, at mid-code and at codes 0 and 24
 .param code=12 tr=30p
+.param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 vref ref 0 {vdd}

@@ -27,20 +27,20 @@ C {lab_pin.sym} 300 0 0 0 {name=l7 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {r device, about 100 uA while parked} 300 45 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 0 0 0 {name=MPI w=0.3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 660 30 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 30 0 1 {name=l10 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {resets s while in1 is low} 620 45 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 960 0 0 0 {name=MPR w=0.3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 980 30 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 30 0 1 {name=l14 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 940 0 0 0 {name=l15 sig_type=std_logic lab=r}
 C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {pulls s up once r has fallen} 940 45 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 1280 0 0 0 {name=MB w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {b-pmos, parks s near 0.6 v} 1260 45 0 0 0.12 0.12 {}
@@ -67,30 +67,30 @@ C {lab_pin.sym} 980 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 240 0 0 {name=l35 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 980 240 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1280 240 0 0 {name=MD1P w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 210 0 1 {name=l37 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1300 270 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 210 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 270 0 1 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1260 240 0 0 {name=l39 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 1300 240 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {reset edge only} 1260 285 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 1600 240 0 0 {name=MD2Pa w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 210 0 1 {name=l41 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1620 270 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 270 0 1 {name=l42 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1580 240 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1620 240 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {four units} 1580 285 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 0 480 0 0 {name=MD2Pb w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 20 510 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 510 0 1 {name=l46 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 480 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 480 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 320 480 0 0 {name=MD2Pc w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 450 0 1 {name=l49 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 340 510 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 450 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 510 0 1 {name=l50 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 300 480 0 0 {name=l51 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 340 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 640 480 0 0 {name=MD2Pd w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 450 0 1 {name=l53 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 660 510 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 450 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 510 0 1 {name=l54 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 620 480 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 660 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 960 480 0 0 {name=MD2N w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,30 +141,30 @@ C {lab_pin.sym} 1620 750 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 720 0 0 {name=l91 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1620 720 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 0 960 0 0 {name=MGP w=6u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l93 sig_type=std_logic lab=shi}
-C {lab_pin.sym} 20 990 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 930 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 990 0 1 {name=l94 sig_type=std_logic lab=shi}
 C {lab_pin.sym} -20 960 0 0 {name=l95 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 960 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {reset edge only} -20 1005 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 320 960 0 0 {name=MGQa w=3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 930 0 1 {name=l97 sig_type=std_logic lab=shi}
-C {lab_pin.sym} 340 990 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 930 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 990 0 1 {name=l98 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 300 960 0 0 {name=l99 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 340 960 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {turns the wide branch on at the end point} 300 1005 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 960 0 0 {name=MGQb w=3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 930 0 1 {name=l101 sig_type=std_logic lab=shi}
-C {lab_pin.sym} 660 990 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 930 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 990 0 1 {name=l102 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 620 960 0 0 {name=l103 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 660 960 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 960 960 0 0 {name=MGQc w=3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=shi}
-C {lab_pin.sym} 980 990 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 990 0 1 {name=l106 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 940 960 0 0 {name=l107 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 980 960 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 1280 960 0 0 {name=MGQd w=3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 930 0 1 {name=l109 sig_type=std_logic lab=shi}
-C {lab_pin.sym} 1300 990 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 930 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 990 0 1 {name=l110 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 1260 960 0 0 {name=l111 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1300 960 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {end point: r read by a matched inverter near 0.65 v, its output restarts the wide branch} -20 1160 0 0 0.2 0.2 {}
@@ -190,35 +190,35 @@ C {lab_pin.sym} 980 1230 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1200 0 0 {name=l127 sig_type=std_logic lab=r}
 C {lab_pin.sym} 980 1200 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1280 1200 0 0 {name=MEPa w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 1170 0 1 {name=l129 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 1300 1230 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1170 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1230 0 1 {name=l130 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1260 1200 0 0 {name=l131 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1300 1200 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {short, so its gate load on r stays small} 1260 1245 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 1600 1200 0 0 {name=MEPb w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l133 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 1620 1230 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1170 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1230 0 1 {name=l134 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1580 1200 0 0 {name=l135 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1620 1200 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 0 1440 0 0 {name=MEPc w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l137 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 20 1470 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1410 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1470 0 1 {name=l138 sig_type=std_logic lab=rl}
 C {lab_pin.sym} -20 1440 0 0 {name=l139 sig_type=std_logic lab=r}
 C {lab_pin.sym} 20 1440 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 320 1440 0 0 {name=MEPd w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1410 0 1 {name=l141 sig_type=std_logic lab=rl}
-C {lab_pin.sym} 340 1470 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1410 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1470 0 1 {name=l142 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 300 1440 0 0 {name=l143 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 1440 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 640 1440 0 0 {name=MHPa w=1u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1410 0 1 {name=l145 sig_type=std_logic lab=rh}
-C {lab_pin.sym} 660 1470 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1410 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1470 0 1 {name=l146 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 620 1440 0 0 {name=l147 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 660 1440 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {rh = not rl, low threshold} 620 1485 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 960 1440 0 0 {name=MHPb w=1u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1410 0 1 {name=l149 sig_type=std_logic lab=rh}
-C {lab_pin.sym} 980 1470 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1410 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1470 0 1 {name=l150 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 940 1440 0 0 {name=l151 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 980 1440 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 1280 1440 0 0 {name=MHNa w=2u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -278,8 +278,8 @@ C {lab_pin.sym} 300 1920 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1920 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {slow current, about 41 uA} 300 1965 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 1920 0 0 {name=MPW w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1890 0 1 {name=l193 sig_type=std_logic lab=r}
-C {lab_pin.sym} 660 1950 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1890 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1950 0 1 {name=l194 sig_type=std_logic lab=r}
 C {lab_pin.sym} 620 1920 0 0 {name=l195 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 660 1920 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {resets r while in2 is low} 620 1965 0 0 0.12 0.12 {}
@@ -291,8 +291,8 @@ C {lab_pin.sym} -20 2160 0 0 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {reference, about 8.5 uA} -20 2205 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 320 2160 0 0 {name=MK w=8u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2130 0 1 {name=l201 sig_type=std_logic lab=k}
-C {lab_pin.sym} 340 2190 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2130 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2190 0 1 {name=l202 sig_type=std_logic lab=k}
 C {lab_pin.sym} 300 2160 0 0 {name=l203 sig_type=std_logic lab=k}
 C {lab_pin.sym} 340 2160 0 1 {name=l204 sig_type=std_logic lab=vdd}
 T {diode} 300 2205 0 0 0.12 0.12 {}
@@ -303,8 +303,8 @@ C {lab_pin.sym} 620 2160 0 0 {name=l207 sig_type=std_logic lab=k}
 C {lab_pin.sym} 660 2160 0 1 {name=l208 sig_type=std_logic lab=vdd}
 T {holds k while r couples into the keepers} 620 2205 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 960 2160 0 0 {name=MC w=2.8u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2130 0 1 {name=l209 sig_type=std_logic lab=r}
-C {lab_pin.sym} 980 2190 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2130 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2190 0 1 {name=l210 sig_type=std_logic lab=r}
 C {lab_pin.sym} 940 2160 0 0 {name=l211 sig_type=std_logic lab=k}
 C {lab_pin.sym} 980 2160 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {c-pmos, about 3 uA} 940 2205 0 0 0.12 0.12 {}
@@ -316,8 +316,8 @@ C {lab_pin.sym} -20 2400 0 0 {name=l215 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 2400 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {low threshold} -20 2445 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 320 2400 0 0 {name=MX2 w=0.15u l=1u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2370 0 1 {name=l217 sig_type=std_logic lab=sh_n}
-C {lab_pin.sym} 340 2430 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2370 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2430 0 1 {name=l218 sig_type=std_logic lab=sh_n}
 C {lab_pin.sym} 300 2400 0 0 {name=l219 sig_type=std_logic lab=s}
 C {lab_pin.sym} 340 2400 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 640 2400 0 0 {name=MX3 w=0.3u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -326,8 +326,8 @@ C {lab_pin.sym} 660 2430 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2400 0 0 {name=l223 sig_type=std_logic lab=sh_n}
 C {lab_pin.sym} 660 2400 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 960 2400 0 0 {name=MX4 w=0.6u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2370 0 1 {name=l225 sig_type=std_logic lab=sh}
-C {lab_pin.sym} 980 2430 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2370 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2430 0 1 {name=l226 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 940 2400 0 0 {name=l227 sig_type=std_logic lab=sh_n}
 C {lab_pin.sym} 980 2400 0 1 {name=l228 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 1280 2400 0 0 {name=MX5 w=0.3u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -336,8 +336,8 @@ C {lab_pin.sym} 1300 2430 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 2400 0 0 {name=l231 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1300 2400 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1600 2400 0 0 {name=MX6 w=0.6u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 1 {name=l233 sig_type=std_logic lab=rh_n}
-C {lab_pin.sym} 1620 2430 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2370 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2430 0 1 {name=l234 sig_type=std_logic lab=rh_n}
 C {lab_pin.sym} 1580 2400 0 0 {name=l235 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1620 2400 0 1 {name=l236 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 0 2640 0 0 {name=MX7 w=0.6u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -361,23 +361,23 @@ C {lab_pin.sym} 980 2670 0 1 {name=l250 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 2640 0 0 {name=l251 sig_type=std_logic lab=rh_n}
 C {lab_pin.sym} 980 2640 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1280 2640 0 0 {name=MX11 w=1.2u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 2610 0 1 {name=l253 sig_type=std_logic lab=xx3}
-C {lab_pin.sym} 1300 2670 0 1 {name=l254 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 2610 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 2670 0 1 {name=l254 sig_type=std_logic lab=xx3}
 C {lab_pin.sym} 1260 2640 0 0 {name=l255 sig_type=std_logic lab=sh_n}
 C {lab_pin.sym} 1300 2640 0 1 {name=l256 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 1600 2640 0 0 {name=MX12 w=1.2u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2610 0 1 {name=l257 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 1620 2670 0 1 {name=l258 sig_type=std_logic lab=xx3}
+C {lab_pin.sym} 1620 2610 0 1 {name=l257 sig_type=std_logic lab=xx3}
+C {lab_pin.sym} 1620 2670 0 1 {name=l258 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 1580 2640 0 0 {name=l259 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1620 2640 0 1 {name=l260 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 0 2880 0 0 {name=MX13 w=1.2u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2850 0 1 {name=l261 sig_type=std_logic lab=xx4}
-C {lab_pin.sym} 20 2910 0 1 {name=l262 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2850 0 1 {name=l261 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2910 0 1 {name=l262 sig_type=std_logic lab=xx4}
 C {lab_pin.sym} -20 2880 0 0 {name=l263 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 20 2880 0 1 {name=l264 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 320 2880 0 0 {name=MX14 w=1.2u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2850 0 1 {name=l265 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 340 2910 0 1 {name=l266 sig_type=std_logic lab=xx4}
+C {lab_pin.sym} 340 2850 0 1 {name=l265 sig_type=std_logic lab=xx4}
+C {lab_pin.sym} 340 2910 0 1 {name=l266 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 300 2880 0 0 {name=l267 sig_type=std_logic lab=rh_n}
 C {lab_pin.sym} 340 2880 0 1 {name=l268 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 640 2880 0 0 {name=MO1 w=0.5u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -386,8 +386,8 @@ C {lab_pin.sym} 660 2910 0 1 {name=l270 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2880 0 0 {name=l271 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 660 2880 0 1 {name=l272 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 960 2880 0 0 {name=MO2 w=1u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2850 0 1 {name=l273 sig_type=std_logic lab=y_b}
-C {lab_pin.sym} 980 2910 0 1 {name=l274 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2850 0 1 {name=l273 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2910 0 1 {name=l274 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 940 2880 0 0 {name=l275 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 980 2880 0 1 {name=l276 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 1280 2880 0 0 {name=MO3 w=1.5u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -396,8 +396,8 @@ C {lab_pin.sym} 1300 2910 0 1 {name=l278 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 2880 0 0 {name=l279 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1300 2880 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1600 2880 0 0 {name=MO4 w=3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1580 2880 0 0 {name=l283 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1620 2880 0 1 {name=l284 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
