@@ -60,16 +60,24 @@ proc devices {netlist cell} {
     error "no subcircuit $cell in the netlist"
 }
 
-# group of each fog device
+# group of each fog device, by the prefix of its name
 set fog_groups {
-    xm1 n1 xm2 n1 xm3 pull_up xm4 pull_up xm13 b_pmos
-    xm5 n2_foot xm6 n2_wide xm7 n2_narrow xm8 pull_up
-    xm9 detector xm10 detector xm11 detector xm12 detector xm14 c_pmos
+    xmni n1 xmnr n1 xmb b_pmos xmpi pull_up xmpr pull_up xmpw pull_up
+    xmd delay_buffer xmg delay_buffer xme end_point xmh end_point
+    xmws n2_wide xmwf n2_wide xmw n2_foot xmns n2_narrow xmnn n2_narrow
+    xmkr keepers xmkd keepers xmk keepers xmc c_pmos xmx xor_output xmo xor_output
+}
+proc group_of {name} {
+    foreach {prefix group} $::fog_groups {
+        if {[string match $prefix* $name]} {
+            return $group
+        }
+    }
+    error "no group for fog device $name"
 }
 set runs {}
 foreach {name type w l} [devices $netlist fog] {
-    set group [expr {[dict exists $fog_groups $name] ? [dict get $fog_groups $name] : "xor_output"}]
-    lappend runs $group xdut.xcore.xfog_a.$name $type $w $l 1
+    lappend runs [group_of $name] xdut.xcore.xfog_a.$name $type $w $l 1
 }
 foreach buffer {xbuf1_a xbuf2_a} {
     foreach {name type w l} [devices $netlist inbuf] {

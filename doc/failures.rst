@@ -192,10 +192,10 @@ Generator redesign for offset
 The offset row (sigma of at most 0.6 ps) is missed by the committed generator, which measured 7.29 ps
 over 30 samples in the sign-off run of the first cut. The review of the changed generator traced it
 to the fast phase, which ends about 240 ps after IN1 because N1 discharges the gates of the 24 legs on
-S, and to a slow phase of about 3 ns. Four redesigns were tried in this session on a single generator
-and on a pair of crossed generators with their input buffers, in a scratch bench outside the project
-(schematic, typical models, hand runs, not a sign-off run). None was adopted, so the generator stays
-as the first cut and the offset row stays pending.
+S, and to a slow phase of about 3 ns. Five redesigns were tried on a single generator and on a pair
+of crossed generators with their input buffers, in a scratch bench outside the project (schematic,
+typical models, hand runs, not a sign-off run). None of the first five was adopted. The sixth,
+described after them, replaced the first cut.
 
 Attempt 1 moved the C-PMOS and the legs onto their own node K, a PMOS diode fed by a copy of the N1
 stack, and put an inverter pair between S and a switch in series with the wide branch of N2. N1 had
@@ -245,10 +245,69 @@ function bench worked at all three corners and the untrimmed gain was 28.8 and 3
 ss_cold. At ff_hot code 24 no longer resolved within the window of the untrimmed bench. It was not
 adopted, because it moves the gain, fails at code 24 and would need the layout redrawn.
 
-Threshold shifts of the committed generator
--------------------------------------------
+Attempt 6, a delay buffer from IN1 and a matched end point (adopted)
+--------------------------------------------------------------------
 
-``make offset-terms`` shifts the threshold of each device of generator A and of its two input
+The sixth redesign takes the fast phase off S altogether. Two inverters from IN1 and a NAND with rh
+drive shi, the gate of the wide-branch switch, so T_d is a gate delay of about 72 ps at tt that no
+node load of the latch enters. The slow phase ends where a matched CMOS inverter on R (a 4 x 1/3 um
+NMOS against a 4 x 3/0.25 um PMOS, threshold near 0.65 V at tt) switches, and its output raises shi
+again, so the wide branch ends the slow phase regeneratively and the XOR reads a fast edge. The
+keepers moved to their own node K, a PMOS diode on a static reference. These steps led there, each
+run by hand in the scratch bench (schematic, tt, single generator unless said):
+
+- A buffer from S, as the review proposed, was too slow. S only falls from 1.2 V to its parked level
+  near 0.5 V, so the first inverter saw a small swing and T_d was 150 to 220 ps.
+- With the wide device (gate at vdd) above its switches, R rose by 155 to 220 mV when in2 rose,
+  because the channel charge of the wide device came from R. The in2 switch now sits next to R.
+- K without a capacitor fell by 47 mV during the fast phase and recovered over nanoseconds, because
+  the keepers in triode couple R into K through half their channel. A 12 x 12 um MOS capacitor holds
+  it. K then settles slowly after power-up (K was 0.91 V against 0.63 V 10 ns after a 20 ns supply
+  ramp), so every bench except the power-up of the function bench starts from the settled operating
+  point.
+- A PMOS-input end point put its threshold inside the window, and an NMOS-input one at 0.54 V
+  coupled R into its own output (to -0.27 V), which recovered differently for each input interval.
+  The lower threshold and the wider window fixed the linearity at ff_hot (0.65 V at tt).
+- With the narrow branch on the node of the wide branch, that node recovered for about 500 ps after
+  the fast phase and R rose by 7 mV, so the slow phase started late by a varying amount. The narrow
+  branch now has its own in2 switch. At 2/0.13 um that switch set 1.37 ps of offset (12 samples),
+  at 4/0.25 um 0.33 ps.
+- The wide device at L = 1 um and the narrow one at L = 10 um give 25.5, 30.7 and 36.9 s/s at
+  ss_cold, tt and ff_hot (single generator, mid-code). A wide device at L = 2 um brought them closer
+  but stored enough charge in the branch to bend the transfer at every corner.
+
+The offset by device group, with mismatch in one group at a time (scratch bench, tt, 12 samples a
+group, so each figure is good to about 20 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (ps)
+   * - keepers (reference, diode, C-PMOS, legs)
+     - 0.42
+   * - input buffers
+     - 0.38
+   * - delay buffer
+     - 0.37
+   * - narrow branch
+     - 0.33
+   * - end point
+     - 0.32
+   * - wide branch
+     - 0.21
+   * - XOR, N1, B-PMOS, pull-ups
+     - below 0.11 each
+
+The root sum is 0.84 ps. The offset row measured 1.09 ps over its 30 samples on the schematic
+(``signoff sim signoff/ftda.toml offset --corner tt``), 0.86 ps at code 0 and 1.97 ps at code 24,
+against 7.30 ps for the first cut. The slow phase is still about 4 ns at tt, so the keepers and the
+narrow branch enter with T_s0/G. The row stays pending with this figure.
+
+Threshold shifts of the first cut
+---------------------------------
+
+``make offset-terms`` shifted the threshold of each device of generator A and of its two input
 buffers by its own sigma (the kit's 3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of its
 area) and measures the offset at tt and mid-code. Each group's figure is the root sum of squares of
 its devices, doubled in power for generator B. It covers the threshold only, not the kit's current
