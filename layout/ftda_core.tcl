@@ -113,25 +113,77 @@ proc chain {type x0 yc gates} {
     list $centres $edges [lmap h $heights {expr {$h / 2}}]
 }
 
-# trim legs: mirror PMOS then switch PMOS, from trim_leg.sch
-set leg_mirror {0.15 3.4}
-set leg_switch {0.3 0.13}
-set leg_nets {gate s r r}
+# Sizes come from the netlists that xschem writes, so that a resize needs no edit here.
+# Continuation lines are joined first. Values are read in um.
+proc read_subckt {path cell} {
+    set file [open $path]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    set elements {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {set inside [expr {[lindex $words 1] eq $cell}]}
+            .ends {set inside 0}
+            x* {
+                if {$inside} {
+                    set params {}
+                    set nets {}
+                    foreach word [lrange $words 1 end] {
+                        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                            dict set params [string tolower $key] $value
+                        } else {
+                            lappend nets $word
+                        }
+                    }
+                    lappend elements [list [string range [lindex $words 0] 1 end] [lrange $nets 0 end-1] [lindex $nets end] $params]
+                }
+            }
+        }
+    }
+    if {![llength $elements]} {
+        error "no subcircuit $cell in $path"
+    }
+    return $elements
+}
+
+proc micron {value} {
+    if {![regexp {^([0-9.]+(?:e[-+]?[0-9]+)?)u$} [string tolower $value] -> number]} {
+        error "can't read $value as um"
+    }
+    expr {double($number)}
+}
+
+# trim legs: mirror PMOS on k, then switch PMOS on en_n
+foreach element [read_subckt [file join $root build xschem trim_leg.spice] trim_leg] {
+    lassign $element name nets model params
+    set size [list [micron [dict get $params w]] [micron [dict get $params l]]]
+    switch [lindex $nets 1] {
+        k {set leg_mirror $size}
+        en_n {set leg_switch $size}
+        default {error "trim_leg: unexpected device $name"}
+    }
+}
+set leg_nets {gate k r r}
 
 # Each half of the core holds 24 legs, stacked top to bottom as A B B A ... A between two
 # dummies. Every other leg is flipped, so that leg k of A and of B share one switch gate
 # pad (trim_n k) and neighbours of one generator share one mirror gate pad.
-set leg_switch_pitch 0.86
-set leg_mirror_pitch 0.86
-set leg_dummy_pitch 1.1
+# Pitches follow the leg sizes: a pad keeps 0.14 of contact to diffusion space, and across
+# a switch pad the mirror gates of A and of B keep their end caps 0.18 apart.
+set leg_half [expr {max(0.30, [lindex $leg_mirror 0], [lindex $leg_switch 0]) / 2}]
+set leg_mirror_pitch [snap [expr {max(0.86, 2 * ($leg_half + 0.22))}]]
+set leg_switch_pitch [snap [expr {max($leg_mirror_pitch, [lindex $leg_mirror 0] + 0.54)}]]
+set leg_dummy_pitch [snap [expr {$leg_mirror_pitch / 2 + 0.595 + [lindex $leg_mirror 0] / 2}]]
 
 # A dummy has every terminal on one metal plate, tied to vdd by the rail.
 proc dummy_leg {yc flipped} {
-    global leg_mirror leg_switch
+    global leg_mirror leg_switch leg_half
     lassign [chain p 0 $yc [list $leg_mirror $leg_switch]] centres edges
     set side [expr {$flipped ? -1 : 1}]
-    set pads [list [lindex $edges 0] [expr {$yc + $side * ([lindex $leg_mirror 0] / 2 + 0.22)}] \
-        [lindex $edges 1] [expr {$yc - $side * ([lindex $leg_switch 0] / 2 + 0.22)}]]
+    set pads [list [lindex $edges 0] [expr {$yc + $side * ($leg_half + 0.22)}] \
+        [lindex $edges 1] [expr {$yc - $side * ($leg_half + 0.22)}]]
     foreach {edge y} $pads {
         lassign $edge left right
         set x [expr {($left + $right) / 2}]
@@ -139,7 +191,8 @@ proc dummy_leg {yc flipped} {
         poly_contact $x $y
         rect m1 [expr {$x - 0.08}] [expr {min($yc, $y - 0.13)}] [expr {$x + 0.08}] [expr {max($yc, $y + 0.13)}]
     }
-    rect m1 -0.85 [expr {$yc - 0.13}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + 0.13}]
+    set plate [expr {max(0.13, $leg_half - 0.07)}]
+    rect m1 -0.85 [expr {$yc - $plate}] [expr {[lindex $centres 2] + 0.11}] [expr {$yc + $plate}]
 }
 
 # Draws the legs of one half with its lowest edge at bottom, its r tracks at the x of the
@@ -147,7 +200,7 @@ proc dummy_leg {yc flipped} {
 # the odd ones, so that at every even code the legs that are on sit point-symmetric.
 # Returns the places where the level above wires to it, as {net x y}.
 proc bank_half {bottom trim_end} {
-    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch origin
+    global leg_mirror leg_switch leg_nets leg_switch_pitch leg_mirror_pitch leg_dummy_pitch leg_half origin
     set order {a b b a}
     set count 24
     set places {}
@@ -163,8 +216,9 @@ proc bank_half {bottom trim_end} {
     }
     set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
     set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
-    set gate_track(a) [expr {$mirror_x - 0.85}]
-    set gate_track(b) [expr {$mirror_x + 0.85}]
+    set reach [expr {min(0.85, [lindex $leg_mirror 1] / 2 - 0.4)}]
+    set gate_track(a) [expr {$mirror_x - $reach}]
+    set gate_track(b) [expr {$mirror_x + $reach}]
 
     # leg rows, in the bank's own coordinates from the first leg down
     set yc 0.0
@@ -175,13 +229,13 @@ proc bank_half {bottom trim_end} {
     set last [expr {$count - 1}]
     set high [expr {$y(0) + $leg_dummy_pitch}]
     set low [expr {$y($last) - $leg_dummy_pitch}]
-    set oy [expr {$bottom - $low + 0.46}]
+    set oy [expr {$bottom - $low + 0.9}]
     set origin [list $ox $oy]
     dummy_leg $high 0
     dummy_leg $low 1
     for {set i 0} {$i < $count} {incr i} {
         chain p 0 $y($i) [list $leg_mirror $leg_switch]
-        rect m1 [expr {$tail_x - 0.29}] [expr {$y($i) - 0.13}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.13}]
+        rect m1 [expr {$tail_x - 0.11}] [expr {$y($i) - 0.25}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.25}]
     }
 
     # r of each leg to its own track
@@ -218,15 +272,15 @@ proc bank_half {bottom trim_end} {
         via 1 2 $gate_track($gen) $mid
     }
 
-    # Tracks end above the top dummy. A's gate track ends higher, so that the link from it
-    # can pass over the end of B's.
-    set gate_low [expr {$y($last) - $leg_mirror_pitch / 2 - 0.145}]
+    # The tracks leave the bank below its lowest dummy, on the side of the rows. A's k track
+    # ends lower, so that the link from it can pass under the end of B's.
+    set gate_high [expr {$y(0) + $leg_mirror_pitch / 2 + 0.145}]
     foreach gen {a b} {
-        set gate_top [expr {$high + ($gen eq "a" ? 0.8 : 0.3)}]
-        rect m2 [expr {$gate_track($gen) - 0.1}] $gate_low [expr {$gate_track($gen) + 0.1}] [expr {$gate_top + 0.1}]
-        rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.4}]
-        lappend places [list [net $gen [dict get $leg_nets gate]] [expr {$gate_track($gen) + $ox}] [expr {$gate_top + $oy}]]
-        lappend places [list [net $gen [dict get $leg_nets r]] [expr {$r_track($gen) + $ox}] [expr {$y(0) + 0.255 + $oy}]]
+        set gate_end [expr {$low - ($gen eq "a" ? 0.8 : 0.3)}]
+        rect m2 [expr {$gate_track($gen) - 0.1}] [expr {$gate_end - 0.1}] [expr {$gate_track($gen) + 0.1}] $gate_high
+        rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.145}]
+        lappend places [list [net $gen [dict get $leg_nets gate]] [expr {$gate_track($gen) + $ox}] [expr {$gate_end + $oy}]]
+        lappend places [list [net $gen [dict get $leg_nets r]] [expr {$r_track($gen) + $ox}] [expr {$y($last) + $oy}]]
     }
 
     # vdd rail over the sources, on an n tap that runs the height of the bank
@@ -235,7 +289,8 @@ proc bank_half {bottom trim_end} {
     rect nsd -0.80 $rail_low -0.50 $rail_high
     rect nsc -0.73 [expr {$rail_low + 0.07}] -0.57 [expr {$rail_high - 0.07}]
     rect m1 -0.85 $rail_low [expr {$vdd_x + 0.11}] $rail_high
-    rect nwell -1.05 [expr {$low - 0.46}] [expr {$r_x + 0.46}] [expr {$high + 0.46}]
+    set margin [expr {max(0.46, $leg_half + 0.35)}]
+    rect nwell -1.05 [expr {$low - $margin}] [expr {$r_x + 0.46}] [expr {$high + $margin}]
     foreach end [list $low $high] {
         lappend places [list vdd [expr {-0.85 + $ox}] [expr {$end + $oy}]]
     }
@@ -244,71 +299,76 @@ proc bank_half {bottom trim_end} {
     return $places
 }
 
-# generator devices from fog.sch: name type w l fingers drain gate source; a device that is
-# split four ways has a multiple of four fingers
-set devices {
-    M1  n 1.5  1    4 n1x  in1  vss
-    M2  n 12   0.13 8 sd   r    n1x
-    M3  p 0.5  0.13 1 sd   in1  vdd
-    M4  p 0.5  0.13 1 sd   r    vdd
-    M5  n 4    0.13 4 n2x  in2  vss
-    M6  n 1.6  1    4 r    shi  n2x
-    M7  n 0.33 4.5  2 r    vdd  n2x
-    M8  p 0.5  0.13 1 r    in2  vdd
-    M9  p 5    0.13 4 shin s    vdd
-    M10 n 0.15 6    1 shin vdd  vss
-    M11 p 0.5  0.13 2 shi  shin vdd
-    M12 n 2    0.13 4 shi  shin vss
-    M13 p 20   0.13 8 sd   s    vdd
-    M14 p 0.15 3.4  1 r    s    vdd
-    M15 n 1    0.13 1 sh_n s    vss
-    M16 p 0.15 0.5  1 sh_n s    vdd
-    M17 n 0.3  0.13 1 sh   sh_n vss
-    M18 p 0.6  0.13 1 sh   sh_n vdd
-    M19 n 0.3  0.13 1 r_n  r    vss
-    M20 p 0.6  0.13 1 r_n  r    vdd
-    M21 n 0.6  0.13 1 x_n  sh   xx1
-    M22 n 0.6  0.13 1 xx1  r    vss
-    M23 n 0.6  0.13 1 x_n  sh_n xx2
-    M24 n 0.6  0.13 1 xx2  r_n  vss
-    M25 p 1.2  0.13 1 xx3  sh_n vdd
-    M26 p 1.2  0.13 1 x_n  r    xx3
-    M27 p 1.2  0.13 1 xx4  sh   vdd
-    M28 p 1.2  0.13 1 x_n  r_n  xx4
-    M29 n 0.5  0.13 1 y_b  x_n  vss
-    M30 p 1    0.13 1 y_b  x_n  vdd
-    M31 n 1.5  0.13 1 y    y_b  vss
-    M32 p 3    0.13 2 y    y_b  vdd
-}
-
-# capacitors from fog.sch: name w l top plate; the bottom plate is vss
-set capacitors {
-    C1 2    2    s
-    C2 10.5 10.5 r
+# Generator devices from fog.spice, as name {type w l count drain gate source}. Instances
+# that differ only in a last letter a to d are the units of one device, so w is a unit's.
+set devices {}
+set capacitors {}
+foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
+    lassign $element name nets model params
+    switch -glob -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            lassign $nets drain gate source
+            set group [expr {[regexp {^(.*[A-Z0-9])[a-d]$} $name -> stem] ? $stem : $name}]
+            set entry [list [string index $model 8] [micron [dict get $params w]] [micron [dict get $params l]] 1 $drain $gate $source]
+            if {[dict exists $devices $group]} {
+                set known [dict get $devices $group]
+                if {[lreplace $known 3 3] ne [lreplace $entry 3 3]} {
+                    error "$name differs from the other units of $group"
+                }
+                lset entry 3 [expr {[lindex $known 3] + 1}]
+            }
+            dict set devices $group $entry
+        }
+        cap_cmim {
+            if {[lindex $nets 1] ne "vss"} {
+                error "$name: only MIMs to vss are drawn"
+            }
+            lappend capacitors $name [micron [dict get $params w]] [micron [dict get $params l]] [lindex $nets 0]
+        }
+        cparasitic {}
+        default {error "fog: no drawing for $name ($model)"}
+    }
 }
 
 # Rows of A's half from the axis outwards; B's half is the same turned about the origin.
 # abba puts a quarter of the device in each of A B B A here, so that with the turned
 # copy, which reads B A A B, each generator has four units around a common centre. ab
-# puts half of each generator's device in A B, for devices too narrow to cut in four,
-# and home puts A's whole device here and B's in the turned copy. flip puts the drain
-# first. The detector next to the axis keeps shin short, since the gain falls fast with
-# the load on that node.
+# puts half of each generator's device in A B, and home puts A's whole device here and
+# B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
+# the bank, under the MIM row.
 set rows {
-    {p {M11 ab} {M9 abba}}
-    {n {M12 abba} {M10 home flip}}
-    {n {M7 ab} {M6 abba} {M5 abba}}
-    {n {M1 abba} {M2 abba}}
-    {p {M14 home} {M16 home} {M3 home} {M13 abba} {M4 home} {M8 home}}
-    {n {M19 home} {M15 home} {M17 home} {M21 home} {M22 home} {M23 home} {M24 home} {M29 home} {M31 home}}
-    {p {M18 home} {M20 home} {M25 home} {M26 home} {M27 home} {M28 home} {M30 home} {M32 home}}
+    {p {MGQ abba} {MGP home} {MD1P home} {MD2P abba}}
+    {n {MGN abba} {MD2N home} {MGR abba} {MD1N abba}}
+    {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
+    {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
+    {p {MHP ab} {MPR home} {MPI home} {MB home} {MPW home} {MEP abba}}
+    {n {MHN ab} {MNR home} {MNI home} {MEN abba}}
+    {n {MWF abba} {MWS home} {MW home} {MNS home}}
+    {n {MNN home} {MKR home}}
+    {p {MK home} {MKD home} {MC home}}
+}
+
+# Fingers of one unit: up to 2 um wide, or 4 um where l is 1 um or more, and wide enough
+# that every finger lies on the grid. MKD is a MOS capacitor and stays one square gate.
+set single_finger {MKD}
+proc finger_count {name w l} {
+    if {$name in $::single_finger} {
+        return 1
+    }
+    set widest [expr {$l >= 1 ? 4.0 : 2.0}]
+    set fingers [expr {max(1, int(ceil($w / $widest - 1e-6)))}]
+    while {abs([snap [expr {$w / $fingers}]] * $fingers - $w) > 0.002 * $w} {
+        incr fingers
+    }
+    return $fingers
 }
 
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
-# B's left of it.
-set column_nets {shin shi n1x n2x r s in1 in2 sh sh_n r_n x_n y_b y}
+# B's left of it. k and r come first, so that the bank sits on the axis, and a free place
+# keeps s off r.
+set column_nets {k r s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y}
 set column_start 0.4
-set column_pitch 0.8
+set column_pitch 0.6
 set track_pitch 0.44
 
 # fog B takes its inputs crossed, and sd is joined to s at this level
@@ -354,13 +414,10 @@ proc column_x {net} {
 }
 
 proc device {name} {
-    global devices
-    foreach {device type w l fingers drain gate source} $devices {
-        if {$device eq $name} {
-            return [list $type $w $l $fingers $drain $gate $source]
-        }
+    if {![dict exists $::devices $name]} {
+        error "no device $name"
     }
-    error "no device $name"
+    dict get $::devices $name
 }
 
 proc unit_width {w l fingers} {
@@ -369,20 +426,23 @@ proc unit_width {w l fingers} {
 }
 
 # The units of one row, left to right, as {device generator fingers finger_width l
-# flipped}, with a dummy at each end that copies the finger of its neighbour.
+# flipped}. A row that holds units of both generators gets a dummy at each end that
+# copies the finger of its neighbour.
 proc row_units {entries} {
     set units {}
     foreach entry $entries {
         lassign $entry name kind flip
-        lassign [device $name] type w l fingers
+        lassign [device $name] type w l count
         set parts [dict get {abba 4 ab 2 home 1} $kind]
-        if {$fingers % $parts} {
-            error "$name has $fingers fingers, which do not split into $parts"
-        }
-        set wf [expr {double($w) / $fingers}]
+        set unit [expr {$w * $count / $parts}]
+        set fingers [finger_count $name $unit $l]
+        set wf [expr {$unit / $fingers}]
         foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
-            lappend units [list $name $gen [expr {$fingers / $parts}] $wf $l [expr {$flip ne ""}]]
+            lappend units [list $name $gen $fingers $wf $l [expr {$flip ne ""}]]
         }
+    }
+    if {[lsearch -index 1 $units b] < 0} {
+        return $units
     }
     set left [list dummy - 1 {*}[lrange [lindex $units 0] 3 4] 0]
     set right [list dummy - 1 {*}[lrange [lindex $units end] 3 4] 0]
@@ -395,7 +455,7 @@ proc unit_nets {unit rail} {
     if {$name eq "dummy"} {
         return [list [lrepeat [expr {$fingers + 1}] $rail] $rail]
     }
-    lassign [device $name] type w l total drain gate source
+    lassign [device $name] type w l count drain gate source
     set contacts {}
     for {set i 0} {$i <= $fingers} {incr i} {
         lappend contacts [net $gen [expr {$i % 2 ? $drain : $source}]]
@@ -735,7 +795,7 @@ proc draw_half {} {
     draw_columns
 }
 
-# widths, for the supply columns at both sides
+# widths, for the supply columns at both sides, which must also clear the columns
 set widest 0
 foreach spec $rows {
     set width [expr {-0.6}]
@@ -745,7 +805,8 @@ foreach spec $rows {
     }
     set widest [expr {max($widest, $width)}]
 }
-set supply_x [dict create vss [snap [expr {$widest / 2 + 1.0}]] vdd [snap [expr {$widest / 2 + 1.5}]]]
+set outer [expr {max($widest / 2, $column_start + ([llength $column_nets] - 1) * $column_pitch + 0.3)}]
+set supply_x [dict create vss [snap [expr {$outer + 1.0}]] vdd [snap [expr {$outer + 1.5}]]]
 
 # rows from the axis, whose rail is shared with the turned half
 set planned {}
@@ -755,7 +816,7 @@ foreach spec $rows {
     lappend planned $row
     set bottom [dict get $row top]
 }
-set mim_bottom [expr {[dict get [lindex $planned 1] top] + 0.5}]
+set mim_bottom [expr {[dict get [lindex $planned 3] top] + 0.5}]
 set bank_bottom [expr {$bottom + 1.0}]
 
 set channels {}

@@ -7,10 +7,11 @@ LVS_NETLIST := $(BUILD)/lvs/ftda_core.spice
 BUILD_TARGETS += $(LAYOUT_GDS) $(LVS_NETLIST)
 
 # Magic goes on after a script error and leaves no GDS, so the GDS itself is the test.
-$(LAYOUT_GDS): layout/ftda_core.tcl
+# The script reads its device sizes from the leaf netlists.
+$(LAYOUT_GDS): layout/ftda_core.tcl $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice
 	@mkdir -p $(@D)
 	@rm -f $@
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/ftda_core.log 2>&1
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ftda_core.tcl < /dev/null > $(@D)/ftda_core.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/ftda_core.log; echo "$@ was not written"; exit 1; }
 
 # LVS compares no wire loads, so the cparasitic elements and their continuation lines are dropped.
