@@ -174,7 +174,7 @@ set leg_nets {gate k r r}
 # a switch pad the mirror gates of A and of B keep their end caps 0.18 apart.
 set leg_half [expr {max(0.30, [lindex $leg_mirror 0], [lindex $leg_switch 0]) / 2}]
 set leg_mirror_pitch [snap [expr {max(0.86, 2 * ($leg_half + 0.22))}]]
-set leg_switch_pitch [snap [expr {max($leg_mirror_pitch, [lindex $leg_mirror 0] + 0.54)}]]
+set leg_switch_pitch [snap [expr {max($leg_mirror_pitch + 0.04, [lindex $leg_mirror 0] + 0.54)}]]
 set leg_dummy_pitch [snap [expr {$leg_mirror_pitch / 2 + 0.595 + [lindex $leg_mirror 0] / 2}]]
 
 # A dummy has every terminal on one metal plate, tied to vdd by the rail.
@@ -204,8 +204,9 @@ proc bank_half {bottom trim_end} {
     set order {a b b a}
     set count 24
     set places {}
-    lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges
+    lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges heights
     lassign $centres vdd_x tail_x r_x
+    set tail_half [expr {max(0.25, [lindex $heights 1] / 2 - 0.02)}]
     lassign $edges mirror switch
     foreach gen {a b} {
         set r_column($gen) [column_x [net $gen [dict get $leg_nets r]]]
@@ -235,7 +236,7 @@ proc bank_half {bottom trim_end} {
     dummy_leg $low 1
     for {set i 0} {$i < $count} {incr i} {
         chain p 0 $y($i) [list $leg_mirror $leg_switch]
-        rect m1 [expr {$tail_x - 0.11}] [expr {$y($i) - 0.25}] [expr {$tail_x + 0.11}] [expr {$y($i) + 0.25}]
+        rect m1 [expr {$tail_x - 0.11}] [expr {$y($i) - $tail_half}] [expr {$tail_x + 0.11}] [expr {$y($i) + $tail_half}]
     }
 
     # r of each leg to its own track
@@ -335,7 +336,7 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
 # copy, which reads B A A B, each generator has four units around a common centre. ab
 # puts half of each generator's device in A B, and home puts A's whole device here and
 # B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
-# the bank, under the MIM row.
+# the bank, and the MIM row is drawn over the first of them.
 set rows {
     {p {MGQ abba} {MGP home} {MD1P home} {MD2P abba}}
     {n {MGN abba} {MD2N home} {MGR abba} {MD1N abba}}
@@ -366,7 +367,7 @@ proc finger_count {name w l} {
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
 # B's left of it. k and r come first, so that the bank sits on the axis, and a free place
 # keeps s off r.
-set column_nets {k r s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y}
+set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y}
 set column_start 0.4
 set column_pitch 0.6
 set track_pitch 0.44
@@ -684,8 +685,8 @@ proc mim_unit {x y w l} {
     rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
 }
 
-# The capacitors of A's half in one row over the devices: R's in A B B A, a quarter of
-# each generator's in each unit, then S's, which is too small to cut and sits whole.
+# The MIMs of A's half in one row over the devices. One on r is cut in four and placed
+# A B B A, a quarter of each generator's in each unit; one on another net sits whole.
 # Each unit feeds its plate up a TopMetal1 tab to a TopVia1 on an island of Metal5,
 # whence Metal4 runs to the column of its net, each feed at its own height.
 proc mim_row {bottom} {
@@ -793,6 +794,23 @@ proc draw_half {} {
         }
     }
     draw_columns
+}
+
+# each device of fog in exactly one row of its own type
+set placed {}
+foreach spec $rows {
+    foreach entry [lrange $spec 1 end] {
+        set name [lindex $entry 0]
+        if {[lindex [device $name] 0] ne [lindex $spec 0]} {
+            error "$name is in a row of the other type"
+        }
+        lappend placed $name
+    }
+}
+foreach name [dict keys $devices] {
+    if {[llength [lsearch -all $placed $name]] != 1} {
+        error "$name must be in exactly one row"
+    }
 }
 
 # widths, for the supply columns at both sides, which must also clear the columns
