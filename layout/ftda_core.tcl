@@ -170,8 +170,9 @@ set leg_nets {gate k r r}
 # Each half of the core holds 24 legs, stacked top to bottom as A B B A ... A between two
 # dummies. Every other leg is flipped, so that leg k of A and of B share one switch gate
 # pad (trim_n k) and neighbours of one generator share one mirror gate pad.
-# Pitches follow the leg sizes: a pad keeps 0.14 of contact to diffusion space, and across
-# a switch pad the mirror gates of A and of B keep their end caps 0.18 apart.
+# Pitches follow the leg sizes: a pad keeps 0.14 of contact to diffusion space, across a
+# switch pad the mirror gates of A and of B keep their end caps 0.18 apart, and a dummy
+# keeps its end cap 0.265 from the end pad of the first leg.
 set leg_half [expr {max(0.30, [lindex $leg_mirror 0], [lindex $leg_switch 0]) / 2}]
 set leg_mirror_pitch [snap [expr {max(0.86, 2 * ($leg_half + 0.22))}]]
 set leg_switch_pitch [snap [expr {max($leg_mirror_pitch + 0.04, [lindex $leg_mirror 0] + 0.54)}]]
@@ -365,8 +366,8 @@ proc finger_count {name w l} {
 }
 
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
-# B's left of it. k and r come first, so that the bank sits on the axis, and a free place
-# keeps s off r.
+# B's left of it. k and r come first, so that the bank sits on the axis, and the free
+# places (-) on either side of r keep it away from k and s.
 set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y}
 set column_start 0.4
 set column_pitch 0.6
