@@ -1,7 +1,5 @@
 * fixture shared by the benches: supply, inputs, dut and its loads
 .include sg13g2_stdcell.spice
-.include $ROOT/spice/trim_bank.spice
-.include $ROOT/spice/ftda_core.spice
 .include $ROOT/spice/gouge_ftda.spice
 
 * supply through its bond wire and decoupling; supply_from is 0 for a power-up ramp and vdd

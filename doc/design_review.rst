@@ -133,30 +133,32 @@ cases at the end of the table.
        Every relative mismatch of the fast phase enters the offset multiplied by that time. The
        sign-off run measured 7.29 ps sigma.
      - serious
-     - Not fixed. Four redesigns with the keepers on their own node and a delay buffer were tried
-       and none was adopted (failure notes, generator redesign for offset). The threshold shifts of
-       the committed generator show where its offset comes from: the XOR reading R during the slow
-       phase (4.1 ps), the detector of S high (2.9 ps), the wide branch (1.4 ps) and N1 (1.2 ps).
+     - Partly fixed. The generator was rebuilt with a delay buffer from IN1 (T_d about 72 ps at tt),
+       a matched end-point inverter on R that restarts the wide branch, and keepers on their own
+       static node K (failure notes, attempt 6). The offset row measures 1.09 ps against 0.6 ps.
+       The slow phase is still about 4 ns, so the keepers and the narrow branch remain the largest
+       terms with the input and delay buffers.
      - row offset (pending), make offset-terms.
    * - G2
      - The 3.4 um legs move G by about 1.5 % a step, so twelve legs reach 25.8 to 36.4 s/s at tt and
        a part at 24 s/s untrimmed can't reach 32 s/s.
      - serious
-     - Not fixed. Stronger legs bring code 24 past 20 ns at tt (23.6 ns with 2.2 um legs), so the
-       reach waits for the shorter slow phase of G1. The untrimmed bench prints the gain at codes 0
-       and 24 at every corner.
+     - Fixed. The legs mirror K and step the gain by about 3 % at the lock point (31.6 and 32.5 s/s
+       at codes 13 and 14 at tt). Code 0 and 24 give 22.9 and 47.1 s/s at tt, and code 24 resolves
+       within 12 ns.
      - figures gain_code0 and gain_code24 of the untrimmed bench, rows calibration, gain_trimmed
-       and gain_trimmed_mismatch (pending).
+       and gain_trimmed_mismatch.
    * - G5
      - The specification names a delay buffer in each generator, and the changed generator has none
        that can be pointed at.
      - minor
-     - Not fixed with G1. The detector of S high (M9 to M12) is what ends the fast phase.
-     - pending item generator_redesign.
+     - Fixed. The delay buffer (MD1, MD2 and the NAND MG of fog.sch) sets T_d.
+     - schematic fog.sch.
    * - G6
      - The latest edge at code 24 and Tin of +2 ns is 18.7 ns at tt against the 20 ns row.
      - minor
-     - Not fixed with G1. The row is met at every corner.
+     - Improved to 11.9 ns at tt by the stronger slow current at code 24. The 8 ns target is not met,
+       because the slow phase at mid-code is still about 4 ns.
      - row stability_resolve.
    * - G3
      - The binary trim search always returns two adjacent codes, also when the arbiter never flips,

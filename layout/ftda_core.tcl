@@ -343,8 +343,8 @@ set rows {
     {n {MGN abba} {MD2N home} {MGR abba} {MD1N abba}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
-    {p {MHP ab} {MPR home} {MPI home} {MB home} {MPW home} {MEP abba}}
-    {n {MHN ab} {MNR home} {MNI home} {MEN abba}}
+    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP abba}}
+    {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN abba}}
     {n {MWF abba} {MWS home} {MW home} {MNS home}}
     {n {MNN home} {MKR home}}
     {p {MK home} {MKD home} {MC home}}
@@ -368,7 +368,7 @@ proc finger_count {name w l} {
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
 # places (-) on either side of r keep it away from k and s.
-set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y}
+set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y nh}
 set column_start 0.4
 set column_pitch 0.6
 set track_pitch 0.44

@@ -210,26 +210,27 @@ C {lab_pin.sym} 340 1410 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1470 0 1 {name=l142 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 300 1440 0 0 {name=l143 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 1440 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 640 1440 0 0 {name=MHPa w=1u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 640 1440 0 0 {name=MHR w=2u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1470 0 1 {name=l146 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 620 1440 0 0 {name=l147 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 660 1440 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {rh = not rl, low threshold} 620 1485 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 960 1440 0 0 {name=MHPb w=1u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rh = nand(rl, in2), so y stays low while in2 is low} 620 1485 0 0 0.12 0.12 {}
+C {lv_pmos.sym} 960 1440 0 0 {name=MHI w=3u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1410 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1470 0 1 {name=l150 sig_type=std_logic lab=rh}
-C {lab_pin.sym} 940 1440 0 0 {name=l151 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 940 1440 0 0 {name=l151 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 980 1440 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1280 1440 0 0 {name=MHNa w=2u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds rh high at power-up, when r lags vdd} 940 1485 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 1280 1440 0 0 {name=MHN w=4u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1410 0 1 {name=l153 sig_type=std_logic lab=rh}
-C {lab_pin.sym} 1300 1470 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 1470 0 1 {name=l154 sig_type=std_logic lab=nh}
 C {lab_pin.sym} 1260 1440 0 0 {name=l155 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1300 1440 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 1440 0 0 {name=MHNb w=2u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1410 0 1 {name=l157 sig_type=std_logic lab=rh}
+C {lv_nmos.sym} 1600 1440 0 0 {name=MHS w=4u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1410 0 1 {name=l157 sig_type=std_logic lab=nh}
 C {lab_pin.sym} 1620 1470 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1440 0 0 {name=l159 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 1580 1440 0 0 {name=l159 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1620 1440 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {n2: the wide branch sets i_f while shi is high, the narrow branch sets the slow current} -20 1640 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 1680 0 0 {name=MW w=14u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
