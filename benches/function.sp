@@ -35,8 +35,10 @@ vtie2_b src2_b src2 0
 
 .control
 set num_threads=1
-save v(y_a) v(y_b)
+save v(y_a) v(y_b) v(vdd)
 tran 20p 240n
+let valid = -1
+meas tran valid when v(vdd)=0.7 rise=1
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(y_a) v(y_b)
@@ -45,5 +47,10 @@ let end = start + 30n
 let tin = (vector(6) eq 1)*5p - (vector(6) eq 2)*5p + (vector(6) eq 3)*20p - (vector(6) eq 4)*20p
 setscale start
 wrdata windows.txt end tin
+* edges are judged from where the supply ramp passes 0.7 V
+let ramp = valid
+let level = 0.7
+setscale ramp
+wrdata valid.txt level
 .endc
 .end

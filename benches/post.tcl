@@ -156,8 +156,9 @@ proc function {} {
     foreach start [measure::column $table start] end [measure::column $table end] tin [measure::column $table tin] {
         lappend windows [list $start $end $tin]
     }
+    set valid [lindex [measure::column [input valid.txt] ramp] 0]
     set failures [measure::function_check $windows [measure::column $wave time] \
-        [measure::column $wave v(y_a)] [measure::column $wave v(y_b)] [expr {$vdd / 2.0}]]
+        [measure::column $wave v(y_a)] [measure::column $wave v(y_b)] [expr {$vdd / 2.0}] $valid]
     foreach failure $failures {
         puts stderr $failure
     }

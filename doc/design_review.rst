@@ -191,3 +191,54 @@ cases at the end of the table.
        gmin stepping and source stepping all failed. The trim lines now take their high level from
        vdd, as from logic on the same supply, so the operating point at t = 0 is the trivial one.
      - signoff's notes on those benches.
+   * - P4
+     - The generator was rebuilt a second time (failure notes, attempt 6): the delay buffer runs
+       from IN1, a matched inverter on R ends the slow phase and restarts the wide branch, and the
+       keepers hang on a static node K.
+     - serious
+     - The rebuilt generator was reviewed by a reviewer with no part in it, who had the
+       specification, the plan and the netlists and ran single-generator decks of their own. The
+       findings are V1 to V5 below.
+     - rows V1 to V5.
+   * - V1
+     - S, N1 and B-PMOS no longer act on the output. The XOR reads S below its parked level at
+       every corner and code (lowest 8 mV below vdd), so y is the inverse of rh, and switching N1
+       off in both generators moved the output interval by 3 ps at +20 ps. The loop bench measures
+       B-PMOS on its own node, which is on no signal path, and the keepers are a static mirror
+       rather than the feedback keepers of the source paper.
+     - serious
+     - Not fixed. The feedback that remains is the regeneration at the end point (R, the end
+       inverter, the NAND and the wide branch). Keepers fed by a copy of the N1 current settle
+       every cycle and failed in attempt 1. The stability row is kept, and what it measures is
+       written in the datasheet.
+     - pending item keeper_feedback.
+   * - V2
+     - At power-up with both inputs low, R lags vdd, the end inverter reads it as low and y_a was
+       high from 11.4 to 17.5 ns of a 20 ns ramp at tt, with grant_a at 1.12 V.
+     - serious
+     - rh is now nand(rl, in2), so it stays high while in2 is low. In the same single-generator
+       run y peaks at 0.27, 0.28 and 0.63 V at tt, ss_cold and ff_hot. At ff_hot y follows vdd
+       while vdd is below about 0.64 V.
+     - function bench (power-up ramp); the function check does not yet look at y outside the
+       pairs, pending item function_outside_pairs.
+   * - V3
+     - Threshold shifts alone give 0.85 ps of offset (input buffers 0.43, end point 0.41, narrow
+       branch 0.36, keepers 0.33, delay buffer 0.29, wide branch 0.22 ps), with a slow phase of
+       about 5 ns and C_R/I_f of about 0.43 ps/mV against 0.2.
+     - serious
+     - Not fixed. The offset row stays pending with 1.09 ps after six recorded attempts.
+     - row offset (pending), make offset-terms.
+   * - V4
+     - At ss, 1.14 V and 85 C with MIM wcs, which no bench runs, the latest edge at code 24 with a
+       2 ns lead is 17.2 ns against the 20 ns row.
+     - minor
+     - Not fixed. It is within the row, and the crossings do not include this case.
+     - reviewer's run only.
+   * - V5
+     - R's swing kicks K by about 11 mV a cycle, and K recovers over tens of ns. With pairs 30 ns
+       apart K creeps up by 6 mV and the gain falls by 1.8 %. At 100 ns spacing the change is
+       0.1 %.
+     - minor
+     - Not fixed. The datasheet gives 100 ns as the shortest pair spacing, which calibration and
+       the power row use.
+     - power bench (settled cycles at 100 ns).

@@ -339,9 +339,10 @@ proc measure::within {times start end} {
 }
 
 # Each window holds one edge pair. Since tout = 2 G tin, y_b must come first when tin is positive.
-# An output edge after the first window that falls in no window is reported too, because the next
-# stage would take it as an event.
-proc measure::function_check {windows times y_a y_b threshold} {
+# An output edge from time from on that falls in no window is reported too, because the next stage
+# would take it as an event; from is where the supply ramp enters the range that the outputs must
+# hold to, and edges before it are not judged.
+proc measure::function_check {windows times y_a y_b threshold {from {}}} {
     set failures {}
     if {![llength $windows]} {
         error "no pair windows"
@@ -357,6 +358,11 @@ proc measure::function_check {windows times y_a y_b threshold} {
     set first_start [lindex $windows 0 0]
     if {[lindex $times 0] > $first_start || [lindex $times end] < $previous_end} {
         error "waveform covers [lindex $times 0] to [lindex $times end] s, windows [format %g $first_start] to [format %g $previous_end] s"
+    }
+    if {$from eq {}} {
+        set from $first_start
+    } elseif {![string is double -strict $from] || $from < 0 || $from > $first_start} {
+        error "edges must be judged from a time between 0 and the first window, not '$from'"
     }
 
     foreach name {y_a y_b} values [list $y_a $y_b] {
@@ -391,7 +397,7 @@ proc measure::function_check {windows times y_a y_b threshold} {
 
     foreach name {y_a y_b} {
         foreach time [concat [dict get $edges($name) rise] [dict get $edges($name) fall]] {
-            if {$time < $first_start} {
+            if {$time < $from} {
                 continue
             }
             set inside 0
@@ -410,8 +416,8 @@ proc measure::function_check {windows times y_a y_b threshold} {
     return $failures
 }
 
-proc measure::function_works {windows times y_a y_b threshold} {
-    expr {[llength [function_check $windows $times $y_a $y_b $threshold]] == 0}
+proc measure::function_works {windows times y_a y_b threshold {from {}}} {
+    expr {[llength [function_check $windows $times $y_a $y_b $threshold $from]] == 0}
 }
 
 # the value farthest from target, the first of equals

@@ -385,6 +385,20 @@ test function_power_up_glitch_ignored {
     same [measure::function_check $late_start $times [sample $points_a $times] [sample $points_b $times] 0.6] {}
 }
 
+test function_power_up_glitch_after_ramp {
+    set late_start [lreplace $windows 0 0 [list 5e-9 100e-9 20e-12]]
+    set points_a [pulses [linsert $good(y_a) 0 {1e-9 2e-9}]]
+    set points_b [pulses $good(y_b)]
+    set times [lsort -real -unique [concat [dict keys $points_a] [dict keys $points_b]]]
+    same [measure::function_check $late_start $times [sample $points_a $times] [sample $points_b $times] 0.6 0.5e-9] \
+        {{y_a edge at 1e-09 s lies in no pair window} {y_a edge at 2e-09 s lies in no pair window}}
+    same [measure::function_check $late_start $times [sample $points_a $times] [sample $points_b $times] 0.6 2.5e-9] {}
+}
+
+test function_judged_from_after_first_window {
+    expect_error {measure::function_check $windows {0 1e-6} {0 0} {0 0} 0.6 200e-9} {*between 0 and the first window*}
+}
+
 test function_record_too_short {
     expect_error {measure::function_check $windows {0 100e-9} {0 0} {0 0} 0.6} {*waveform covers*}
 }

@@ -157,6 +157,19 @@ test post_function_stuck {
     }
 }
 
+test post_function_power_up_pulse {
+    set result [run_post function measure_function_power_up SIGNOFF_VDD 1.2]
+    same [dict get [figures_of $result {works pairs}] works] 0
+    if {![string match "*y_a edge at 8*lies in no pair window*" [lindex $result 2]]} {
+        error "no report of the pulse before the first pair: [lindex $result 2]"
+    }
+}
+
+test post_function_no_ramp_time {
+    set result [run_post function measure_function_no_ramp SIGNOFF_VDD 1.2]
+    same [lindex $result 0] 1
+}
+
 test post_function_without_supply {
     set result [run_post function measure_function]
     same [lindex $result 0] 1
