@@ -209,13 +209,11 @@ proc bank_half {bottom trim_end} {
     lassign $centres vdd_x tail_x r_x
     set tail_half [expr {max(0.25, [lindex $heights 1] / 2 - 0.02)}]
     lassign $edges mirror switch
-    foreach gen {a b} {
-        set r_column($gen) [column_x [net $gen [dict get $leg_nets r]]]
-    }
-    set ox [expr {min($r_column(a), $r_column(b)) - 0.75 - $r_x}]
-    foreach gen {a b} {
-        set r_track($gen) [expr {$r_column($gen) - $ox}]
-    }
+    set hop [expr {$r_x + 0.35}]
+    set guard [expr {$hop + 0.5}]
+    set r_track(a) [expr {$guard + 0.55}]
+    set r_track(b) $r_track(a)
+    set ox [expr {[column_x [net a [dict get $leg_nets r]]] - $r_track(a)}]
     set mirror_x [expr {([lindex $mirror 0] + [lindex $mirror 1]) / 2}]
     set switch_x [expr {([lindex $switch 0] + [lindex $switch 1]) / 2}]
     set reach [expr {min(0.85, [lindex $leg_mirror 1] / 2 - 0.4)}]
@@ -243,8 +241,14 @@ proc bank_half {bottom trim_end} {
     # r of each leg to its own track
     for {set i 0} {$i < $count} {incr i} {
         set gen [lindex $order [expr {$i % 4}]]
-        rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track($gen) + 0.145}] [expr {$y($i) + 0.13}]
-        via 1 2 $r_track($gen) $y($i)
+        if {$gen eq "a"} {
+            rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$r_track(a) + 0.145}] [expr {$y($i) + 0.13}]
+            via 1 2 $r_track(a) $y($i)
+        } else {
+            rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$hop + 0.145}] [expr {$y($i) + 0.13}]
+            via 1 4 $hop $y($i)
+            rect m4 [expr {$hop - 0.1}] [expr {$y($i) - 0.1}] [expr {$r_track(b) + 0.1}] [expr {$y($i) + 0.1}]
+        }
     }
 
     # switch pads, one for each trim line, between leg k of A and of B
@@ -274,15 +278,41 @@ proc bank_half {bottom trim_end} {
         via 1 2 $gate_track($gen) $mid
     }
 
-    # The tracks leave the bank below its lowest dummy, on the side of the rows. A's k track
-    # ends lower, so that the link from it can pass under the end of B's.
+    # A's tracks leave the bank below its lowest dummy, towards the rows, and B's above its
+    # highest, towards the outer columns. B's legs reach their r track on Metal4 over a
+    # Metal3 strip on vdd that covers A's r track, and a Metal2 strip on vdd runs between
+    # the two k tracks.
     set gate_high [expr {$y(0) + $leg_mirror_pitch / 2 + 0.145}]
-    foreach gen {a b} {
-        set gate_end [expr {$low - ($gen eq "a" ? 0.8 : 0.3)}]
-        rect m2 [expr {$gate_track($gen) - 0.1}] [expr {$gate_end - 0.1}] [expr {$gate_track($gen) + 0.1}] $gate_high
-        rect m2 [expr {$r_track($gen) - 0.1}] [expr {$y($last) - 0.145}] [expr {$r_track($gen) + 0.1}] [expr {$y(0) + 0.145}]
-        lappend places [list [net $gen [dict get $leg_nets gate]] [expr {$gate_track($gen) + $ox}] [expr {$gate_end + $oy}]]
-        lappend places [list [net $gen [dict get $leg_nets r]] [expr {$r_track($gen) + $ox}] [expr {$y($last) + $oy}]]
+    set gate_low(b) $y(0)
+    for {set i 1} {$i < $last} {incr i 2} {
+        if {[lindex $order [expr {$i % 4}]] eq "b"} {
+            set gate_low(b) [expr {min($gate_low(b), ($y($i) + $y([expr {$i + 1}])) / 2)}]
+        }
+    }
+    set r_out [expr {$low - 0.8}]
+    set k_out [expr {$low - 1.1}]
+    rect m2 [expr {$gate_track(a) - 0.1}] [expr {$k_out - 0.1}] [expr {$gate_track(a) + 0.1}] $gate_high
+    rect m2 [expr {$r_track(a) - 0.1}] [expr {$r_out - 0.1}] [expr {$r_track(a) + 0.1}] [expr {$y(0) + 0.145}]
+    lappend places [list [net a [dict get $leg_nets gate]] [expr {$gate_track(a) + $ox}] [expr {$k_out + $oy}]]
+    lappend places [list [net a [dict get $leg_nets r]] [expr {$r_track(a) + $ox}] [expr {$r_out + $oy}]]
+
+    set k_top [expr {$high + 1.0}]
+    set r_top [expr {$high + 1.5}]
+    rect m2 [expr {$gate_track(b) - 0.1}] [expr {$gate_low(b) - 0.145}] [expr {$gate_track(b) + 0.1}] [expr {$k_top + 0.1}]
+    rect m4 [expr {$r_track(b) - 0.1}] [expr {$y($last) - 0.1}] [expr {$r_track(b) + 0.1}] [expr {$r_top + 0.1}]
+    lappend places [list [net b [dict get $leg_nets gate]] [expr {$gate_track(b) + $ox}] [expr {$k_top + $oy}]]
+    lappend places [list [net b [dict get $leg_nets r]] [expr {$r_track(b) + $ox}] [expr {$r_top + $oy}]]
+
+    # shields, tied to the dummy plates
+    rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
+    rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
+    rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
+    foreach end [list $low $high] {
+        rect m1 [expr {$r_x}] [expr {$end - 0.13}] [expr {$hop + 0.19}] [expr {$end + 0.13}]
+        via 1 3 $hop $end
+        rect m2 [expr {$hop - 0.19}] [expr {$end - 0.19}] [expr {$guard}] [expr {$end + 0.19}]
+        rect m3 [expr {$hop - 0.19}] [expr {$end - 0.19}] [expr {$r_track(a)}] [expr {$end + 0.19}]
+        via 1 2 $mirror_x $end
     }
 
     # vdd rail over the sources, on an n tap that runs the height of the bank
@@ -343,8 +373,8 @@ set rows {
     {n {MGN abba} {MD2N home} {MGR abba} {MD1N abba}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
-    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP abba}}
-    {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN abba}}
+    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP home}}
+    {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN home}}
     {n {MWF abba} {MWS home} {MW home} {MNS home}}
     {n {MNN home} {MKR home}}
     {p {MK home} {MKD home} {MC home}}
@@ -694,19 +724,7 @@ proc mim_row {bottom} {
     global capacitors supply_x
     set units {}
     foreach {name w l local} $capacitors {
-        if {$local eq "r"} {
-            set area [expr {$w * $l / 4.0}]
-            set uw [expr {floor(sqrt($area) * 100) / 100}]
-            set ul [expr {round($area / $uw * 100) / 100.0}]
-            foreach gen {a b b a} {
-                lappend units [list [net $gen $local] $uw $ul]
-            }
-        }
-    }
-    foreach {name w l local} $capacitors {
-        if {$local ne "r"} {
-            lappend units [list [net a $local] $w $l]
-        }
+        lappend units [list [net a $local] $w $l]
     }
     set gap 1.8
     set width [expr {-$gap}]
@@ -771,13 +789,14 @@ proc draw_columns {} {
 }
 
 proc draw_half {} {
-    global planned mim_bottom bank_bottom supply_x trims
+    global planned mim_bottom bank_bottom supply_x trims wiring
     foreach row $planned {
         draw_row $row
     }
     mim_row $mim_bottom
 
     set edge [expr {[dict get $supply_x vdd] + 0.4}]
+    set outer {}
     foreach place [bank_half $bank_bottom $edge] {
         lassign $place name x y
         if {[string match trim_n* $name]} {
@@ -787,7 +806,11 @@ proc draw_half {} {
             rect m1 $column [expr {$y - 0.13}] $x [expr {$y + 0.13}]
             via 1 3 $column $y h
             meet vdd $column $y
-        } elseif {$name ne "top"} {
+        } elseif {$name eq "top"} {
+            continue
+        } elseif {[lindex [local_of $name] 0] eq "b"} {
+            lappend outer $name $x $y
+        } else {
             set column [column_x $name]
             rect m2 [expr {min($x, $column) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $column) + 0.1}] [expr {$y + 0.1}]
             via 2 3 $column $y h
@@ -795,6 +818,23 @@ proc draw_half {} {
         }
     }
     draw_columns
+
+    # B's legs of this bank run outside the supply columns into B's half and meet the
+    # turned column of their net there at its end nearest the axis, so that no wire of B
+    # passes the rows of A.
+    set out_x [dict create k [expr {-[dict get $supply_x vdd] - 1.0}] r [expr {-[dict get $supply_x vdd] - 2.4}]]
+    foreach {name x y} $outer {
+        set local [lindex [local_of $name] 1]
+        set column [column_x $name]
+        set side [dict get $out_x $local]
+        set meet_y [expr {-[tcl::mathfunc::min {*}[lmap point [dict get $wiring [net a $local]] {lindex $point 1}]]}]
+        rect [expr {$local eq "r" ? "m4" : "m2"}] [expr {$side - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        via [expr {$local eq "r" ? 3 : 2}] [expr {$local eq "r" ? 4 : 3}] $side $y h
+        rect m3 [expr {$side - 0.1}] [expr {$meet_y - 0.145}] [expr {$side + 0.1}] [expr {$y + 0.145}]
+        via 3 4 $side $meet_y v
+        via 3 4 $column $meet_y v
+        rect m4 [expr {$side - 0.1}] [expr {$meet_y - 0.1}] [expr {$column + 0.1}] [expr {$meet_y + 0.1}]
+    }
 }
 
 # each device of fog in exactly one row of its own type
