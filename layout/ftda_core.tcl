@@ -171,11 +171,12 @@ set leg_nets {gate k r r}
 # dummies. Every other leg is flipped, so that leg k of A and of B share one switch gate
 # pad (trim_n k) and neighbours of one generator share one mirror gate pad.
 # Pitches follow the leg sizes: a pad keeps 0.14 of contact to diffusion space, across a
-# switch pad the mirror gates of A and of B keep their end caps 0.18 apart, and a dummy
-# keeps its end cap 0.265 from the end pad of the first leg.
+# switch pad the end caps of the mirror gates of A and of B keep 0.25 from a poly strip on
+# vdd between them, and a dummy keeps its end cap 0.265 from the end pad of the first leg.
+# The strip is there because the facing end caps alone coupled k_a to k_b by some 4 fF.
 set leg_half [expr {max(0.30, [lindex $leg_mirror 0], [lindex $leg_switch 0]) / 2}]
 set leg_mirror_pitch [snap [expr {max(0.86, 2 * ($leg_half + 0.22))}]]
-set leg_switch_pitch [snap [expr {max($leg_mirror_pitch + 0.04, [lindex $leg_mirror 0] + 0.54)}]]
+set leg_switch_pitch [snap [expr {max($leg_mirror_pitch + 0.04, [lindex $leg_mirror 0] + 0.36 + 0.13 + 0.5)}]]
 set leg_dummy_pitch [snap [expr {$leg_mirror_pitch / 2 + 0.595 + [lindex $leg_mirror 0] / 2}]]
 
 # A dummy has every terminal on one metal plate, tied to vdd by the rail.
@@ -259,6 +260,7 @@ proc bank_half {bottom trim_end} {
         rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
         poly_contact $switch_x $mid
         rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
+        rect poly -0.345 [expr {$mid - 0.065}] [expr {[lindex $switch 0] - 0.3}] [expr {$mid + 0.065}]
         lappend places [list trim_n$i [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
     }
 
@@ -303,7 +305,12 @@ proc bank_half {bottom trim_end} {
     lappend places [list [net b [dict get $leg_nets gate]] [expr {$gate_track(b) + $ox}] [expr {$k_top + $oy}]]
     lappend places [list [net b [dict get $leg_nets r]] [expr {$r_track(b) + $ox}] [expr {$r_top + $oy}]]
 
-    # shields, tied to the dummy plates
+    # shields, tied to the dummy plates and the rail
+    rect poly -0.345 [expr {$low - 0.15}] -0.215 [expr {$high + 0.15}]
+    foreach end [list $low $high] {
+        square poly -0.28 $end 0.15
+        square pc -0.28 $end 0.08
+    }
     rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
     rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
