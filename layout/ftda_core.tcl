@@ -376,19 +376,20 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
 # B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
 # the bank, and the MIM row is drawn over the first of them.
 set rows {
-    {p {MGQ abba} {MGP home} {MD1P home} {MD2P abba}}
-    {n {MGN abba} {MD2N home} {MGR abba} {MD1N abba}}
+    {p {MGQ home} {MGP home} {MD1P home} {MD2P home}}
+    {n {MGN home} {MD2N home} {MGR home} {MD1N home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
     {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP home}}
     {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN home}}
-    {n {MWF abba} {MWS home} {MW home} {MNS home}}
+    {n {MWF home} {MWS home} {MW home} {MNS home}}
     {n {MNN home} {MKR home}}
     {p {MK home} {MKD home} {MC home}}
 }
 
-# Fingers of one unit: up to 2 um wide, or 4 um where l is 1 um or more, and wide enough
-# that every finger lies on the grid. MKD is a MOS capacitor and stays one square gate.
+# Fingers of one unit: up to 2 um wide, or 4 um where l is 1 um or more, and on a 10 nm
+# grid, so that both edges of a finger centred on the grid lie on it. MKD is a MOS
+# capacitor and stays one square gate.
 set single_finger {MKD}
 proc finger_count {name w l} {
     if {$name in $::single_finger} {
@@ -396,7 +397,7 @@ proc finger_count {name w l} {
     }
     set widest [expr {$l >= 1 ? 4.0 : 2.0}]
     set fingers [expr {max(1, int(ceil($w / $widest - 1e-6)))}]
-    while {abs([snap [expr {$w / $fingers}]] * $fingers - $w) > 0.002 * $w} {
+    while {abs(round($w / $fingers * 100) / 100.0 * $fingers - $w) > 1e-6} {
         incr fingers
     }
     return $fingers
