@@ -313,6 +313,12 @@ proc bank_half {bottom trim_end} {
     }
     rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
+    rect m3 -0.85 [expr {$low - 0.19}] [expr {$hop - 0.4}] [expr {$high + 0.19}]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $order [expr {$i % 4}]] eq "a"} {
+            rect m3 [expr {$hop - 0.4}] [expr {$y($i) - 0.3}] [expr {$guard - 0.1}] [expr {$y($i) + 0.3}]
+        }
+    }
     rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
     foreach end [list $low $high] {
         rect m1 [expr {$r_x}] [expr {$end - 0.13}] [expr {$hop + 0.19}] [expr {$end + 0.13}]
@@ -474,9 +480,9 @@ proc row_units {entries} {
         lassign $entry name kind flip
         lassign [device $name] type w l count
         set parts [dict get {abba 4 ab 2 home 1} $kind]
-        set unit [expr {$w * $count / $parts}]
-        set fingers [finger_count $name $unit $l]
-        set wf [expr {$unit / $fingers}]
+        set per_instance [finger_count $name $w $l]
+        set fingers [expr {$count / $parts * $per_instance}]
+        set wf [expr {$w / $per_instance}]
         foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
             lappend units [list $name $gen $fingers $wf $l [expr {$flip ne ""}]]
         }
