@@ -314,6 +314,15 @@ proc bank_half {bottom trim_end} {
     rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
     rect m3 -0.85 [expr {$low - 0.19}] [expr {$hop - 0.4}] [expr {$high + 0.19}]
+    set cap [expr {[lindex $leg_mirror 0] / 2 + 0.18}]
+    foreach {mid legs gen} $pads {
+        set other [expr {$gen eq "a" ? "b" : "a"}]
+        set ends [list [expr {[tcl::mathfunc::min {*}$legs] - $cap}] [expr {[tcl::mathfunc::max {*}$legs] + $cap}] [expr {$mid - 0.15}] [expr {$mid + 0.15}]]
+        set x [list $gate_track($other) $mirror_x]
+        rect m1 [expr {[tcl::mathfunc::min {*}$x] - ($gen eq "a" ? 0.2 : 0.3)}] [expr {[tcl::mathfunc::min {*}$ends] - 0.05}] \
+            [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
+        via 1 2 $mirror_x $mid
+    }
     for {set i 0} {$i < $count} {incr i} {
         if {[lindex $order [expr {$i % 4}]] eq "a"} {
             rect m3 [expr {$hop - 0.4}] [expr {$y($i) - 0.3}] [expr {$guard - 0.1}] [expr {$y($i) + 0.3}]
