@@ -19,10 +19,10 @@ Floorplan
 The core is point-symmetric about its centre. The script draws A's half above the horizontal axis
 and draws the same half again turned by 180 degrees, which becomes B's half. Every wire of
 generator A therefore has a congruent twin in generator B. Each net of a generator rises on its own
-vertical Metal3 column, A's to the right of x = 0 and B's to the left. A column of a net that has
-units in both halves runs down to the axis, where it meets the turned copy of its partner's column.
-The k and r columns lie nearest the axis, each with a free place beside it, so that r keeps away
-from k and from s.
+vertical Metal3 column, A's to the right of x = 0 and B's to the left. Every device of fog lies
+whole in the half of its own generator, so the rows of A's half carry no wire of B. The k and r
+columns lie nearest the axis, each with a free place beside it, so that r keeps away from k and
+from s.
 
 From the axis outwards each half holds nine rows and then the trim bank:
 
@@ -40,9 +40,9 @@ From the axis outwards each half holds nine rows and then the trim bank:
    * - 4 (PMOS)
      - MX2, MX4, MX6, MX11 to MX14, MO2, MO4
    * - 5 (PMOS)
-     - MHP, MPR, MPI, MB, MPW, MEP
+     - MHR, MHI, MPR, MPI, MB, MPW, MEP
    * - 6
-     - MHN, MNR, MNI, MEN
+     - MHN, MHS, MNR, MNI, MEN
    * - 7
      - MWF, MWS, MW, MNS
    * - 8
@@ -61,13 +61,10 @@ columns lie outside all others at both sides.
    * - Group
      - Devices
      - Arrangement
-   * - four-unit devices
-     - MD1N, MD2P, MGN, MGR, MGQ, MEN, MEP, MWF (units a to d)
-     - A B B A above the axis and B A A B turned below it, one unit each, with a dummy at both
-       ends of the row
-   * - two-unit devices
-     - MHN, MHP (units a and b)
-     - A B above the axis and B A below it
+   * - devices of fog
+     - all, including the units a to d of MD1N, MD2P, MGN, MGR, MGQ, MEN, MEP and MWF
+     - whole in the half of their own generator, point-symmetric with their partner; the units of
+       one device lie side by side as its fingers
    * - trim legs
      - 24 of each generator
      - 24 legs stacked A B B A between two dummies in each half. Leg k of A and leg k of B share
@@ -75,24 +72,48 @@ columns lie outside all others at both sides.
        lower half the odd ones.
    * - C1
      - 8 by 8 um MIM on r of each generator
-     - four units of 4 by 4 um per generator, A B B A above the axis and B A A B below it
-   * - other devices
-     - one instance each
-     - whole in the half of their own generator, point-symmetric with their partner
+     - one unit in the half of its own generator
+   * - dummies
+     - two at the ends of each bank
+     - gate, source and drain on vdd; LVS drops them
 
-Dummies tie gate, source and drain to their rail, and LVS drops them. The r and k tracks of the
-bank leave it at its end nearest the rows, so that the columns of r and k do not run along the
-bank.
+Separation of the generators
+----------------------------
+
+R is a high-impedance node that falls slowly while an interval is measured and then drops by about
+0.7 V within some 50 ps, so any capacitance from one generator's r to the other generator disturbs
+the other's timing. The drawing keeps every capacitance between a net of A and a net of B below
+0.1 fF in the extraction:
+
+* No row holds units of both generators. A and B meet only at the vdd rail on the axis, which lies
+  between row 1 of A and row 1 of B, and in the two banks.
+* Each bank holds the legs of both generators, because leg k of A and of B share the switch gate on
+  trim_n k. A's r and k tracks leave a bank towards the rows of its own half. The other
+  generator's r and k tracks leave it at the far end and run on Metal3 columns outside the supply
+  columns into their own half, where a Metal4 jog meets their column at its end nearest the axis.
+  No wire of B therefore runs past the rows of A, nor the other way round.
+* In the bank the r contacts of the other generator hop up to Metal4 beside the contact and reach
+  their r track, which runs on Metal4 over the own generator's Metal2 r track. A Metal3 plane on
+  vdd covers the bank and both r tracks, open only around the hops, and a Metal2 strip on vdd runs
+  between the hops and the own r track.
+* A Metal2 strip on vdd runs between the two k tracks. Where a k track crosses the mirror gates of
+  the other generator, a Metal1 plate on vdd lies between them.
+* Across each switch pad the mirror gates of A and of B face each other end to end. A poly strip on
+  vdd lies between them, on a poly spine tied to the vdd rail at both dummies. The switch pitch is
+  widened to 1.55 um for it.
 
 Departures
 ~~~~~~~~~~
 
-Single devices are not cut into A B B A units. Point symmetry gives them equal wiring in both
-generators, and they form no matched group. Rows that hold devices of one generator only (rows 3,
-4, 8 and 9) have no dummies, to keep the rows of the long devices (MNN and MKR at l = 10 um)
-narrow. MKD is drawn as one gate of 12 by 12 um. The k node carries 63 fF of wiring against the
-10 fF estimated in the schematic, of which 29 fF is to vdd and 18 fF to the k node of the other
-generator.
+No device is cut into A B B A units across the two halves. Point symmetry gives each device equal
+wiring in both generators, but the centroids of A's and B's devices now lie on opposite sides of
+the axis, so a linear gradient across the core is not cancelled between the generators. Earlier
+drawings placed MD1N, MD2P, MGN, MGR, MGQ, MEN, MEP, MWF and C1 as A B B A groups; their tracks
+of A and of B shared channels and crossed each other's columns, which coupled up to 4 fF between
+the internal nets of the generators and 5.9 fF between r_a and r_b. Rows have no dummies, since
+none holds units of both generators. MKD is drawn as one gate of 12 by 12 um. The k node carries
+70 fF of wiring against the 10 fF estimated in the schematic, of which 54 fF is to vdd, part of it
+to the shields of the bank.
 
 Checks
 ------
@@ -132,11 +153,11 @@ From ``signoff run signoff/ftda_core.toml`` (SIGNOFF PASS):
      -
      -
    * - bounding box
-     - 33.0 by 191.6 um (6329 um2)
+     - 37.1 by 198.0 um (7345 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 752 fF
+     - 672 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -144,16 +165,19 @@ From ``signoff run signoff/ftda_core.toml`` (SIGNOFF PASS):
      - 0.000 ps
      - 0.000 ps
    * - core gain, stretch (24 to 40 s/s)
-     - 20.4 s/s
-     - 16.9 s/s
-     - 22.2 s/s
+     - 10.6 s/s
+     - 7.9 s/s
+     - 15.0 s/s
    * - core gain of the schematic (``signoff sim ... --schematic``)
-     - 18.1 s/s
-     - 15.8 s/s
-     - 21.1 s/s
+     - 11.9 s/s
+     - 8.7 s/s
+     - 17.0 s/s
 
 The stretch row on the gain is missed by the schematic as well, so the shortfall is not caused by
-the drawing. The extracted wiring of each net is the same for both generators:
+the drawing. Drawings in which the generators coupled showed a higher extracted gain than the
+schematic (18.0 s/s at tt), because each generator's timing then followed the other's edges. That
+coupling acts differently in the calibration, where B starts 1280 ps after A, so the two disagreed.
+The extracted wiring of each net is the same for both generators:
 
 .. list-table::
    :header-rows: 1
@@ -161,18 +185,35 @@ the drawing. The extracted wiring of each net is the same for both generators:
    * - Net
      - Wiring (fF)
    * - r
-     - 66.2
+     - 57.3
    * - k
-     - 63.1
+     - 70.4
    * - rh, rl
-     - 47.4, 44.3
+     - 29.5, 13.6
    * - shi, dn, d1
-     - 26.8, 26.9, 22.5
+     - 18.6, 13.8, 9.5
    * - in1, in2
-     - 21.6, 7.3
+     - 13.0, 15.7
    * - s
-     - 18.3
+     - 14.5
    * - y
-     - 7.1
+     - 6.5
 
-Of the wiring on r, 7.2 fF couples to k and 7.7 fF to r of the other generator.
+Of the wiring on r, 6.2 fF couples to k of its own generator. The largest capacitances between the
+two generators are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance (fF)
+   * - k_a, k_b
+     - 0.090
+   * - dn of A and shi of B, and the turned pair
+     - 0.058
+   * - r_a, r_b
+     - 0.052
+   * - k_a and r_b, and the turned pair
+     - 0.037
+   * - all of r_a to nets of B
+     - 0.089

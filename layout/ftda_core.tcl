@@ -240,6 +240,7 @@ proc bank_half {bottom trim_end} {
     }
 
     # r of each leg to its own track
+    set hops {}
     for {set i 0} {$i < $count} {incr i} {
         set gen [lindex $order [expr {$i % 4}]]
         if {$gen eq "a"} {
@@ -248,6 +249,7 @@ proc bank_half {bottom trim_end} {
         } else {
             rect m1 [expr {$r_x - 0.11}] [expr {$y($i) - 0.13}] [expr {$hop + 0.145}] [expr {$y($i) + 0.13}]
             via 1 4 $hop $y($i)
+            lappend hops $i
             rect m4 [expr {$hop - 0.1}] [expr {$y($i) - 0.1}] [expr {$r_track(b) + 0.1}] [expr {$y($i) + 0.1}]
         }
     }
@@ -281,9 +283,8 @@ proc bank_half {bottom trim_end} {
     }
 
     # A's tracks leave the bank below its lowest dummy, towards the rows, and B's above its
-    # highest, towards the outer columns. B's legs reach their r track on Metal4 over a
-    # Metal3 strip on vdd that covers A's r track, and a Metal2 strip on vdd runs between
-    # the two k tracks.
+    # highest, towards the outer columns. B's legs hop up to Metal4 beside their r contact
+    # and reach their r track, which runs over A's, across the vdd shields below.
     set gate_high [expr {$y(0) + $leg_mirror_pitch / 2 + 0.145}]
     set gate_low(b) $y(0)
     for {set i 1} {$i < $last} {incr i 2} {
@@ -305,15 +306,17 @@ proc bank_half {bottom trim_end} {
     lappend places [list [net b [dict get $leg_nets gate]] [expr {$gate_track(b) + $ox}] [expr {$k_top + $oy}]]
     lappend places [list [net b [dict get $leg_nets r]] [expr {$r_track(b) + $ox}] [expr {$r_top + $oy}]]
 
-    # shields, tied to the dummy plates and the rail
+    # poly strips between facing mirror gates, on a spine tied to the rail
     rect poly -0.345 [expr {$low - 0.15}] -0.215 [expr {$high + 0.15}]
     foreach end [list $low $high] {
         square poly -0.28 $end 0.15
         square pc -0.28 $end 0.08
     }
-    rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
+
+    # Metal2 strips between the tracks, and Metal1 under each k track where it crosses the
+    # mirror gates of the other generator
+    rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
-    rect m3 -0.85 [expr {$low - 0.19}] [expr {$hop - 0.4}] [expr {$high + 0.19}]
     set cap [expr {[lindex $leg_mirror 0] / 2 + 0.18}]
     foreach {mid legs gen} $pads {
         set other [expr {$gen eq "a" ? "b" : "a"}]
@@ -323,12 +326,17 @@ proc bank_half {bottom trim_end} {
             [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
         via 1 2 $mirror_x $mid
     }
+
+    # Metal3 over the bank, open only around B's hops
+    rect m3 -0.85 [expr {$low - 0.19}] [expr {$hop - 0.4}] [expr {$high + 0.19}]
+    rect m3 [expr {$guard - 0.1}] [expr {$low - 0.19}] [expr {$r_track(a) + 0.3}] [expr {$high + 0.19}]
     for {set i 0} {$i < $count} {incr i} {
-        if {[lindex $order [expr {$i % 4}]] eq "a"} {
+        if {$i ni $hops} {
             rect m3 [expr {$hop - 0.4}] [expr {$y($i) - 0.3}] [expr {$guard - 0.1}] [expr {$y($i) + 0.3}]
         }
     }
-    rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
+
+    # ties to the dummy plates
     foreach end [list $low $high] {
         rect m1 [expr {$r_x}] [expr {$end - 0.13}] [expr {$hop + 0.19}] [expr {$end + 0.13}]
         via 1 3 $hop $end
@@ -389,7 +397,9 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
 # copy, which reads B A A B, each generator has four units around a common centre. ab
 # puts half of each generator's device in A B, and home puts A's whole device here and
 # B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
-# the bank, and the MIM row is drawn over the first of them.
+# the bank, and the MIM row is drawn over the first of them. Every device is now home:
+# units of B in A's rows put tracks of B beside and across those of A, and the coupling
+# made the timing of each generator depend on the other's.
 set rows {
     {p {MGQ home} {MGP home} {MD1P home} {MD2P home}}
     {n {MGN home} {MD2N home} {MGR home} {MD1N home}}
@@ -739,10 +749,9 @@ proc mim_unit {x y w l} {
     rect mimcc [expr {$x - $w / 2 + $inset}] [expr {$y - $l / 2 + $inset}] [expr {$x + $w / 2 - $inset}] [expr {$y + $l / 2 - $inset}]
 }
 
-# The MIMs of A's half in one row over the devices. One on r is cut in four and placed
-# A B B A, a quarter of each generator's in each unit; one on another net sits whole.
-# Each unit feeds its plate up a TopMetal1 tab to a TopVia1 on an island of Metal5,
-# whence Metal4 runs to the column of its net, each feed at its own height.
+# The MIMs of A's half in one row over the devices, each whole. Each unit feeds its plate
+# up a TopMetal1 tab to a TopVia1 on an island of Metal5, whence Metal4 runs to the
+# column of its net, each feed at its own height.
 proc mim_row {bottom} {
     global capacitors supply_x
     set units {}
