@@ -299,7 +299,50 @@ group, so each figure is good to about 20 %):
    * - XOR, N1, B-PMOS, pull-ups
      - below 0.11 each
 
-The root sum is 0.84 ps. The offset row measured 1.09 ps over its 30 samples on the schematic
+``make offset-terms`` on the rebuilt generator (schematic, tt, mid-code, threshold shifts only, each
+group the root sum of its devices and doubled in power for generator B) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (ps)
+     - Largest device, per sigma (ps)
+   * - input buffers
+     - 0.42
+     - first-stage NMOS, 0.10 per unit
+   * - end point
+     - 0.34
+     - MEP, -0.11 per unit
+   * - delay buffer
+     - 0.28
+     - MD1N, 0.09 per unit
+   * - narrow branch
+     - 0.27
+     - MNS -0.17, MNN -0.09
+   * - keepers (reference and diode)
+     - 0.19
+     - MK -0.12
+   * - wide branch
+     - 0.15
+     - MWS -0.10
+   * - in2 switch of the wide branch
+     - 0.14
+     - MW -0.10
+   * - legs that are on
+     - 0.14
+     - 0.03 per leg
+   * - C-PMOS, XOR and output pair
+     - 0.09 and 0.08
+     -
+   * - N1, B-PMOS, pull-ups, legs that are off
+     - below 0.02 each
+     -
+   * - root sum
+     - 0.75
+     -
+
+The root sum of the group figures from the mismatch runs above is 0.84 ps. The offset row measured 1.09 ps over its 30 samples on the schematic
 (``signoff sim signoff/ftda.toml offset --corner tt``), 0.86 ps at code 0 and 1.97 ps at code 24,
 against 7.30 ps for the first cut. The slow phase is still about 4 ns at tt, so the keepers and the
 narrow branch enter with T_s0/G. The row stays pending with this figure.
@@ -351,16 +394,14 @@ the schematic of this commit gave:
 Generator gain lost to the drawn wiring
 ---------------------------------------
 
-The drawn core passes DRC and LVS, but on its extracted netlist the gain per generator is 0.58 s/s
-at tt (core bench of ``signoff run signoff/ftda_core.toml``), against 32.8 s/s for the same netlist
-with the wiring removed. The extraction adds 81 fF on R, 71 fF on S and 15 to 18 fF on the
-detector nodes, N2's foot and the inputs. In a single generator of the schematic with those loads
-added by hand, the output moved from 2168 to 3392 ps between -20 and +20 ps without them and from
-1243 to 1263 ps with them. The longer fast phase, which the load on S and on the detector's weak node
-draws out, takes R past the XOR threshold before the slow phase begins, so the output follows the
-fast phase and not the input interval. S must reach all 48 legs, so its wiring can't be made small
-while the legs hang on it. The models configuration therefore still simulates the schematic, and
-the fix is the same as for the offset: the legs off S and a fast phase set by a light node.
+The first cut's drawn core passed DRC and LVS, but on its extracted netlist the gain per generator
+was 0.58 s/s at tt (core bench), against 32.8 s/s for the same netlist with the wiring removed. The
+extraction added 81 fF on R, 71 fF on S and 15 to 18 fF on the detector nodes, N2's foot and the
+inputs. The longer fast phase, which the load on S and on the detector's weak node drew out, took R
+past the XOR threshold before the slow phase began, so the output followed the fast phase and not
+the input interval. The rebuilt generator has no timing node of the latch on S, and its schematic
+carries 60 fF of estimated wire on R. Its drawing extracts 66 fF of wire on R, 18 fF on S and 63 fF
+on K, and the models configuration now runs every bench that holds gouge_ftda on the extracted core.
 
 Crossings
 ---------

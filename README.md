@@ -10,7 +10,7 @@ each generator's node R and found by a calibration arbiter and a trim search.
 ```
             +-------+   b1_a   +-------------------------------+
  in1_a ---->| inbuf |--------->| FOG A                         |---- y_a ---+--> y_a
- in2_a ---->| inbuf |--------->| N1, N2, detector, keepers     |            |
+ in2_a ---->| inbuf |--------->| N1, N2, delay buffer, keepers |            |
             +-------+   b2_a   | R_A + trim bank A             |            |   +---------+
                                +-------------------------------+            +-->|         |--> grant_a
             +-------+   b1_b   +-------------------------------+                | arbiter |
@@ -21,17 +21,17 @@ each generator's node R and found by a calibration arbiter and a trim search.
  trim_n[23:0] -----> both trim banks, leg k on while trim_n[k] is low
 ```
 
-Each generator is a NAND latch (N1 drives S, N2 drives R), a B-PMOS keeper that is diode-connected on
-S and carries the current of N1 while S is parked, a C-PMOS keeper and the trim legs on R, all gated by
-S, MIM capacitors on S and R, a detector of S high, and an XOR of R with S read through a low
-threshold. The later input discharges R through the wide branch of N2 at the fast slope I_f/C_R until
-N1 has pulled S down far enough to turn the keepers on and the detector switches the wide branch off.
-R then falls at the slow net current I_s, the current of the narrow branch of N2 less the keeper and
-leg currents, until N1 flips and S rises. The slow phase lasts G·Tin longer with G = I_f/I_s (Design
-and analysis of a feedback time difference amplifier with linear and programmable gain, sections 4
-and 5). Both branches of N2 have their gates at vdd and the same length, and the keepers and legs are
-PMOS mirrors of the N1 current, so G is set by device ratios. The calibration and trim search follow
-the architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants the
+Each generator discharges its node R through the two branches of N2. The later input starts the
+fast phase, in which the wide branch discharges R at I_f/C_R. A delay buffer from IN1 (two inverters
+and a NAND) turns the wide branch off about 72 ps after IN1 at tt. R then falls at the slow net
+current I_s, the narrow branch of N2 less the C-PMOS keeper and the trim legs, until a matched
+inverter on R switches near 0.65 V and turns the wide branch on again, so the end point regenerates.
+The slow phase lasts G·Tin longer with G = I_f/I_s (Design and analysis of a feedback time difference
+amplifier with linear and programmable gain, sections 4 and 5). Both branches of N2 are NMOS with
+their gates at vdd, and the keepers and legs are PMOS mirrors of a static reference on their own node
+K, so G is set by device ratios. N1 and the diode-connected B-PMOS park S, which the XOR reads through
+a low threshold, and y is the XOR of S and the end point. The calibration and trim search follow the
+architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants the
 first output edge, and trim_search steps the code up after grant_a and down after grant_b.
 
 ## Results
