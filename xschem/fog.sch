@@ -272,12 +272,12 @@ C {lab_pin.sym} 20 1950 0 1 {name=l186 sig_type=std_logic lab=nn}
 C {lab_pin.sym} -20 1920 0 0 {name=l187 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1920 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {narrow branch switch, its own node} -20 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1920 0 0 {name=MNN w=2.6u l=10u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 1920 0 0 {name=MNN w=2.42u l=10u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1890 0 1 {name=l189 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 340 1950 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 1920 0 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1920 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {slow current, about 41 uA} 300 1965 0 0 0.12 0.12 {}
+T {slow current, about 38 uA} 300 1965 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 1920 0 0 {name=MPW w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1890 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1950 0 1 {name=l194 sig_type=std_logic lab=r}
