@@ -34,7 +34,7 @@ foreach code 12 0 24
     let top2 = edge2 + 30p
     alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-    tran 50p 42n
+    tran 50p 50n
     let m_in1 = -1
     let m_in2 = -1
     let m_ya = -1

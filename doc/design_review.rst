@@ -113,12 +113,14 @@ cases at the end of the table.
        schematic configuration, so a layout that shifts the offset by 1.5 ps would pass.
      - serious
      - ftda_core is drawn point-symmetric, passes DRC and LVS in its own configuration of kind
-       analog, and its core bench runs on the extracted netlist. The models configuration still
-       simulates the schematic, because the present generator loses its gain to the drawn wiring
-       (0.58 s/s at tt on the extracted core, see the failure notes), so the extracted rows stay
-       listed.
-     - row offset of the ftda_core configuration, stretch row core_gain; pending item
-       extracted_core_gain.
+       analog, and its core bench runs on the extracted netlist. The models configuration runs
+       every bench that holds gouge_ftda on the extracted core (capacitance only). The first cut
+       lost its gain to the drawn wiring (0.58 s/s at tt, failure notes), the rebuilt generator
+       does not. The first drawing of the rebuilt generator coupled R_A to R_B by 5.85 fF and K_A to
+       K_B by 17.6 fF. On it the untrimmed and trimmed gain at tt were 26.2 and 30.1 s/s, against 27.9
+       and 31.4 s/s once the generators were shielded from each other (signoff sim, extracted,
+       same sizes, layout notes).
+     - row offset of the ftda_core configuration, every row of the models configuration.
    * - P3
      - The plan's delay buffer from T to S was replaced by a diode-connected B-PMOS on the joined node,
        N2 was split into a switched wide branch and a fixed narrow branch, and a detector of S high
@@ -135,7 +137,8 @@ cases at the end of the table.
      - serious
      - Partly fixed. The generator was rebuilt with a delay buffer from IN1 (T_d about 72 ps at tt),
        a matched end-point inverter on R that restarts the wide branch, and keepers on their own
-       static node K (failure notes, attempt 6). The offset row measures 1.09 ps against 0.6 ps.
+       static node K (failure notes, attempt 6). The offset row measures 1.36 ps on the extracted
+       core (1.09 ps on the schematic) against 0.6 ps.
        The slow phase is still about 4 ns, so the keepers and the narrow branch remain the largest
        terms with the input and delay buffers.
      - row offset (pending), make offset-terms.
@@ -143,9 +146,9 @@ cases at the end of the table.
      - The 3.4 um legs move G by about 1.5 % a step, so twelve legs reach 25.8 to 36.4 s/s at tt and
        a part at 24 s/s untrimmed can't reach 32 s/s.
      - serious
-     - Fixed. The legs mirror K and step the gain by about 3 % at the lock point (31.6 and 32.5 s/s
-       at codes 13 and 14 at tt). Code 0 and 24 give 22.9 and 47.1 s/s at tt, and code 24 resolves
-       within 12 ns.
+     - Fixed. The legs mirror K and step the gain by about 3 % at the lock point (31.8 and 32.8 s/s
+       at codes 13 and 14 at tt). Codes 0 and 24 give 22.9 and 48.1 s/s at tt, 18.9 and 37.0 s/s at
+       ss_cold and 27.3 and 64.0 s/s at ff_hot, and code 24 resolves within 14 ns.
      - figures gain_code0 and gain_code24 of the untrimmed bench, rows calibration, gain_trimmed
        and gain_trimmed_mismatch.
    * - G5
@@ -157,8 +160,8 @@ cases at the end of the table.
    * - G6
      - The latest edge at code 24 and Tin of +2 ns is 18.7 ns at tt against the 20 ns row.
      - minor
-     - Improved to 11.9 ns at tt by the stronger slow current at code 24. The 8 ns target is not met,
-       because the slow phase at mid-code is still about 4 ns.
+     - Improved to 13.3, 13.5 and 13.6 ns at tt, ss_cold and ff_hot by the stronger slow current at
+       code 24. The 8 ns target is not met, because the slow phase at mid-code is still about 4 ns.
      - row stability_resolve.
    * - G3
      - The binary trim search always returns two adjacent codes, also when the arbiter never flips,
@@ -219,14 +222,16 @@ cases at the end of the table.
      - rh is now nand(rl, in2), so it stays high while in2 is low. In the same single-generator
        run y peaks at 0.27, 0.28 and 0.63 V at tt, ss_cold and ff_hot. At ff_hot y follows vdd
        while vdd is below about 0.64 V.
-     - function bench (power-up ramp); the function check does not yet look at y outside the
-       pairs, pending item function_outside_pairs.
+     - function bench (power-up ramp), whose check now reports any output edge outside the pairs
+       from where the supply passes 0.7 V; tests post_function_power_up_pulse,
+       function_power_up_glitch_after_ramp.
    * - V3
      - Threshold shifts alone give 0.85 ps of offset (input buffers 0.43, end point 0.41, narrow
        branch 0.36, keepers 0.33, delay buffer 0.29, wide branch 0.22 ps), with a slow phase of
        about 5 ns and C_R/I_f of about 0.43 ps/mV against 0.2.
      - serious
-     - Not fixed. The offset row stays pending with 1.09 ps after six recorded attempts.
+     - Not fixed. The offset row stays pending with 1.36 ps after six recorded attempts, and
+       gain_trimmed_mismatch with it (one of 20 samples outside).
      - row offset (pending), make offset-terms.
    * - V4
      - At ss, 1.14 V and 85 C with MIM wcs, which no bench runs, the latest edge at code 24 with a

@@ -36,7 +36,7 @@ foreach code [lsort -unique -real [measure::column $edges code]] {
 }
 set file [data_file tout.dat $data]
 plot tout_vs_tin "
-set title 'output interval against input interval, schematic, tt, after trim'
+set title 'output interval against input interval, extracted core, tt, after trim'
 set xlabel 'tin (ps)'
 set ylabel 'tout (ps)'
 set key top left
@@ -61,7 +61,7 @@ foreach corner {tt ss_cold ff_hot} {
 }
 set file [data_file codes.dat $data]
 plot calibration "
-set title 'trim code during calibration from mid-code, schematic with the trim logic'
+set title 'trim code during calibration from mid-code, extracted core with the trim logic'
 set xlabel 'cycle'
 set ylabel 'code'
 set yrange \[-1:25\]

@@ -36,42 +36,43 @@ first output edge, and trim_search steps the code up after grant_a and down afte
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 1d1f82e, whose circuit
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 5428827, whose circuit
 and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml`). The rows of ftda.toml come from the schematic, and the two rows of the
-ftda_core configuration from the extracted layout. Mismatch rows run at tt.
+signoff/ftda_core.toml`). Every bench that holds gouge_ftda runs the drawn ftda_core extracted from
+its layout, with the input buffers and the arbiter as schematics. Mismatch rows run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical | works | 1 | | | met |
 | function | works | 1 | 1 | 1 | met |
-| stability (phase margin) | at least 45 deg | 71.8 | 72.4 | 71.3 | met |
-| stability_resolve | at most 20 ns | 18.7 | 4.3 | 18.3 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.2 | 31.2 | 27.4 | met |
-| gain at codes 0 and 24 (printed) | | 26.5, 35.4 | 26.5, 37.3 | 23.5, 33.1 | |
-| gain_trimmed | 30.72 to 33.28 s/s | 31.73 (codes 16, 17) | 31.19 (12, 13) | 31.45 (21, 22) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.73 | 31.19 | 31.45 | missed at ss_cold |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 26.4 to 36.0, 7 of 20 outside, 13 railed | | | pending |
-| linearity | at most 2 % | 0.68 | 0.95 | 0.76 | met |
-| linearity_30ps (stretch) | at most 2 % | 0.46 | 1.16 | 0.58 | met |
-| offset (sigma) | at most 0.6 ps | 7.30 | | | pending |
-| calibration | at most 20 cycles | 5 | 5 | 10 | met |
-| power | at most 120 uW | 26.3 | | | met |
+| stability (phase margin) | at least 45 deg | 79.0 | 80.5 | 77.5 | met |
+| stability_resolve | at most 20 ns | 13.3 | 13.5 | 13.6 | met |
+| gain_untrimmed | 24 to 40 s/s | 30.85 | 24.96 | 38.13 | met |
+| gain at codes 0 and 24 (printed) | | 22.9, 48.1 | 18.9, 37.0 | 27.3, 64.0 | |
+| gain_trimmed | 30.72 to 33.28 s/s | 32.83 (codes 13, 14) | 33.02 (20, 21) | 32.67 (6, 7) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.83 | 33.02 | 32.67 | missed |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 28.99 to 39.21, 1 of 20 outside, none railed | | | pending |
+| linearity | at most 2 % | 0.40 | 0.83 | 0.22 | met |
+| linearity_30ps (stretch) | at most 2 % | 0.42 | 0.74 | 0.23 | met |
+| offset (sigma) | at most 0.6 ps | 1.36 | | | pending |
+| calibration | at most 20 cycles | 1 | 8 | 6 | met |
+| power | at most 120 uW | 77.1 | | | met |
 | ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
-| ftda_core gain, extracted (stretch) | 24 to 40 s/s | 0.59 | 0.42 | 7.38 | missed |
+| ftda_core gain, extracted (stretch) | 24 to 40 s/s | 11.6 | 8.6 | 16.5 | missed |
 | model_gain, logic rows | | not built | | | pending |
 
 The trimmed gain is the worse of the two codes that the search dithers between. The search is
 confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
 arbiter never flips is printed as railed, and its gain is that of the rail code.
 
-ftda_core is drawn point-symmetric and passes DRC and LVS, but its generator loses its gain to the
-drawn wiring, so the extracted core does not amplify and every row of ftda.toml still runs on the
-schematic. Its offset row is met only because the two halves are exact images of each other. The
-offset of the generator and its trim reach also remain open. The datasheet in doc/datasheet.rst gives
-the figures with their curves, doc/failures.rst the design failures and the recorded attempts,
-doc/layout.rst the layout, and doc/design_review.rst the review with the test that covers each
-finding.
+The offset of 1.36 ps sigma is more than twice the 0.6 ps of the specification, and one of the 20
+mismatch samples of the trimmed gain falls outside ±12 % through it. Both rows stay open with six
+recorded attempts. ftda_core is drawn point-symmetric with the two generators shielded from each
+other, and passes DRC and LVS. Its core bench drives the inputs through kit inverters, whose slow
+edges reach into the fast phase, so its gain row is low while the whole circuit, with its own input
+buffers, meets every gain row. The datasheet in doc/datasheet.rst gives the figures with their curves,
+doc/failures.rst the design failures and the recorded attempts, doc/layout.rst the layout, and
+doc/design_review.rst the review with the test that covers each finding.
 
 ## Tools
 
