@@ -3,7 +3,7 @@ gouge-timer datasheet
 
 gouge-timer is a self-trimmed feedback time-difference amplifier for the fine stage of a coarse-fine
 TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet comes from the CI run
-of ``.ci/run`` on a clean clone of commit 5428827 (``signoff run signoff/ftda.toml``), whose circuit
+of ``.ci/run`` on a clean clone of commit 1feb83a (``signoff run signoff/ftda.toml``), whose circuit
 and benches this commit keeps. In that run every bench that holds gouge_ftda simulates the drawn
 ftda_core extracted from its layout (capacitance only), with the input buffers and the arbiter from
 their schematics with estimated wire loads. The loop bench breaks the keeper loop inside fog and
@@ -227,8 +227,8 @@ shields keep the two generators apart: every capacitance between a net of A and 
 0.1 fF, and R_A couples 0.09 fF to all of B. The extraction puts 57 fF of wire on R, 14.5 fF on S and
 70 fF on K of each generator. On the extracted netlist alone at mid-code, with its inputs driven
 through kit inverters, the offset is 0.00 ps at every corner and the gain per generator is 11.6, 8.6
-and 16.5 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml`` on commit 5428827,
-by hand). The kit inverters' slow edges reach into the fast phase, so this gain is well below that
+and 16.5 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml`` in the same CI
+run). The kit inverters' slow edges reach into the fast phase, so this gain is well below that
 of the whole circuit with its own input buffers above.
 
 Noise

@@ -344,7 +344,7 @@ group the root sum of its devices and doubled in power for generator B) gives:
 
 The root sum of the group figures from the mismatch runs above is 0.84 ps. The offset row measured 1.09 ps over its 30 samples on the schematic
 (``signoff sim signoff/ftda.toml offset --corner tt``), 0.86 ps at code 0 and 1.97 ps at code 24,
-against 7.30 ps for the first cut. On the drawn and extracted core the CI run of commit 5428827
+against 7.30 ps for the first cut. On the drawn and extracted core the CI runs of commits 5428827 and 1feb83a
 measured 1.36 ps (1.03 and 2.69 ps at codes 0 and 24). The slow phase is still about 4 ns at tt, so
 the keepers and the narrow branch enter with T_s0/G. The row stays pending with this figure, and
 gain_trimmed_mismatch with it: one of its 20 samples (39.21 s/s) lies outside ±12 %.

@@ -36,7 +36,7 @@ first output edge, and trim_search steps the code up after grant_a and down afte
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 5428827, whose circuit
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 1feb83a, whose circuit
 and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
 signoff/ftda_core.toml`). Every bench that holds gouge_ftda runs the drawn ftda_core extracted from
 its layout, with the input buffers and the arbiter as schematics. Mismatch rows run at tt.
@@ -113,8 +113,9 @@ crossings of the supply, temperature and passive corners.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1d1f82e took 11 minutes 17 seconds of wall time on 8 cores (57
-minutes of CPU time), almost all of it in the models configuration: the 50 mismatch samples of the
-trimmed and offset benches, the offset bench's nine transients a sample, and the three 3 us
-calibration runs. The ftda_core configuration (DRC, LVS, extraction, core bench and its fault) took
-about 30 seconds. The target is 30 minutes.
+`.ci/run` on a clean clone of commit 1feb83a took 20 minutes 5 seconds of wall time on 8 cores, with an
+empty HOME. Almost all of it is the models configuration on the extracted core: the 50 mismatch
+samples of the trimmed and offset benches, the offset bench's nine transients a sample, and the three
+3 us calibration runs, which take about 9 CPU minutes each and end the run. The ftda_core
+configuration (DRC, LVS, extraction, core bench and its fault) took under a minute. The limit is 30
+minutes.
