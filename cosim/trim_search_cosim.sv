@@ -14,13 +14,17 @@ module trim_search_cosim (
     wire [4:0]  code;
 
     trim_search search (
-        .clk    (stimulus[0]),
-        .rst_n  (stimulus[1]),
-        .grant_a(stimulus[2]),
-        .grant_b(stimulus[3]),
-        .cal_en (stimulus[4]),
-        .trim_n (trim_n),
-        .code   (code)
+        .clk      (stimulus[0]),
+        .rst_n    (stimulus[1]),
+        .grant_a  (stimulus[2]),
+        .grant_b  (stimulus[3]),
+        .cal_en   (stimulus[4]),
+        .load     (1'b0),
+        .load_code(5'd0),
+        .trim_n   (trim_n),
+        .code     (code),
+        .step_up  (),
+        .step_down()
     );
 
     assign response = {code, trim_n};

@@ -6,8 +6,12 @@ module trim_search (
     input  logic        cal_en,
     input  logic        grant_a,
     input  logic        grant_b,
+    input  logic        load,
+    input  logic [4:0]  load_code,
     output logic [23:0] trim_n,
-    output logic [4:0]  code
+    output logic [4:0]  code,
+    output logic        step_up,
+    output logic        step_down
 );
 
     localparam int Legs = 24;
@@ -18,13 +22,19 @@ module trim_search (
     logic [4:0]  code_next;
     logic [23:0] trim_n_next;
 
+    // one step a cycle, none at the rails or with neither or both grants
+    assign step_up   = cal_en && grant_a && !grant_b && code < CodeMax;
+    assign step_down = cal_en && grant_b && !grant_a && code > 5'd0;
+
     // next code
     always_comb begin
         code_next = code;
-        if (cal_en && grant_a && !grant_b && code < CodeMax)
+        if (step_up)
             code_next = code + 5'd1;
-        else if (cal_en && grant_b && !grant_a && code > 5'd0)
+        else if (step_down)
             code_next = code - 5'd1;
+        else if (!cal_en && load)
+            code_next = load_code > CodeMax ? CodeMax : load_code;
     end
 
     // thermometer decode, leg k on when k < code

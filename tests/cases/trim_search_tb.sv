@@ -19,13 +19,17 @@ module trim_search_tb;
     int seed = 1;
 
     trim_search dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .cal_en (cal_en),
-        .grant_a(grant_a),
-        .grant_b(grant_b),
-        .trim_n (trim_n),
-        .code   (code)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .cal_en   (cal_en),
+        .grant_a  (grant_a),
+        .grant_b  (grant_b),
+        .load     (1'b0),
+        .load_code(5'd0),
+        .trim_n   (trim_n),
+        .code     (code),
+        .step_up  (),
+        .step_down()
     );
 
     function automatic logic [23:0] thermometer(int value);
