@@ -1,4 +1,4 @@
-* calibrate: whole ftda with the trim search in d_cosim, 30 cycles from mid-code
+* calibrate: whole ftda with gouge_trim in d_cosim, 30 cycles from mid-code
 .param tr=30p start=30n
 .param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
@@ -9,24 +9,27 @@ vsrc2_a src2_a 0 pulse(0 {vdd} {start+20p} {tr} {tr} 50n 100n)
 vsrc1_b src1_b 0 pulse(0 {vdd} {start+1280p} {tr} {tr} 50n 100n)
 vsrc2_b src2_b 0 pulse(0 {vdd} {start+1300p} {tr} {tr} 50n 100n)
 
-* search logic: cal_clk 25 ns after each pair, reset released before the first one
+* trim logic: cal_clk 25 ns after each pair, reset released before the first one, no load
 vclk cal_clk 0 pulse(0 {vdd} {start+25n} 100p 100p 50n 100n)
 vrst rst_n 0 pwl(0 0 {start} 0 {start+100p} {vdd})
 ven cal_en 0 {vdd}
-acal_in [cal_en grant_b grant_a rst_n cal_clk] [cal_en_d grant_b_d grant_a_d rst_n_d
+vload load 0 0
+acal_in [load load load load load load cal_en grant_b grant_a rst_n cal_clk] [load_code4_d
++ load_code3_d load_code2_d load_code1_d load_code0_d load_d cal_en_d grant_b_d grant_a_d rst_n_d
 + clk_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acal [cal_en_d grant_b_d grant_a_d rst_n_d clk_d] [code_d4 code_d3 code_d2 code_d1 code_d0
+acal [load_code4_d load_code3_d load_code2_d load_code1_d load_code0_d load_d cal_en_d grant_b_d
++ grant_a_d rst_n_d clk_d] [locked_d code_d4 code_d3 code_d2 code_d1 code_d0
 + trim_d23 trim_d22 trim_d21 trim_d20 trim_d19 trim_d18 trim_d17 trim_d16 trim_d15
 + trim_d14 trim_d13 trim_d12 trim_d11 trim_d10 trim_d9 trim_d8 trim_d7 trim_d6 trim_d5
-+ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_search_cosim.vvp"] delay=10p
++ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0] trim
+.model trim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gouge_trim_cosim.vvp"] delay=10p
 acal_out [trim_d23 trim_d22 trim_d21 trim_d20 trim_d19 trim_d18 trim_d17 trim_d16 trim_d15
 + trim_d14 trim_d13 trim_d12 trim_d11 trim_d10 trim_d9 trim_d8 trim_d7 trim_d6 trim_d5
-+ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 code_d4 code_d3 code_d2 code_d1 code_d0]
++ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 code_d4 code_d3 code_d2 code_d1 code_d0 locked_d]
 + [trim_q23 trim_q22 trim_q21 trim_q20 trim_q19 trim_q18 trim_q17 trim_q16 trim_q15
 + trim_q14 trim_q13 trim_q12 trim_q11 trim_q10 trim_q9 trim_q8 trim_q7 trim_q6 trim_q5
-+ trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 code4 code3 code2 code1 code0] to_analog
++ trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 code4 code3 code2 code1 code0 locked] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * trim lines through kit buffers, as from the registers of the logic
@@ -57,10 +60,11 @@ xtrim23 trim_n23 trim_q23 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(grant_a) v(grant_b)
+save v(code4) v(code3) v(code2) v(code1) v(code0) v(locked) v(half) v(grant_a) v(grant_b)
 tran 100p 3.06u
 setplot const
 let codes = vector(31)
+let lock_flags = vector(31)
 let k = 0
 while k < 31
   let at_time = 20n + 30n + k*100n
@@ -70,11 +74,13 @@ while k < 31
   meas tran b2 find v(code2) at=$&at_time
   meas tran b1 find v(code1) at=$&at_time
   meas tran b0 find v(code0) at=$&at_time
+  meas tran flag find v(locked) at=$&at_time
   let level = v(half)[0]*2
   let half_level = level/2
   let value = 16*(b4 gt half_level) + 8*(b3 gt half_level) + 4*(b2 gt half_level)
   let value = value + 2*(b1 gt half_level) + (b0 gt half_level)
   let const.codes[k] = value
+  let const.lock_flags[k] = flag gt half_level
   setplot const
   let k = k + 1
 end
@@ -82,7 +88,8 @@ set wr_singlescale
 set wr_vecnames
 let cycle = vector(31)
 let code = codes
+let locked = lock_flags
 setscale cycle
-wrdata codes.txt code
+wrdata codes.txt code locked
 .endc
 .end

@@ -11,7 +11,7 @@
 #   core       edges.txt    tin t_ya t_yb, rows at -10, 0 and +10 ps, an edge not found as -1
 #   function   wave.txt     time v(y_a) v(y_b), from wrdata with wr_singlescale and wr_vecnames
 #              windows.txt  start end tin, one row a pair
-#   calibrate  codes.txt    code, one row a cycle, the first row the reset code before any step
+#   calibrate  codes.txt    code locked, one row a cycle, the first row the reset code before any step
 # A deck writes -1 for an edge or grant whose measure found nothing, and any -1 fails the bench.
 # The function threshold is half of $SIGNOFF_VDD (or $VDD).
 
@@ -167,7 +167,9 @@ proc function {} {
 }
 
 proc calibrate {} {
-    figure lock_cycles [measure::lock_cycles [measure::column [input codes.txt] code]]
+    set table [input codes.txt]
+    figure lock_cycles [measure::lock_cycles [measure::column $table code]]
+    figure locked_cycle [measure::locked_from [measure::column $table locked]]
 }
 
 set benches {untrimmed offset core linearity trimmed function calibrate}

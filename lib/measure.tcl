@@ -255,6 +255,23 @@ proc measure::lock_cycles {codes {least_steps 4}} {
     return $cycle
 }
 
+# the cycle from which gouge_trim's locked output stays high to the end
+proc measure::locked_from {flags} {
+    set cycle [llength $flags]
+    while {$cycle > 0 && [lindex $flags $cycle-1] == 1} {
+        incr cycle -1
+    }
+    foreach flag $flags {
+        if {$flag != 0 && $flag != 1} {
+            error "locked reads $flag, neither 0 nor 1"
+        }
+    }
+    if {$cycle == [llength $flags]} {
+        error "locked is low at the end of [llength $flags] cycles"
+    }
+    return $cycle
+}
+
 # trim search
 
 # which grant one final code gave: a or b, from the grant voltages at the end of its transient

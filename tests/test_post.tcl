@@ -136,8 +136,19 @@ test post_linearity_railed {
 }
 
 test post_calibrate {
-    set figures [figures_of [run_post calibrate measure_calibrate] {lock_cycles}]
+    set figures [figures_of [run_post calibrate measure_calibrate] {lock_cycles locked_cycle}]
     same [dict get $figures lock_cycles] 5
+    same [dict get $figures locked_cycle] 9
+}
+
+test post_calibrate_unlocked {
+    lassign [run_post calibrate measure_calibrate_unlocked] code figures errors
+    if {$code == 0} {
+        error "a calibration whose locked output never rises passed"
+    }
+    if {![string match "*locked is low at the end*" $errors]} {
+        error "unexpected complaint: $errors"
+    }
 }
 
 test post_function_good {

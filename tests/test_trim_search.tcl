@@ -75,26 +75,26 @@ test trim_search_testbench {
     }
 }
 
-test trim_search_cosim {
-    set vvp [file join $root build cosim trim_search_cosim.vvp]
+test gouge_trim_cosim {
+    set vvp [file join $root build cosim gouge_trim_cosim.vvp]
     icarus
-    run [tool make] -s -C $root build/cosim/trim_search_cosim.vvp
+    run [tool make] -s -C $root build/cosim/gouge_trim_cosim.vvp
     if {![file isfile $vvp]} {
         error "make left no $vvp"
     }
 
     # ngspice lowers the case of sim_args and may hang when Icarus finds no file, so the
     # model is linked into the run folder and named by a relative path, as signoff does
-    set folder [run_folder trim_search_cosim]
+    set folder [run_folder gouge_trim_cosim]
     in_folder $folder {
-        set channel [open [file join $root tests cases trim_search_cosim.sp]]
+        set channel [open [file join $root tests cases gouge_trim_cosim.sp]]
         set text [read $channel]
         close $channel
-        set pattern {sim_args=\["\$ROOT/build/cosim/trim_search_cosim\.vvp"\]}
-        if {[regsub $pattern $text {sim_args=["./trim_search_cosim.vvp"]} text] != 1} {
-            error "the deck names no \$ROOT/build/cosim/trim_search_cosim.vvp in sim_args"
+        set pattern {sim_args=\["\$ROOT/build/cosim/gouge_trim_cosim\.vvp"\]}
+        if {[regsub $pattern $text {sim_args=["./gouge_trim_cosim.vvp"]} text] != 1} {
+            error "the deck names no \$ROOT/build/cosim/gouge_trim_cosim.vvp in sim_args"
         }
-        file link -symbolic trim_search_cosim.vvp $vvp
+        file link -symbolic gouge_trim_cosim.vvp $vvp
         set channel [open deck.sp w]
         puts -nonewline $channel $text
         close $channel
@@ -105,8 +105,8 @@ test trim_search_cosim {
             error "ngspice: [lindex $complaints 0]"
         }
 
-        # reset, five up, three down, both grants, cal_en low, reset mid-cycle
-        foreach {point code} {reset 12 up 17 down 14 both 14 idle 14 async 12} {
+        # reset, five up, three down, both grants, cal_en low, reset mid-cycle, load, dither
+        foreach {point code} {reset 12 up 17 down 14 both 14 idle 14 async 12 load 24 dither 23} {
             foreach figure [list code_$point legs_$point] {
                 if {![regexp -line "^$figure\\s+=\\s+(\\S+)" $output -> value]} {
                     error "ngspice gave no $figure"
@@ -114,6 +114,16 @@ test trim_search_cosim {
                 if {[catch {near $value $code 1e-6} message]} {
                     error "$figure: $message"
                 }
+            }
+        }
+
+        # three reversals after the load, then the fourth
+        foreach {figure level} {locked_three 0 locked_four 1} {
+            if {![regexp -line "^$figure\\s+=\\s+(\\S+)" $output -> value]} {
+                error "ngspice gave no $figure"
+            }
+            if {[catch {near $value $level 1e-6} message]} {
+                error "$figure: $message"
             }
         }
     }
