@@ -94,10 +94,13 @@ make test    # runs signoff on every configuration, prints signoff/pending and r
 
 `make test` is what CI runs (.ci/run installs the Debian packages first). It ends with the line
 `N passed, N failed` of the project's tests. `make plots` redraws the datasheet curves from the last
-sign-off run and `make layout-png` the layout picture. Two targets run outside CI: `make
+sign-off run and `make layout-png` the layout picture. Three targets run outside CI: `make
 offset-terms` shifts the threshold of each device of one generator by its own sigma and prints the
-offset that each device group contributes, and `make crossings` runs the short benches at the
-crossings of the supply, temperature and passive corners.
+offset that each device group contributes, `make crossings` runs the short benches at the
+crossings of the supply, temperature and passive corners, and `make calibration-records` calibrates
+gouge_trim around the timed model from codes 0, 12 and 24 at every corner, with 100 offsets drawn at
+1.36 ps sigma for each, and prints the cycles to lock and the final codes (MODEL_TABLE names another
+model table).
 
 | Folder | Contents |
 |---|---|
@@ -105,7 +108,7 @@ crossings of the supply, temperature and passive corners.
 | spice/ | upper levels: trim_bank, ftda_core, gouge_ftda |
 | rtl/, cosim/ | trim_search in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench, and the Tcl that turns their records into figures |
-| lib/ | the measurement library |
+| lib/ | the measurement library, and the Icarus runner of the logic benches |
 | layout/ | the Magic script that draws ftda_core, and the KLayout script for its picture |
 | signoff/ | ftda.toml (kind models, every row), ftda_core.toml (kind analog, the drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurement code and the trim logic, cases and the planted faults |
