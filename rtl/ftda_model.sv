@@ -15,16 +15,17 @@ module ftda_model_fog #(
     localparam int Points = 5;
 
     // per code: current ratio G, delay T_Y0 from the midpoint of the input edges, and the
-    // least and most delay from the later input edge, which clip the line
+    // least and most delay from the IN2 edge, which clip the line
     real point_code[Points];
     real point_ratio[Points];
     real point_y0[Points];
     real point_early[Points];
     real point_late[Points];
 
-    real rise1;
-    real rise2;
-    int  pending;
+    real  rise1;
+    real  rise2;
+    real  due;
+    logic armed;
 
     initial begin
         int file;
@@ -59,7 +60,7 @@ module ftda_model_fog #(
         if (found != Points || point_code[0] != 0 || point_code[Points-1] != 24)
             $fatal(1, "ftda_model: %s holds %0d codes from 0 to 24 for %s, not %0d", Table, found, Corner, Points);
         y = 1'b0;
-        pending = 0;
+        armed = 1'b0;
     end
 
     function automatic int legs_on(input logic [23:0] legs_n);
@@ -90,54 +91,68 @@ module ftda_model_fog #(
         along_ratio = at_low + (ratio_at(code) - ratio_low) * (at_high - at_low) / (ratio_high - ratio_low);
     endfunction
 
-    task automatic resolve();
-        int k;
-        int id;
-        real code, share, ratio, y0, early, late, tin, mid, later, at;
-
-        code  = legs_on(trim_n);
-        k     = segment(code);
-        share = (code - point_code[k]) / (point_code[k+1] - point_code[k]);
-        ratio = ratio_at(code);
-        y0    = along_ratio(code, point_y0[k], point_y0[k+1], point_ratio[k], point_ratio[k+1]);
-        late  = along_ratio(code, point_late[k], point_late[k+1], point_ratio[k], point_ratio[k+1]);
-        early = point_early[k] + share * (point_early[k+1] - point_early[k]);
-
-        tin   = rise2 - rise1;
-        mid   = (rise1 + rise2) / 2.0;
-        later = rise1 > rise2 ? rise1 : rise2;
-
-        at = mid + y0 + (ratio - 0.5) * (tin + SkewNs);
-        if (at < later + early)
-            at = later + early;
-        if (at > later + late)
-            at = later + late;
-
-        id = ++pending;
+    // A later call moves the edge that an earlier one scheduled. The waiting thread reads the
+    // module's due time, because Icarus shows a forked thread the newest frame of an automatic task.
+    task automatic schedule(input real at);
+        due = at;
+        armed = 1'b1;
         fork
             begin
-                #(at - $realtime);
-                if (id == pending)
+                #(due - $realtime);
+                if (armed && due - $realtime < 1e-6)
                     y = 1'b1;
             end
         join_none
     endtask
 
+    function automatic real early_at(input real code);
+        int k;
+        k = segment(code);
+        early_at = point_early[k] + (code - point_code[k]) / (point_code[k+1] - point_code[k])
+                 * (point_early[k+1] - point_early[k]);
+    endfunction
+
+    // R discharges from the IN2 edge, so y is never sooner after it than the fast phase alone
+    // takes (IN2 well ahead) and never later than the slow phase alone (IN1 well ahead)
+    task automatic resolve();
+        int k;
+        real code, ratio, y0, late, tin, mid, at;
+
+        code  = legs_on(trim_n);
+        k     = segment(code);
+        ratio = ratio_at(code);
+        y0    = along_ratio(code, point_y0[k], point_y0[k+1], point_ratio[k], point_ratio[k+1]);
+        late  = along_ratio(code, point_late[k], point_late[k+1], point_ratio[k], point_ratio[k+1]);
+
+        tin = rise2 - rise1;
+        mid = (rise1 + rise2) / 2.0;
+
+        at = mid + y0 + (ratio - 0.5) * (tin + SkewNs);
+        if (at < rise2 + early_at(code))
+            at = rise2 + early_at(code);
+        if (at > rise2 + late)
+            at = rise2 + late;
+        schedule(at);
+    endtask
+
     always @(posedge in1) begin
         rise1 = $realtime;
-        if (in2 === 1'b1)
+        if (in2 === 1'b1 && y !== 1'b1)
             resolve();
     end
 
+    // IN2 alone starts the fast phase, which ends in an edge unless IN1 comes in time
     always @(posedge in2) begin
         rise2 = $realtime;
         if (in1 === 1'b1)
             resolve();
+        else
+            schedule(rise2 + early_at(legs_on(trim_n)));
     end
 
     // y falls with the first input, and a rise still to come is dropped
     always @(negedge in1 or negedge in2) begin
-        pending++;
+        armed = 1'b0;
         y = 1'b0;
     end
 

@@ -1,0 +1,284 @@
+# Characterises generator A of the extracted core for the timed model and checks the model's gain
+# against the whole circuit.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root lib measure.tcl]
+
+set table_codes {0 6 12 18 24}
+set table_tins {-1e-9 -20e-12 20e-12 1e-9}
+set check_codes {0 12 24}
+set check_tins {-20e-12 20e-12}
+
+# Each input pair starts 5 ns into its own transient from the operating point, and the
+# transient stops once both inputs and the measured outputs are high, so it ends at the last edge.
+set pair_ns 5
+set run_ns 40
+
+proc figure {name value} {
+    puts [format "%s = %.10g" $name $value]
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice
+
+proc control {codes tins outputs} {
+    global pair_ns run_ns
+    set count [expr {[llength $codes] * [llength $tins]}]
+    set names [concat in1 in2 [lmap output $outputs {string map {_ {}} $output}]]
+    set columns [concat tins codes [lmap name $names {string cat t_ $name}]]
+    set stop [join [lmap node [concat in1_a in2_a $outputs] {string cat "when v($node) > \$&top"}]]
+    set saves [join [lmap output $outputs {string cat "v($output)"}]]
+
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "save v(in1_a) v(in2_a) v(half) $saves\n"
+    append text "let level = @vref\[dc\]\n"
+    append text "let top = 0.9 * level\n"
+    append text "let pair = ${pair_ns}n\n"
+    foreach column $columns {
+        append text "let $column = vector($count)\n"
+    }
+    append text "stop $stop\n"
+    append text "setplot const\n"
+    append text "let k = 0\n"
+    append text "foreach code $codes\n"
+    append text "  alter vcode dc = \$code\n"
+    append text "  foreach tin $tins\n"
+    append text "    let edge1 = pair - \$tin/2\n"
+    append text "    let edge2 = pair + \$tin/2\n"
+    append text "    let top1 = edge1 + 30p\n"
+    append text "    let top2 = edge2 + 30p\n"
+    append text "    alter @vsrc1\[pwl\] = \[ 0 0 \$&edge1 0 \$&top1 \$&level 1 \$&level \]\n"
+    append text "    alter @vsrc2\[pwl\] = \[ 0 0 \$&edge2 0 \$&top2 \$&level 1 \$&level \]\n"
+    append text "    tran 50p ${run_ns}n\n"
+    foreach name $names node [concat in1_a in2_a $outputs] {
+        append text "    let m_$name = -1\n"
+        append text "    meas tran m_$name when v($node)=v(half) rise=1\n"
+    }
+    append text "    let const.tins\[k\] = \$tin\n"
+    append text "    let const.codes\[k\] = \$code\n"
+    foreach name $names {
+        append text "    let const.t_$name\[k\] = m_$name\n"
+    }
+    append text "    setplot const\n"
+    append text "    let k = k + 1\n"
+    append text "  end\n"
+    append text "end\n"
+    append text "setplot const\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "let tin = tins\n"
+    append text "let code = codes\n"
+    append text "setscale tin\n"
+    append text "wrdata edges_[join [lrange $names 2 end] _].txt code [lrange $columns 2 end]\n"
+    append text ".endc\n"
+    return $text
+}
+
+proc spice {name text} {
+    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
+    set log [file join $::env(SIGNOFF_DIR) $name.log]
+    write_file $deck $text
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice on $name.sp failed ($message), see $log"
+    }
+    set problems {}
+    foreach line [split [read_file $log] \n] {
+        if {[regexp -nocase {^\s*error: measure\s|\smeas\w*\s.*failed!} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|transient op|no such (vector|command)|undefined parameter|unable to open|too (few|many) parameters} $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    if {[llength $problems]} {
+        fail "ngspice on $name.sp: [lindex $problems 0], see $log"
+    }
+}
+
+proc edges {name} {
+    set table [measure::read_table [file join $::env(SIGNOFF_DIR) $name]]
+    measure::check_measured $table $name
+    return $table
+}
+
+# decks
+
+proc deck_head {title} {
+    global env root
+    append text "$title\n"
+    append text ".include $env(SIGNOFF_HEADER)\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    append text ".param code=12\n"
+    append text ".param supply_from={vdd}\n"
+    append text ".include [file join $root benches trim_sources.sp]\n"
+    append text "vref ref 0 {vdd}\n"
+    return $text
+}
+
+proc trim_pins {} {
+    set pins {}
+    for {set k 0} {$k < 24} {incr k} {
+        lappend pins trim_n$k
+    }
+    return [join $pins]
+}
+
+# generator A with its two input buffers and its bank, B's core inputs held low, and the loads
+# that the fixture and gouge_ftda put on the core
+proc generator_deck {} {
+    global table_codes table_tins
+    set text [deck_head "* model bench: generator a of the extracted core with its input buffers"]
+    append text "vsupply vdd_pad 0 pwl(0 {supply_from} 20n {vdd})\n"
+    append text "rsupply vdd_pad vdd 2\n"
+    append text "cdecouple vdd 0 50p\n"
+    append text "vhalf half 0 {vdd/2}\n"
+    append text "vsrc1 src1_a 0 pwl(0 0 1 0)\n"
+    append text "vsrc2 src2_a 0 pwl(0 0 1 0)\n"
+    append text "rin1_a src1_a in1_a 2k\n"
+    append text "rin2_a src2_a in2_a 2k\n"
+    append text "xbuf1_a in1_a b1_a vdd 0 inbuf\n"
+    append text "xbuf2_a in2_a b2_a vdd 0 inbuf\n"
+    append text "xcore b1_a b2_a 0 0 y_a y_b [trim_pins] vdd 0 ftda_core\n"
+    append text "xarb y_a y_b grant_a grant_b vdd 0 arbiter\n"
+    append text "xwire_a y_a 0 cparasitic c=5f\n"
+    append text "xwire_b y_b 0 cparasitic c=5f\n"
+    append text "xload_a load_a y_a vdd 0 sg13g2_inv_1\n"
+    append text "xload_b load_b y_b vdd 0 sg13g2_inv_1\n"
+    append text "cwire_a y_a 0 20f\n"
+    append text "cwire_b y_b 0 20f\n"
+    append text "cgrant_a grant_a 0 5f\n"
+    append text "cgrant_b grant_b 0 5f\n"
+    append text [control $table_codes $table_tins y_a]
+    append text ".end\n"
+}
+
+# The fixture is read in the way signoff reads it into a deck. The kit's cell library comes with
+# $SIGNOFF_NETLIST, so the fixture's own include of it is dropped.
+proc circuit_deck {} {
+    global root check_codes check_tins
+    set text [deck_head "* model bench: whole circuit with the extracted core"]
+    set fixture [file join $root benches fixture.sp]
+    foreach line [split [read_file $fixture] \n] {
+        if {[regexp -nocase {^\s*\.include\s+sg13g2_stdcell\.spice\s*$} $line]} {
+            continue
+        }
+        append text [string map [list {$ROOT} $root] $line] \n
+    }
+    append text "vsrc1 src1 0 pwl(0 0 1 0)\n"
+    append text "vsrc2 src2 0 pwl(0 0 1 0)\n"
+    append text "vtie1_a src1_a src1 0\n"
+    append text "vtie2_a src2_a src2 0\n"
+    append text "vtie1_b src1_b src1 0\n"
+    append text "vtie2_b src2_b src2 0\n"
+    append text [control $check_codes $check_tins {y_a y_b}]
+    append text ".end\n"
+}
+
+# model table
+
+# The ratio is the current ratio, one half above the generator's own slope against the midpoint
+# of its inputs. Outside the linear range y follows IN2 alone: in2 1 ns ahead leaves only the
+# fast phase (early), in1 1 ns ahead only the slow phase (late).
+proc characterise {table code} {
+    set group [measure::select $table code $code]
+    foreach tin {-20e-12 20e-12} {
+        set delay($tin) [expr {[measure::value_at $group t_ya $tin] - [measure::midpoint $group $tin]}]
+    }
+    foreach tin {-1e-9 1e-9} {
+        set after($tin) [expr {[measure::value_at $group t_ya $tin] - [measure::value_at $group t_in2 $tin]}]
+    }
+    set slope [expr {($delay(20e-12) - $delay(-20e-12)) / 40e-12}]
+    return [dict create ratio [expr {$slope + 0.5}] \
+        t_y0 [expr {($delay(20e-12) + $delay(-20e-12)) / 2.0}] \
+        early $after(-1e-9) late $after(1e-9)]
+}
+
+proc model_edges {path corner} {
+    global root env
+    set dir $env(SIGNOFF_DIR)
+    set program [file join $dir ftda_model_tb.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -o $program -P ftda_model_tb.Table="$path" -P ftda_model_tb.Corner="$corner" \
+            [file join $root rtl ftda_model.sv] [file join $root benches ftda_model_tb.sv] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n $program 2>@1} output]} {
+        fail "vvp: $output"
+    }
+    write_file [file join $dir edges_model.txt] $output\n
+    return [edges edges_model.txt]
+}
+
+# run
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file readable $env($name)]} {
+        fail "$name names no readable file: $env($name)"
+    }
+}
+set corner $env(SIGNOFF_CORNER)
+cd $env(SIGNOFF_DIR)
+
+if {[catch {
+    spice generator [generator_deck]
+    set generator [edges edges_ya.txt]
+    set lines "# corner code ratio t_y0_ns early_ns late_ns\n"
+    foreach code $table_codes {
+        set point($code) [characterise $generator $code]
+        dict with point($code) {
+            append lines [format "%s %d %.4f %.4f %.4f %.4f\n" $corner $code $ratio \
+                [expr {$t_y0 * 1e9}] [expr {$early * 1e9}] [expr {$late * 1e9}]]
+        }
+    }
+    set table_path [file join $env(SIGNOFF_DIR) ftda_model.tbl]
+    write_file $table_path $lines
+
+    set model [model_edges $table_path $corner]
+
+    spice circuit [circuit_deck]
+    set circuit [edges edges_ya_yb.txt]
+} message]} {
+    fail $message
+}
+
+set worst 0.0
+foreach code $check_codes {
+    set gain_model($code) [measure::gain [measure::select $model code $code] -20e-12 20e-12]
+    set gain_circuit($code) [measure::gain [measure::select $circuit code $code] -20e-12 20e-12]
+    set worst [expr {max($worst, 100.0 * abs($gain_model($code) - $gain_circuit($code)) / $gain_circuit($code))}]
+}
+
+figure gain_error_pct $worst
+foreach code $table_codes {
+    figure ratio_code$code [dict get $point($code) ratio]
+}
+figure t_y0_code12_ns [expr {[dict get $point(12) t_y0] * 1e9}]
+figure early_code12_ns [expr {[dict get $point(12) early] * 1e9}]
+figure late_code24_ns [expr {[dict get $point(24) late] * 1e9}]
+foreach code $check_codes {
+    figure gain_circuit_code$code $gain_circuit($code)
+    figure gain_model_code$code $gain_model($code)
+}

@@ -1,0 +1,84 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+set cases [file join $root tests cases model]
+
+proc tool {name} {
+    set found [auto_execok $name]
+    if {$found eq ""} {
+        error "$name is not on PATH"
+    }
+    return [lindex $found 0]
+}
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        error "[file tail [lindex $args 0]] failed: $output"
+    }
+    return $output
+}
+
+proc run_folder {name} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base "$name.[pid]"]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# the body runs in the folder, which is removed only when the body passes
+proc in_folder {folder body} {
+    set here [pwd]
+    cd $folder
+    set status [catch {uplevel 1 $body} message]
+    cd $here
+    if {$status == 1} {
+        error "$message (files kept in $folder)"
+    }
+    file delete -force $folder
+}
+
+proc write_table {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the testbench's output, read as a table of numbers
+proc simulate {testbench args} {
+    run [tool iverilog] -g2012 -Wall -o model.vvp {*}$args [file join $::root rtl ftda_model.sv] $testbench
+    write_table output.txt [run [tool vvp] -n model.vvp]\n
+    measure::read_table output.txt
+}
+
+# the model bench's own pairs give exactly the current ratio less one half at the table's codes
+test model_gain_at_table_codes {
+    in_folder [run_folder model_gain] {
+        set edges [simulate [file join $root benches ftda_model_tb.sv] \
+            -P ftda_model_tb.Table="[file join $cases ftda_model.tbl]" -P ftda_model_tb.Corner="tt"]
+        foreach code {0 12 24} ratio {23.5 31.5 48.5} {
+            near [measure::gain [measure::select $edges code $code] -20e-12 20e-12] [expr {$ratio - 0.5}] 1e-6
+        }
+    }
+}
+
+# IN2 well ahead leaves the fast phase alone, even when IN1 comes after y, and IN1 well ahead
+# leaves the slow phase alone. In between, IN1 moves the edge that IN2 scheduled.
+test model_window {
+    in_folder [run_folder model_window] {
+        file copy [file join $cases ftda_model.tbl] ftda_model.tbl
+        set delays [simulate [file join $cases window_tb.sv]]
+        foreach tin {-3.0 -1.0 -0.05 0.0 0.05 1.0} delay {1.05 1.05 4.875 6.4 7.925 8.3} {
+            set index [lsearch -exact -real [measure::column $delays tin] $tin]
+            near [lindex [measure::column $delays delay] $index] $delay 1e-5
+        }
+    }
+}
+
+test model_corner_missing {
+    in_folder [run_folder model_corner] {
+        expect_error {
+            simulate [file join $root benches ftda_model_tb.sv] \
+                -P ftda_model_tb.Table="[file join $cases ftda_model.tbl]" -P ftda_model_tb.Corner="ss_cold"
+        } "*holds 0 codes*"
+    }
+}
