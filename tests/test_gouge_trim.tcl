@@ -1,20 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc tool {name} {
-    set found [auto_execok $name]
-    if {$found eq ""} {
-        error "$name is not on PATH"
-    }
-    return [lindex $found 0]
-}
-
-proc run {args} {
-    if {[catch {exec {*}$args 2>@1} output]} {
-        error "[file tail [lindex $args 0]] failed: $output"
-    }
-    return $output
-}
-
 # 29 flops in the search, 6 in the lock detector, every one on the asynchronous reset
 test gouge_trim_synthesis {
     run [tool yosys] -q -p "read_slang [file join $root rtl trim_search.sv] [file join $root rtl gouge_trim.sv];\

@@ -1,14 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib icarus.tcl]
 
-proc run_folder {name} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base "$name.[pid]"]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
 proc write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
