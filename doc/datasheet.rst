@@ -3,11 +3,12 @@ gouge-timer datasheet
 
 gouge-timer is a self-trimmed feedback time-difference amplifier for the fine stage of a coarse-fine
 TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet comes from the CI run
-of ``.ci/run`` on a clean clone of commit 1feb83a (``signoff run signoff/ftda.toml``), whose circuit
-and benches this commit keeps. In that run every bench that holds gouge_ftda simulates the drawn
-ftda_core extracted from its layout (capacitance only), with the input buffers and the arbiter from
-their schematics with estimated wire loads. The loop bench breaks the keeper loop inside fog and
-runs on the schematic. No figure comes from the timed model, which is not built yet. The corners
+of ``.ci/run`` on a clean clone of commit e39f824 (``signoff run signoff/ftda.toml``), whose circuit,
+logic and benches this commit keeps. In that run every bench that holds gouge_ftda simulates the
+drawn ftda_core extracted from its layout (capacitance only), with the input buffers and the arbiter
+from their schematics with estimated wire loads. The loop bench breaks the keeper loop inside fog and
+runs on the schematic. Only the calibration records come from the timed model, and the noise
+section is an estimate from .noise on the schematic. The corners
 are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C,
 passives bcs).
 
@@ -86,8 +87,14 @@ stays open with it.
 
 .. image:: tout_vs_tin.png
 
-The curve above (drawn by doc/plots.tcl from the linearity bench at tt) is Tout against Tin at both
-dither codes.
+The curves above (drawn by doc/plots.tcl from the linearity bench) give Tout against Tin at the lower
+dither code of each corner, after the bench's own trim search.
+
+.. image:: gain_vs_code.png
+
+The gain against code (drawn from the model bench's table, generator A of the extracted core with its
+input buffers, codes 0, 6, 12, 18 and 24) shows the trim reach. Each leg takes the same current from
+the slow current, so 1/G falls linearly with the code and the step grows toward code 24.
 
 Offset
 ------
@@ -115,13 +122,184 @@ Calibration
      - 1 (dither between 12 and 13)
      - 8 (dither between 19 and 20)
      - 6 (dither between 6 and 7)
+   * - cycle at which gouge_trim asserts locked
+     - 5
+     - 12
+     - 10
 
-The calibration runs 30 cycles of 100 ns with the trim search in d_cosim (Icarus) and the real
-arbiter. The curve below is drawn by doc/plots.tcl from the same run. The codes found lie within one
-of those of the trimmed bench, because the arbiter resolves the edges of a full cycle with the
-supply and both generators active.
+The calibration runs 30 cycles of 100 ns with gouge_trim in d_cosim (Icarus) and the real arbiter,
+from reset (code 12) with cal_en high. locked rises after four reversals in a row, so it follows the
+first reversal by four cycles. The curve below is drawn by doc/plots.tcl from the same run.
 
 .. image:: calibration.png
+
+Calibration from other start codes and with offset is too long for transistor-level runs, so it is
+recorded with the timed model (``make calibration-records``, rtl/ftda_model.tbl, 100 dies a corner
+and start code, each with an input-referred offset drawn at 1.36 ps sigma, the extracted core's, seed
+1). The start code is loaded with load while cal_en is low. A die counts as locked when locked is
+high, and "never" counts the dies that do not lock in 60 cycles because their offset drives the
+search to a rail. The final codes give the range, over the dies, of the two codes of the last cycle.
+
+=======  =====  ================  =============  ============  ===========
+corner   start  locked within 20  median cycles  worst cycles  final codes
+=======  =====  ================  =============  ============  ===========
+tt       0      93 %              18             23            8 to 19
+tt       12     100 %             6              11            8 to 19
+tt       24     99 %              15             21            7 to 20
+ss_cold  0      5 %               24             never (1)     14 to 24
+ss_cold  12     98 %              12             never (2)     16 to 24
+ss_cold  24     97 %              9              never (3)     15 to 24
+ff_hot   0      99 %              11             never (1)     0 to 14
+ff_hot   12     99 %              10             never (1)     0 to 12
+ff_hot   24     25 %              22             28            0 to 13
+=======  =====  ================  =============  ============  ===========
+
+From mid-code, 98 % or more of the dies lock within 20 cycles at every corner. From the far end of
+the range the search needs up to 24 steps before its first reversal, so a start from code 0 at
+ss_cold or from code 24 at ff_hot rarely locks within 20 cycles. Reset to mid-code is therefore the
+start that the calibration limit assumes.
+
+Trim logic
+----------
+
+gouge_trim holds the code, steps it once a cycle during calibration and reports lock. It is
+synthesisable SystemVerilog (rtl/gouge_trim.sv with rtl/trim_search.sv) with 35 flip-flops, all on
+the asynchronous reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - cal_clk, one rising edge per edge pair, 25 ns after the pair
+   * - rst_n
+     - input
+     - asynchronous reset, code to 12, locked low
+   * - cal_en
+     - input
+     - steps the code while high, holds it while low
+   * - grant_a, grant_b
+     - input
+     - from the arbiter, stable from 20 to 50 ns of the cycle
+   * - load, load_code[4:0]
+     - input
+     - loads load_code (24 above 24) at the clock edge while cal_en is low
+   * - trim_n[23:0]
+     - output
+     - registered thermometer code, leg k on while trim_n[k] is low
+   * - code[4:0]
+     - output
+     - the code in binary
+   * - locked
+     - output
+     - high after four reversals in a row
+
+With cal_en high the code steps up after grant_a and down after grant_b, and stops at 0 and 24. A
+cycle with both grants or neither holds the code. A reversal is a step against the one before it.
+locked rises with the fourth reversal in a row and falls with any other step and with any cycle
+without a step, so a search held at a rail never locks. While cal_en is low the code and locked hold,
+and a load clears locked. trim_n is decoded ahead of its register, so the legs switch on the clock
+edge without decoder glitches.
+
+The logic bench (``benches/logic_tb.sv``, Icarus, no corners) runs gouge_trim around the timed
+model with each corner's table and checks every output after every clock against a reference model.
+It covers lock from mid-code within 20 cycles with the dither codes on either side of 32 s/s, both
+rails without a false lock (offsets of +30 and -15 ps), hold, load with clipping, reset in mid-cycle
+and a cycle with no pair. The reset test (``benches/reset_tb.sv``) starts twelve copies with unknown
+or random inputs and asserts reset at four points of the cycle, and counts unknown output bits.
+
+gouge_trim goes through the stock OpenROAD flow for ihp-sg13g2 (flow/run.tcl, repaired at the slow
+and fast Liberty corners, timed one corner at a time on the routed design with a 5 % derate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - logic bench checks and failures
+     - 1069 checks, 0 failures
+   * - unknown outputs after reset
+     - 0 (108 checks)
+   * - route violations after detailed routing
+     - 0
+   * - setup and hold slack, slow corner (ns)
+     - 2.244 and 0.321
+   * - setup and hold slack, fast corner (ns)
+     - 3.738 and 0.105
+   * - standard cells, core area
+     - 237 cells, 8448 um2 at 42 % utilisation
+
+The grants settle 5 ns before cal_clk, and the controls are taken as coming from registers on cal_clk.
+rst_n is released without a synchroniser, and its recovery and removal at both corners are in the
+slacks above.
+
+Timed model
+-----------
+
+rtl/ftda_model.sv is the timed model of gouge_ftda for chip simulations. Each generator is treated
+on its own. With IN1 and IN2 rising at t1 and t2, Tin = t2 - t1 and the midpoint m = (t1 + t2)/2, y
+rises at
+
+   t_y = m + T_Y0(c) + (G(c) - 1/2)·(Tin + T_os),
+
+limited to t2 + T_early(c) <= t_y <= t2 + T_late(c), and falls with the first falling input. T_early
+is the delay of the fast phase alone, when IN2 leads well ahead, and T_late that of the slow phase
+alone, when IN1 leads. FOG B takes in2_b as IN1 and in1_b as IN2, and the arbiter grants the first
+edge. T_os is an input-referred offset (parameter OffsetNs, 0 by default) that moves T_Y0 of A and
+B by (G - 1/2)·T_os in opposite directions.
+
+The table rtl/ftda_model.tbl gives G, T_Y0, T_early and T_late at codes 0, 6, 12, 18 and 24 for each
+corner. It is generated by ``make model-table`` from the model bench (benches/model.tcl) and must
+not be edited. The bench measures generator A of the extracted core with its two input buffers, the
+arbiter and the output loads, with B's inputs held low. G is the slope of the delay from the midpoint
+of the inputs over ±20 ps plus 1/2, T_Y0 the mean of the delays at ±20 ps, and T_early and T_late the
+delays after IN2 at Tin of -1 ns and +1 ns. Between table points 1/G is linear in the code, because
+each leg takes the same share of the slow current, T_Y0 and T_late are linear in G, and T_early is
+linear in the code.
+
+The bench then runs the model and the whole circuit at codes 0, 12 and 24 and ±20 ps. The worst gain
+error is the row model_gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain of the circuit at codes 0, 12 and 24 (s/s)
+     - 22.88, 30.85, 48.12
+     - 18.94, 24.96, 36.98
+     - 27.34, 38.13, 64.02
+   * - gain of the model at codes 0, 12 and 24 (s/s)
+     - 22.85, 30.90, 48.13
+     - 18.96, 25.14, 37.05
+     - 27.14, 37.87, 63.56
+   * - worst gain error, row model_gain (%)
+     - 0.14
+     - 0.73
+     - 0.72
+   * - T_Y0 at code 12 (ns)
+     - 6.39
+     - 6.99
+     - 5.79
+   * - T_early at code 12 (ns)
+     - 1.05
+     - 1.35
+     - 0.87
+   * - T_late at code 24 (ns)
+     - 13.36
+     - 13.53
+     - 13.56
+
+Outside the linear range the model departs from the circuit where the fast phase ends before the
+window takes over: at Tin = -200 ps at tt and code 12 it is 263 ps early, and elsewhere in a sweep from
+-2 to +2 ns it is within 64 ps (single-generator sweep, extracted core, outside CI). The model has no
+mismatch, noise, supply or temperature dependence beyond its corner, and no memory of earlier pairs,
+so pairs must be at least 100 ns apart as for the circuit.
 
 Timing and stability
 --------------------
@@ -155,7 +333,8 @@ extracted core, no mismatch), outside CI. The corners are sf and fs (1.2 V, 27 C
 bcs (ss, 1.14 V, -20 C), ff_hot at 1.14 V (ff, 85 C, passives bcs) and ff with MIM wcs (1.26 V, 85
 C). In that run the untrimmed bench measured nothing at code 24 at sf, ff_hot at 1.14 V and ff with
 MIM wcs, because the output edge came after the end of its 42 ns transient. The transient now runs
-to 50 ns, and the untrimmed bench was run again at those three crossings.
+to 50 ns, and the untrimmed bench was run again at those three crossings. The calibrate bench of
+that run had trim_search alone in d_cosim, whose stepping gouge_trim keeps unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -234,4 +413,42 @@ of the whole circuit with its own input buffers above.
 Noise
 -----
 
-ngspice devices are silent in transient and no noise estimate from .noise has been made yet.
+ngspice devices are silent in transient and has no periodic noise analysis, so the jitter is an
+estimate from .noise at frozen bias points (benches/jitter.sp, fog schematic with its trim bank at
+mid-code). R is held by a source whose current is the noise output, once with the wide branch on (the
+fast phase, R at 0.875 vdd) and once with it off (the slow phase, R at 0.65 vdd). The current noise
+is integrated on R over each phase's length, taken from a transient of the same generator at Tin = 0,
+with the window (sin(πfT)/(πf))² from 10 kHz to 100 GHz. A charge error dq moves a generator's edge by
+dq/I_s, and the two generators are taken as independent. The estimate covers the devices that
+charge R, and leaves out the input buffers, the delay buffer and the end-point inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fast phase T_d (ps)
+     - 68.6
+     - 93.1
+     - 53.7
+   * - slow phase at Tin = 0 (ns)
+     - 5.61
+     - 5.91
+     - 5.20
+   * - charge noise over the fast and slow phase (aC rms)
+     - 53, 118
+     - 55, 114
+     - 52, 133
+   * - input-referred jitter of the output interval, estimate (fs rms)
+     - 111
+     - 127
+     - 114
+
+These come from ``signoff sim signoff/ftda.toml jitter --corner CORNER`` at each corner on the
+commit of the CI run above (schematic of fog, trim_leg and inbuf). The bench is listed in the models
+configuration but carries no row, so ``signoff run`` does not run it. Noise below 10 kHz acts as a
+slow drift of the offset and is left out. The slow phase contributes most, because its window is
+about 80 times longer than the fast phase's.
+

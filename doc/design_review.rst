@@ -65,9 +65,10 @@ cases at the end of the table.
    * - R7
      - The model's gain taken from 10 ps points and judged at 20 ps differs by 7 % for a cubic bow.
      - serious
-     - G and T_Y0 from the 20 ps points, each generator referred to the midpoint of its input edges.
-       The measurement library provides both.
-     - row model_gain, not built yet (listed).
+     - G and T_Y0 from the 20 ps points, each generator referred to the midpoint of its input edges,
+       measured by the model bench on generator A of the extracted core at codes 0, 6, 12, 18 and 24.
+     - row model_gain at every corner, worst of codes 0, 12 and 24; planted fault
+       fog_b_in2_from_pad.
    * - R8
      - The CPU time of the mismatch rows and faults was not budgeted.
      - serious
@@ -247,3 +248,25 @@ cases at the end of the table.
      - Not fixed. The datasheet gives 100 ns as the shortest pair spacing, which calibration and
        the power row use.
      - power bench (settled cycles at 100 ns).
+   * - L1
+     - rst_n is released without a synchroniser, so a release near the cal_clk edge could leave the
+       code register and the lock detector in different states.
+     - minor
+     - rst_n is timed as an input from a register on cal_clk (5 ns after the edge), and its recovery
+       and removal enter the slacks of the flow at both corners.
+     - rows logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast (flow bench);
+       reset test with reset asserted at four points of the cycle.
+   * - L2
+     - The timed model's arbiter never grants both generators, so the logic bench cannot show that
+       a cycle with both grants holds the code.
+     - minor
+     - Both grants are driven from sources in the trim_search testbench and in the d_cosim test of
+       gouge_trim.
+     - tests trim_search_testbench and gouge_trim_cosim.
+   * - L3
+     - A code loaded far from the lock point takes up to 24 steps before the first reversal, so a
+       start from code 0 at ss_cold locks within 20 cycles in 5 % of the dies.
+     - minor
+     - Calibration starts from reset at mid-code, where 98 % or more of the dies lock within 20
+       cycles at every corner. The datasheet says so.
+     - make calibration-records (timed model, outside CI).

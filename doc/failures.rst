@@ -421,3 +421,25 @@ At ff_hot with 1.14 V and at ff with MIM wcs, the latest edge at code 24 with a 
 21.0 ns against the 20 ns row. The slow phase then runs from vdd at the smallest slow current, and the
 larger C_R of MIM wcs or the lower supply lengthens it. The shorter slow phase that the offset needs
 is also the fix here.
+
+Timed model: a cancelled edge that still fired
+----------------------------------------------
+
+The first ftda_model scheduled each y edge in a forked thread that compared its own call number with
+the latest one, so that an input falling before the edge cancelled it. In Icarus 13 the forked thread
+read the automatic variables of the newest call, so a cancelled edge could still rise. The model now
+keeps the due time of the edge at module level, and the thread fires only while that time is still
+its own. tests/test_model.tcl fails if the old scheme is put back.
+
+Timed model: the clipping window referred to the later edge
+-----------------------------------------------------------
+
+The model first clipped y between fixed delays after the later of its two input edges. A sweep of the
+extracted generator at code 12 showed that outside the linear range y follows IN2 alone. With IN2
+ahead by 0.5 ns or more, y comes at IN2 plus the delay of the fast phase (1.05 ns at tt) whatever IN1
+does, and at ff_hot with IN2 1 ns ahead y came 134 ps before IN1. A window after the later edge
+would then need a negative least delay. The window is now referred to IN2: y lies between IN2 plus
+the fast-phase delay (measured with IN2 1 ns ahead) and IN2 plus the slow-phase delay (measured with
+IN1 1 ns ahead), and an IN2 edge that comes alone schedules y at the early end. The model is still
+263 ps early at Tin = -200 ps at tt, where the circuit leaves the linear law and the window has not
+yet taken over.

@@ -5,7 +5,9 @@ sg13_lv MOS for one supply of 1.14 to 1.26 V over -20 to 85 C. It is the fine st
 TDC. Two mirrored feedback output generators (FOG A and FOG B) turn the input interval Tin into output
 edges at T_Y0 + G·Tin and T_Y0 - G·Tin, so the output interval t(y_a) - t(y_b) is 2·G·Tin and the
 common delay cancels. The target is G = 32 s/s per generator over ±20 ps, set by a 24-leg trim bank on
-each generator's node R and found by a calibration arbiter and a trim search.
+each generator's node R and found by a calibration arbiter and the trim logic gouge_trim, which steps
+the code once a cycle, holds or loads it, and reports lock. A timed SystemVerilog model, ftda_model,
+stands in for the circuit in chip simulations, with its parameters measured on the extracted core.
 
 ```
             +-------+   b1_a   +-------------------------------+
@@ -36,8 +38,8 @@ first output edge, and trim_search steps the code up after grant_a and down afte
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 1feb83a, whose circuit
-and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
+The figures below come from the CI run of `.ci/run` on a clean clone of commit e39f824, whose circuit,
+logic and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
 signoff/ftda_core.toml`). Every bench that holds gouge_ftda runs the drawn ftda_core extracted from
 its layout, with the input buffers and the arbiter as schematics. Mismatch rows run at tt.
 
@@ -59,7 +61,11 @@ its layout, with the input buffers and the arbiter as schematics. Mismatch rows 
 | power | at most 120 uW | 77.1 | | | met |
 | ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
 | ftda_core gain, extracted (stretch) | 24 to 40 s/s | 11.6 | 8.6 | 16.5 | missed |
-| model_gain, logic rows | | not built | | | pending |
+| model_gain (timed model against the circuit) | at most 3 % | 0.14 | 0.73 | 0.72 | met |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
+| logic_routed (route violations) | 0 | 0 | | | met |
+| setup and hold slack, slow Liberty corner | at least 0 ns | 2.244, 0.321 | | | met |
+| setup and hold slack, fast Liberty corner | at least 0 ns | 3.738, 0.105 | | | met |
 
 The trimmed gain is the worse of the two codes that the search dithers between. The search is
 confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
@@ -78,10 +84,10 @@ doc/design_review.rst the review with the test that covers each finding.
 
 The project needs `signoff`, the sign-off command installed on the machine, whose last line is the
 verdict. Only SIGNOFF PASS is signed off. The models configuration ends SIGNOFF OPEN, with every
-unmet row, part and planted fault still to come in signoff/pending, and the ftda_core configuration
-ends SIGNOFF PASS. The project also calls ngspice 45 with the kit's models, xschem, Magic, Icarus
-Verilog 13, Yosys, tclsh 8.6 and gnuplot, from the machine or from Debian's packages, and KLayout for
-the layout picture.
+unmet row and open item in signoff/pending, and the ftda_core configuration ends SIGNOFF PASS. The
+project also calls ngspice 45 with the kit's models, xschem, Magic, Icarus Verilog 13, Yosys,
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, tclsh 8.6 and gnuplot, from the machine or from
+Debian's packages, and KLayout for the layout picture.
 
 ## Setup and use
 
@@ -94,7 +100,9 @@ make test    # runs signoff on every configuration, prints signoff/pending and r
 
 `make test` is what CI runs (.ci/run installs the Debian packages first). It ends with the line
 `N passed, N failed` of the project's tests. `make plots` redraws the datasheet curves from the last
-sign-off run and `make layout-png` the layout picture. Three targets run outside CI: `make
+sign-off run and `make layout-png` the layout picture. `make model-table` copies the model bench's
+tables of the last sign-off run into rtl/ftda_model.tbl, and `make flow` runs gouge_trim through the
+stock OpenROAD flow as the flow bench does. Three targets run outside CI: `make
 offset-terms` shifts the threshold of each device of one generator by its own sigma and prints the
 offset that each device group contributes, `make crossings` runs the short benches at the
 crossings of the supply, temperature and passive corners, and `make calibration-records` calibrates
@@ -106,19 +114,22 @@ model table).
 |---|---|
 | xschem/ | leaf cells: inbuf, fog, trim_leg, arbiter |
 | spice/ | upper levels: trim_bank, ftda_core, gouge_ftda |
-| rtl/, cosim/ | trim_search in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the Tcl that turns their records into figures |
+| rtl/ | gouge_trim and trim_search, the timed model ftda_model and its generated table |
+| cosim/ | the d_cosim wrapper of gouge_trim for the calibrate bench |
+| flow/ | configuration, constraints and runner of gouge_trim in the stock OpenROAD flow |
+| benches/ | ngspice decks, one a bench, the model bench, the logic and reset testbenches, and the Tcl that turns their records into figures |
 | lib/ | the measurement library, and the Icarus runner of the logic benches |
 | layout/ | the Magic script that draws ftda_core, and the KLayout script for its picture |
 | signoff/ | ftda.toml (kind models, every row), ftda_core.toml (kind analog, the drawn core), the locked limits and the pending list |
-| tests/ | tests of the measurement code and the trim logic, cases and the planted faults |
+| tests/ | tests of the measurement code, the trim logic and the model, cases and the planted faults |
 | doc/ | datasheet, layout, design review, failure notes, curves and the layout picture |
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1feb83a took 20 minutes 5 seconds of wall time on 8 cores, with an
-empty HOME. Almost all of it is the models configuration on the extracted core: the 50 mismatch
-samples of the trimmed and offset benches, the offset bench's nine transients a sample, and the three
-3 us calibration runs, which take about 9 CPU minutes each and end the run. The ftda_core
-configuration (DRC, LVS, extraction, core bench and its fault) took under a minute. The limit is 30
-minutes.
+`.ci/run` on a clean clone of commit e39f824 took 20 minutes 0 seconds of wall time on 8 cores, with an
+empty HOME. Almost all of it is the models configuration on the extracted core (its spec check took
+1027 s): the 50 mismatch samples of the trimmed and offset benches, the offset bench's nine transients
+a sample, and the three 3 us calibration runs, which take about 9 CPU minutes each. The model bench
+takes about 1.5 CPU minutes a corner and the flow bench under 2 minutes, and both run beside the
+mismatch samples. The three planted faults took 138 s and the ftda_core configuration (DRC, LVS,
+extraction, core bench and its fault) under a minute. The limit is 30 minutes.
