@@ -14,7 +14,7 @@ deps:
 	@missing=""; \
 	for tool in tclsh patch gnuplot; do command -v $$tool >/dev/null || missing=1; done; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $(APT_PACKAGES); fi
-	@for tool in signoff ngspice xschem iverilog yosys magic; do \
+	@for tool in signoff ngspice xschem iverilog vvp yosys openroad magic; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 build: deps $(BUILD_TARGETS)
