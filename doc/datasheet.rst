@@ -108,6 +108,33 @@ mid-code, threshold terms only) give 0.42 ps for the input buffers, 0.34 ps for 
 ps for the delay buffer, 0.27 ps for the narrow branch and 0.19 ps for the keepers' reference, 0.75 ps
 in root sum. The table by device is in the failure notes.
 
+The specification holds the offset at tt. At the other corners it was run with fewer samples
+(``signoff sim signoff/ftda.toml offset --corner CORNER --samples 12``, extracted core, outside CI,
+on the circuit of the CI run above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset sigma (ps)
+     - tt, 30 samples (CI)
+     - ss_cold, 12 samples
+     - ff_hot, 12 samples
+   * - mid-code
+     - 1.36
+     - 1.25
+     - 0.55
+   * - code 0
+     - 1.03
+     - 1.11
+     - 0.53
+   * - code 24
+     - 2.69
+     - 2.87
+     - 1.81
+
+The offset is lowest at ff_hot. Its terms were measured only at tt (``make offset-terms``), so the
+reason was not taken apart.
+
 Calibration
 -----------
 

@@ -212,10 +212,12 @@ cases at the end of the table.
        rather than the feedback keepers of the source paper.
      - serious
      - Not fixed. The feedback that remains is the regeneration at the end point (R, the end
-       inverter, the NAND and the wide branch). Keepers fed by a copy of the N1 current settle
-       every cycle and failed in attempt 1. The stability row is kept, and what it measures is
-       written in the datasheet.
-     - pending item keeper_feedback.
+       inverter, the NAND and the wide branch). Three keeper attempts are recorded in the failure
+       notes: keepers on K fed by a copy of the N1 current (attempts 1 and 2) settle too slowly to
+       follow N1, and keepers gated from S (attempt 3) put N1 in the timing but miss the linearity
+       row at every corner. The stability row is kept, and what it measures is written in the
+       datasheet.
+     - pending item keeper_feedback, with attempt 3 as its best figure.
    * - V2
      - At power-up with both inputs low, R lags vdd, the end inverter reads it as low and y_a was
        high from 11.4 to 17.5 ns of a 20 ns ramp at tt, with grant_a at 1.12 V.

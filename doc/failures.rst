@@ -422,6 +422,45 @@ At ff_hot with 1.14 V and at ff with MIM wcs, the latest edge at code 24 with a 
 larger C_R of MIM wcs or the lower supply lengthens it. The shorter slow phase that the offset needs
 is also the fix here.
 
+Feedback keepers (review V1)
+----------------------------
+
+In the adopted generator the keepers mirror a static reference on K, and S, N1 and B-PMOS barely act
+on the output: switching off the in1 device of N1 moves a generator's output at +20 ps by about 7
+ps. Three attempts were made at keepers whose current follows N1, as in the source paper. Keeper
+attempt 1 is attempt 1 of the redesign for offset above. The other two ran in a scratch bench (one
+generator with its input buffers and trim bank, schematic, hand runs at tt unless a corner is named,
+not a sign-off run), on which today's generator gives 25.2, 34.5 and 55.4 s/s at codes 0, 12 and 24
+and 0.77 % linearity over ±20 ps before trim. Measured first, at a frozen slow phase at tt and code 12:
+N1 carries 59 uA at R = 0.88 V and 24 uA at the end point, the legs 9.0 uA and the C-PMOS 3.2 uA, and
+the slow current (25.3 uA) is flat within 1 % from 0.96 to 0.72 V.
+
+Keeper attempt 2 fed the K diode from a copy of the N1 stack (a 0.3/0.13 um in1 switch over a 0.3/3
+um R device, about a tenth of the N1 current) through a 1/0.5 um cascode with its gate at vdd, with a
+0.2/10 um static floor and no MOS capacitor on K, so that K could follow N1. Frozen, K was 0.617 V at
+R = 0.88 V and the slow current rose from 23.3 to 27.0 uA as R fell from 0.96 to 0.72 V. In the
+transient K idled at 0.732 V on the floor, the fast phase pulled it to 0.70 V, and at the end of the
+slow phase it was still 0.672 V, because the gates of the legs and the C-PMOS (about 33 um²) set a
+time constant of several nanoseconds. The gain was 24.3, 30.4 and 47.9 s/s at codes 0, 12 and 24 and
+the linearity 1.23 % over ±20 ps and 2.12 % over ±30 ps, and N1 moved the output by 3 ps, so it
+repeats attempt 1. A K that follows N1 needs far more diode current for the same gate area, or
+shorter legs.
+
+Keeper attempt 3 gave the C-PMOS and the legs their gate from S, so that they mirror B-PMOS and so the
+N1 current, and removed the reference, diode and capacitor of K. B-PMOS was widened from 4 to 6 um so
+that S parks near the old level of K. N1 then sets the timing: switching its in1 device off moves
+the output at +20 ps by -355 ps, and B-PMOS at -10 and +10 % moves it by +29 and -25 ps. The gain at
+codes 0, 12 and 24 was 24.9, 32.0 and 45.0 s/s at tt, 21.2, 27.6 and 39.0 s/s at ss_cold and 28.8,
+36.4 and 50.6 s/s at ff_hot, code 24 resolved within 11.1 to 14.4 ns, y rose once a pair and the loop
+broken at S had 69 to 71 degrees of margin. Linearity failed: 1.71, 2.13 and 2.51 % over ±20 ps and
+2.91, 2.95 and 4.03 % over ±30 ps at tt, ss_cold and ff_hot. S now carries the keeper gates and
+takes 1.5 to 2 ns to settle from vdd each cycle, and the frozen slow current has a minimum near R =
+0.96 V (24.2, 25.6 and 27.3 uA at 0.96, 0.88 and 0.80 V), so the slope grows with Tin. It would need
+a keeper current that is flat over the starting levels of the slow phase and falls only below them,
+for example from an N1 whose current is set by a device with its gate at vdd, and S held near its
+parked level between pairs at the cost of static current. None of the three was adopted, and the
+item stays open with attempt 3 as its best figure.
+
 Timed model: a cancelled edge that still fired
 ----------------------------------------------
 
