@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/ftda.toml
 APT_PACKAGES := tcl make patch gnuplot-nox
 
-.PHONY: all deps build sim test plots clean crossings offset-terms
+.PHONY: all deps build sim test plots clean crossings offset-terms offset-groups
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -37,9 +37,15 @@ plots: build
 clean:
 	rm -rf $(BUILD)
 
-# outside CI: short benches at the crossings of the ranges, and the offset of one device group at a time
+# outside CI: short benches at the crossings of the ranges, and the offset by device group
 crossings: build
 	tclsh benches/crossings.tcl
 
 offset-terms: build
 	tclsh benches/offset_terms.tcl 6
+
+# the kit's whole mismatch on one device group at a time, 16 samples a group, schematic then extracted
+GROUP_JOBS ?= 4
+offset-groups: build
+	tclsh benches/offset_groups.tcl -view schematic -jobs $(GROUP_JOBS)
+	tclsh benches/offset_groups.tcl -view extracted -jobs $(GROUP_JOBS)
