@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/ftda.toml
 APT_PACKAGES := tcl make patch gnuplot-nox
 
-.PHONY: all deps build sim test plots clean crossings offset-terms offset-groups
+.PHONY: all deps build sim test plots clean crossings offset-terms offset-groups calibrated-mismatch
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -49,3 +49,8 @@ GROUP_JOBS ?= 4
 offset-groups: build
 	tclsh benches/offset_groups.tcl -view schematic -jobs $(GROUP_JOBS)
 	tclsh benches/offset_groups.tcl -view extracted -jobs $(GROUP_JOBS)
+
+# offset (30 samples) and trimmed gain (20 samples) under mismatch at ss_cold and ff_hot, each at
+# the code where that corner calibrates
+calibrated-mismatch: build
+	tclsh benches/calibrated.tcl -jobs $(GROUP_JOBS)

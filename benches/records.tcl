@@ -1,7 +1,8 @@
-# tclsh benches/records.tcl ?-table PATH? ?-sigma_ps S? ?-draws N? ?-seed N?
+# tclsh benches/records.tcl ?-table PATH? ?-sigma_ps S0,S12,S24? ?-draws N? ?-seed N?
 # Calibration of gouge_trim around ftda_model from codes 0, 12 and 24 at every corner of the
-# model table, each die with its own input-referred offset drawn at sigma S (1.36 ps, the
-# extracted core; 1.09 ps on the schematic). Prints cycles to lock and final codes.
+# model table. Each die draws one normal deviate, and its input-referred offset at each code is
+# that deviate times the sigma measured at the code (the offset bench's figures at codes 0, 12 and
+# 24, linear in between; one figure serves every code). Prints cycles to lock and final codes.
 
 source [file join [file dirname [file normalize [info script]]] .. lib icarus.tcl]
 
@@ -36,7 +37,7 @@ proc table {header rows} {
 proc main {argv} {
     global limit
     set table [icarus::project_path rtl/ftda_model.tbl]
-    set sigma_ps 1.36
+    set sigma_ps {1.03 1.36 2.69}
     set draws 100
     set seed 1
     foreach {option value} $argv {
@@ -45,21 +46,35 @@ proc main {argv} {
             -sigma_ps {set sigma_ps $value}
             -draws {set draws $value}
             -seed {set seed $value}
-            default {error "usage: tclsh benches/records.tcl ?-table PATH? ?-sigma_ps S? ?-draws N? ?-seed N?"}
+            default {error "usage: tclsh benches/records.tcl ?-table PATH? ?-sigma_ps S0,S12,S24? ?-draws N? ?-seed N?"}
         }
     }
     if {![file isfile $table]} {
         error "no model table at $table"
     }
-    if {![string is double -strict $sigma_ps] || ![string is integer -strict $draws] || $draws < 1
-            || ![string is integer -strict $seed]} {
-        error "sigma_ps, draws and seed must be numbers"
+    set sigma_ps [split $sigma_ps ", "]
+    set sigma_ps [lsearch -all -inline -not -exact $sigma_ps ""]
+    if {[llength $sigma_ps] == 1} {
+        set sigma_ps [lrepeat 3 [lindex $sigma_ps 0]]
     }
+    if {[llength $sigma_ps] != 3} {
+        error "sigma_ps takes one sigma or three, at codes 0, 12 and 24"
+    }
+    foreach sigma $sigma_ps {
+        if {![string is double -strict $sigma] || $sigma < 0} {
+            error "sigma_ps must hold non-negative numbers, not $sigma"
+        }
+    }
+    if {![string is integer -strict $draws] || $draws < 1 || ![string is integer -strict $seed]} {
+        error "draws and seed must be whole numbers"
+    }
+    lassign $sigma_ps sigma_code0 sigma_mid sigma_code24
 
     set folder [icarus::run_folder records]
     set vvp [icarus::compile $folder records_tb \
         {benches/records_tb.sv rtl/gouge_trim.sv rtl/trim_search.sv rtl/ftda_model.sv} \
-        [list Table [icarus::string_value $table] Draws $draws Seed $seed SigmaNs [expr {$sigma_ps * 1e-3}]]]
+        [list Table [icarus::string_value $table] Draws $draws Seed $seed SigmaNs [expr {$sigma_mid * 1e-3}] \
+            SigmaCode0Ns [expr {$sigma_code0 * 1e-3}] SigmaCode24Ns [expr {$sigma_code24 * 1e-3}]]]
     set output [icarus::simulate $folder $vvp]
 
     # corner start draw offset_ps lock_cycle low high, lock_cycle -1 when never locked
@@ -78,8 +93,8 @@ proc main {argv} {
 
     set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     set spread [expr {sqrt([tcl::mathop::+ {*}[lmap offset $offsets {expr {($offset - $mean) ** 2}}]] / ([llength $offsets] - 1))}]
-    puts [format "%d dies a corner and start code, offsets drawn at %.2f ps sigma (seed %d): mean %.3f ps, sigma %.3f ps" \
-        $draws $sigma_ps $seed $mean $spread]
+    puts [format "%d dies a corner and start code, offsets drawn at %.2f, %.2f and %.2f ps sigma at codes 0, 12 and 24 (seed %d): mid-code mean %.3f ps, sigma %.3f ps" \
+        $draws $sigma_code0 $sigma_mid $sigma_code24 $seed $mean $spread]
     puts "model table $table, run in $folder\n"
 
     set rows {}

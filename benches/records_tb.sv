@@ -5,6 +5,8 @@ module records_lane #(
     parameter Table = "rtl/ftda_model.tbl",
     parameter Corner = "tt",
     parameter real OffsetNs = 0.0,
+    parameter real OffsetCode0Ns = OffsetNs,
+    parameter real OffsetCode24Ns = OffsetNs,
     parameter int StartCode = 12,
     parameter int Draw = 0
 ) (
@@ -44,7 +46,8 @@ module records_lane #(
         .locked   (locked)
     );
 
-    ftda_model #(.Table(Table), .Corner(Corner), .OffsetNs(OffsetNs)) model (
+    ftda_model #(.Table(Table), .Corner(Corner), .OffsetNs(OffsetNs), .OffsetCode0Ns(OffsetCode0Ns),
+                 .OffsetCode24Ns(OffsetCode24Ns)) model (
         .in1_a  (in1_a),
         .in2_a  (in2_a),
         .in1_b  (in1_b),
@@ -79,6 +82,8 @@ module records_tb;
     parameter int Draws = 100;
     parameter int Seed = 1;
     parameter real SigmaNs = 1.36e-3;
+    parameter real SigmaCode0Ns = SigmaNs;
+    parameter real SigmaCode24Ns = SigmaNs;
     parameter int Cycles = 60;
 
     localparam real LeadNs = 0.020;
@@ -113,9 +118,12 @@ module records_tb;
         localparam Name = corner == 0 ? "tt" : corner == 1 ? "ss_cold" : "ff_hot";
         for (genvar start = 0; start < 3; start++) begin : starts
             for (genvar draw = 0; draw < Draws; draw++) begin : draws
+                // one draw a die, scaled by the sigma measured at each code
+                localparam real Deviate = normal((corner * 3 + start) * Draws + draw);
                 records_lane #(
                     .Table(Table), .Corner(Name), .StartCode(start * 12), .Draw(draw),
-                    .OffsetNs(SigmaNs * normal((corner * 3 + start) * Draws + draw))
+                    .OffsetNs(SigmaNs * Deviate), .OffsetCode0Ns(SigmaCode0Ns * Deviate),
+                    .OffsetCode24Ns(SigmaCode24Ns * Deviate)
                 ) lane (.*);
             end
         end

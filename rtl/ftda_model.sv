@@ -4,7 +4,9 @@
 module ftda_model_fog #(
     parameter Table = "ftda_model.tbl",
     parameter Corner = "tt",
-    parameter real SkewNs = 0.0
+    parameter real SkewNs = 0.0,
+    parameter real SkewCode0Ns = SkewNs,
+    parameter real SkewCode24Ns = SkewNs
 ) (
     input  wire        in1,
     input  wire        in2,
@@ -112,6 +114,12 @@ module ftda_model_fog #(
                  * (point_early[k+1] - point_early[k]);
     endfunction
 
+    // input-referred skew at codes 0, 12 and 24, linear in between
+    function automatic real skew_at(input real code);
+        skew_at = code <= 12.0 ? SkewCode0Ns + code / 12.0 * (SkewNs - SkewCode0Ns)
+                               : SkewNs + (code - 12.0) / 12.0 * (SkewCode24Ns - SkewNs);
+    endfunction
+
     // R discharges from the IN2 edge, so y is never sooner after it than the fast phase alone
     // takes (IN2 well ahead) and never later than the slow phase alone (IN1 well ahead)
     task automatic resolve();
@@ -127,7 +135,7 @@ module ftda_model_fog #(
         tin = rise2 - rise1;
         mid = (rise1 + rise2) / 2.0;
 
-        at = mid + y0 + (ratio - 0.5) * (tin + SkewNs);
+        at = mid + y0 + (ratio - 0.5) * (tin + skew_at(code));
         if (at < rise2 + early_at(code))
             at = rise2 + early_at(code);
         if (at > rise2 + late)
@@ -161,7 +169,9 @@ endmodule
 module ftda_model #(
     parameter Table = "ftda_model.tbl",
     parameter Corner = "tt",
-    parameter real OffsetNs = 0.0
+    parameter real OffsetNs = 0.0,
+    parameter real OffsetCode0Ns = OffsetNs,
+    parameter real OffsetCode24Ns = OffsetNs
 ) (
     input  wire        in1_a,
     input  wire        in2_a,
@@ -174,12 +184,16 @@ module ftda_model #(
     output logic       grant_b
 );
 
-    // an input-referred offset T_os moves T_Y0 of A by (G - 1/2)·T_os and that of B the other way
-    ftda_model_fog #(.Table(Table), .Corner(Corner), .SkewNs(OffsetNs)) fog_a (
+    // An input-referred offset T_os moves T_Y0 of A by (G - 1/2)·T_os and that of B the other way.
+    // OffsetNs holds at mid-code, and codes 0 and 24 have their own, because the offset grows as
+    // the trim takes slow current.
+    ftda_model_fog #(.Table(Table), .Corner(Corner), .SkewNs(OffsetNs), .SkewCode0Ns(OffsetCode0Ns),
+                     .SkewCode24Ns(OffsetCode24Ns)) fog_a (
         .in1(in1_a), .in2(in2_a), .trim_n(trim_n), .y(y_a));
 
     // fog b sees the input interval with the opposite sign
-    ftda_model_fog #(.Table(Table), .Corner(Corner), .SkewNs(-OffsetNs)) fog_b (
+    ftda_model_fog #(.Table(Table), .Corner(Corner), .SkewNs(-OffsetNs), .SkewCode0Ns(-OffsetCode0Ns),
+                     .SkewCode24Ns(-OffsetCode24Ns)) fog_b (
         .in1(in2_b), .in2(in1_b), .trim_n(trim_n), .y(y_b));
 
     // arbiter: the first rising edge is granted, and a grant falls with its edge

@@ -47,3 +47,15 @@ test model_corner_missing {
         } "*holds 0 codes*"
     }
 }
+
+# the offset follows the code between its values at codes 0, 12 and 24, each times 2G - 1
+test model_offset_by_code {
+    in_folder [run_folder model_offset] {
+        file copy [file join $cases ftda_model.tbl] ftda_model.tbl
+        set intervals [simulate [file join $cases offset_tb.sv]]
+        foreach code {0 6 12 18 24} ratio {23.5 27.0 31.5 38.0 48.5} offset {0.5e-12 0.75e-12 1.0e-12 1.5e-12 2.0e-12} {
+            set index [lsearch -exact -real [measure::column $intervals code] $code]
+            near [lindex [measure::column $intervals interval] $index] [expr {(2.0 * $ratio - 1.0) * $offset}] 1e-16
+        }
+    }
+}

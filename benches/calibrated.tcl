@@ -1,0 +1,64 @@
+# Offset and trimmed gain under mismatch at the code where each outer corner calibrates, outside CI.
+# tclsh benches/calibrated.tcl ?-view extracted|schematic? ?-corners ss_cold,ff_hot? ?-jobs 4?
+# writes build/calibrated/summary.txt
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+array set option {-view extracted -corners ss_cold,ff_hot -jobs 4}
+foreach {key value} $argv {
+    if {![info exists option($key)]} {
+        error "unknown option $key"
+    }
+    set option($key) $value
+}
+set folder build/calibrated
+file delete -force $folder
+file mkdir $folder
+set view_flag [expr {$option(-view) eq "schematic" ? "--schematic" : ""}]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# signoff sim exits non-zero while a row is missed, so each run is judged by what it printed
+proc sim {log args} {
+    catch {exec signoff sim signoff/ftda.toml {*}$args >$log 2>@1}
+    set text [slurp $log]
+    if {![regexp -line {^row \S+, (met|missed)} $text]} {
+        error "signoff sim $args printed no row, see $log"
+    }
+    return $text
+}
+
+set summary {}
+foreach corner [split $option(-corners) ,] {
+    # the code pair that the nominal part dithers between at this corner; the upper code has the
+    # smaller slow current, so its offset is the larger
+    set text [sim $folder/trimmed.$corner.nominal.log trimmed --corner $corner {*}$view_flag]
+    if {![regexp {code_low=([0-9.]+)} $text -> low] || ![regexp {code_high=([0-9.]+)} $text -> high]} {
+        error "no dither codes in $folder/trimmed.$corner.nominal.log"
+    }
+    set high [expr {int($high)}]
+    lappend summary "$corner: nominal part dithers between codes [expr {int($low)}] and $high"
+
+    if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner $corner \
+            -code $high -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
+        error "offset at $corner, code $high failed: $table"
+    }
+    lappend summary [lindex [split $table \n] end]
+
+    set text [sim $folder/trimmed.$corner.mismatch.log trimmed --corner $corner --samples 20 {*}$view_flag]
+    foreach line [split $text \n] {
+        if {[regexp {^(trimmed \S+|row \S+,)} $line]} {
+            lappend summary "  $line"
+        }
+    }
+}
+set channel [open $folder/summary.txt w]
+puts $channel [join $summary \n]
+close $channel
+puts [join $summary \n]
