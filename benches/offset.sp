@@ -16,7 +16,10 @@ vtie2_b src2_b src2 0
 set num_threads=1
 save v(y_a) v(y_b) v(half)
 let level = @vref[dc]
-let pair = 30n
+* the operating point is the idle state, so the pair comes soon after it
+let pair = 4n
+let lead = pair - 2n
+let stop = pair + 15n
 let tins = vector(9)
 let codes = vector(9)
 let t_ya = vector(9)
@@ -32,11 +35,11 @@ foreach code 12 0 24
     let top2 = edge2 + 30p
     alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-    tran 50p 45n
+    tran 50p $&stop
     let m_ya = -1
     let m_yb = -1
-    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
-    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=$&lead
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=$&lead
     let const.tins[k] = $tin
     let const.codes[k] = $code
     let const.t_ya[k] = m_ya
