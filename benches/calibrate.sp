@@ -1,4 +1,4 @@
-* calibrate: whole ftda with gouge_trim in d_cosim, 30 cycles from mid-code
+* calibrate: whole ftda with gouge_trim in d_cosim, 24 cycles from mid-code
 .param tr=30p start=30n
 .param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
@@ -61,12 +61,13 @@ xtrim23 trim_n23 trim_q23 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(locked) v(half) v(grant_a) v(grant_b)
-tran 100p 3.06u
+* a lock by cycle 20 shows its four reversals and the locked output by cycle 24
+tran 100p 2.46u
 setplot const
-let codes = vector(31)
-let lock_flags = vector(31)
+let codes = vector(25)
+let lock_flags = vector(25)
 let k = 0
-while k < 31
+while k < 25
   let at_time = 20n + 30n + k*100n
   setplot tran1
   meas tran b4 find v(code4) at=$&at_time
@@ -86,7 +87,7 @@ while k < 31
 end
 set wr_singlescale
 set wr_vecnames
-let cycle = vector(31)
+let cycle = vector(25)
 let code = codes
 let locked = lock_flags
 setscale cycle
