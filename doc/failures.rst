@@ -482,3 +482,18 @@ the fast-phase delay (measured with IN2 1 ns ahead) and IN2 plus the slow-phase 
 IN1 1 ns ahead), and an IN2 edge that comes alone schedules y at the early end. The model is still
 263 ps early at Tin = -200 ps at tt, where the circuit leaves the linear law and the window has not
 yet taken over.
+
+Trimmed bench one code above the calibration
+--------------------------------------------
+
+The trimmed bench's search ended at codes 13 and 14 at tt and 20 and 21 at ss_cold, while the
+calibrate bench, with gouge_trim in the loop, dithered between 12 and 13 and between 19 and 20. With
+the calibrate bench's own netlist at a fixed code 13, hand runs (extracted core, tt, first pair after
+the operating point) gave y_b 34 ps after y_a with the d_cosim instance in the deck and 43 ps without
+it, and so grant_b in the first case and grant_a in the second. The trim lines, the node K, the reset
+release, the kit buffers on the trim lines and a tenfold smaller step limit were each ruled out one at
+a time. The cause is ngspice's truncation tolerance: a deck that holds XSPICE code models runs at
+trtol=1, every other deck at the default of 7, and the looser tolerance timed generator A about 10 ps
+early in a 7 ns delay, which is one trim step in the calibration arrangement. With trtol=1 the deck
+without d_cosim gave 34 ps as well, in about the same CPU time. Every bench of both configurations
+now runs with trtol=1.
