@@ -61,8 +61,9 @@ xtrim23 trim_n23 trim_q23 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(locked) v(half) v(grant_a) v(grant_b)
-* a lock by cycle 20 shows its four reversals and the locked output by cycle 24
-tran 100p 2.46u
+* A lock by cycle 20 shows its four reversals and the locked output by cycle 24. Steps of up to
+* 1 ns are allowed in the idle part of each cycle, which gave the same codes as 100 ps in 30 % less time.
+tran 100p 2.46u 0 1n
 setplot const
 let codes = vector(25)
 let lock_flags = vector(25)
