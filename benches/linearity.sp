@@ -14,8 +14,10 @@ vsrc2_b src2_b 0 pwl(0 0 1 0)
 set num_threads=1
 save v(y_a) v(y_b) v(grant_a) v(grant_b) v(half)
 let level = @vref[dc]
-let pair = 30n
-let sample = 45n
+* the operating point is the idle state, so the pair comes soon after it
+let pair = 4n
+let lead = pair - 2n
+let sample = pair + 15n
 
 * search: pair b starts 1280 ps after pair a, both with in1 leading by 20 ps
 let a1 = pair
@@ -106,8 +108,8 @@ while d < 2
     tran 50p $&sample
     let m_ya = -1
     let m_yb = -1
-    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
-    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=$&lead
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=$&lead
     let const.tins[k] = $tin
     let const.codes[k] = c
     let const.t_ya[k] = m_ya
