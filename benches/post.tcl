@@ -1,6 +1,10 @@
 # Reads what a bench deck wrote in $SIGNOFF_DIR and prints its figures as "name = number".
 # Every file has a header line of column names and one row of numbers a line, times in seconds.
 #   untrimmed  edges.txt    tin code t_in1 t_in2 t_ya t_yb, rows at -20, 0 and +20 ps at codes 12, 0 and 24
+#              settle.txt   time nw, generator a with in2 200 ps ahead, at mid-code
+#              window.txt   settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high
+#                           t_shi_low, one row: the b2 edge of the settle.txt run, the fit window after
+#                           it, then generator a's edges at tin = +30 ps (b1 and b2 rising, shi falling)
 #   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at codes 12, 0 and 24
 #   trimmed    search.txt   low high vdd grant_a_low grant_b_low grant_a_high grant_b_high, one row,
 #                           the final codes of the trim search and the grant voltages at each
@@ -48,9 +52,36 @@ proc untrimmed {} {
     set gains [dict merge $gains [measure::generator_gains $middle -20e-12 20e-12]]
     dict set gains gain_code0 [measure::gain $bottom -20e-12 20e-12]
     dict set gains gain_code24 [measure::gain $top -20e-12 20e-12]
-    dict for {name value} $gains {
+    dict for {name value} [dict merge $gains [fast_phase]] {
         figure $name $value
     }
+}
+
+# T_d, the edges at the wide switch and how long before its turn-off at +30 ps the wide branch has
+# settled within 1 %
+proc fast_phase {} {
+    set window [input window.txt]
+    if {[llength [measure::column $window t_b2]] != 1} {
+        error "window.txt must hold one row"
+    }
+    foreach name {settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low} {
+        set $name [lindex [measure::column $window $name] 0]
+    }
+    if {!($t_b2_low < $t_b2 && $t_b2 < $t_b2_high && $t_shi_high < $t_shi && $t_shi < $t_shi_low)} {
+        error "window.txt: edges out of order"
+    }
+    if {!($t_b1 < $t_shi && $t_b2 < $t_shi)} {
+        error "window.txt: shi falls before b1 or b2 rises"
+    }
+    set wave [input settle.txt]
+    set settle [measure::settle_time [measure::column $wave time] [measure::column $wave nw] \
+        $settle_b2 $fit_from $fit_to 0.01]
+    return [dict create \
+        td_ps [expr {($t_shi - $t_b1) * 1e12}] \
+        b2_rise_ps [expr {($t_b2_high - $t_b2_low) * 1e12}] \
+        shi_fall_ps [expr {($t_shi_low - $t_shi_high) * 1e12}] \
+        settle_ps [expr {$settle * 1e12}] \
+        settle_margin_ps [expr {($t_shi - $t_b2 - $settle) * 1e12}]]
 }
 
 # input_ps at mid-code, codes 0 and 24 beside it

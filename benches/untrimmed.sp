@@ -1,4 +1,5 @@
-* untrimmed: gain per generator from pairs at -20 and +20 ps, at mid-code and at codes 0 and 24
+* untrimmed: gain per generator from pairs at -20 and +20 ps, at mid-code and at codes 0 and 24,
+* and the settling of generator a's fast phase at mid-code
 .param code=12 tr=30p
 .param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
@@ -14,7 +15,8 @@ vtie2_b src2_b src2 0
 
 .control
 set num_threads=1
-save v(y_a) v(y_b) v(in1_a) v(in2_a) v(half)
+save v(y_a) v(y_b) v(in1_a) v(in2_a) v(half) v(xdut.b1_a) v(xdut.b2_a) v(xdut.xcore.xfog_a.shi)
++ v(xdut.xcore.xfog_a.nw)
 let level = @vref[dc]
 let pair = 30n
 let tins = vector(9)
@@ -60,5 +62,44 @@ let tin = tins
 let code = codes
 setscale tin
 wrdata edges.txt code t_in1 t_in2 t_ya t_yb
+
+* Fast phase of generator a at mid-code. With in2 200 ps ahead the wide branch runs long enough to
+* settle, and at tin = +30 ps the delay buffer turns it off. No device current is probed, so that
+* the extracted core runs the same deck: nw, the foot of MWF whose gate is at vdd, stands for the
+* branch current. MWF runs in triode there and its current grows less than in proportion to nw,
+* so nw within 1 % of its final value holds the current within 1 %.
+alter vcode dc = 12
+let low = 0.1 * level
+let high = 0.9 * level
+foreach tin -200e-12 30e-12
+  let edge1 = 1n - $tin/2
+  let edge2 = 1n + $tin/2
+  let top1 = edge1 + 30p
+  let top2 = edge2 + 30p
+  alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+  alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
+  tran 1p 1.45n 0.75n 1p
+  let m_b1 = -1
+  let m_b2 = -1
+  let m_b2_low = -1
+  let m_b2_high = -1
+  let m_shi = -1
+  let m_shi_high = -1
+  let m_shi_low = -1
+  meas tran m_b1 when v(xdut.b1_a)=v(half) rise=1
+  meas tran m_b2 when v(xdut.b2_a)=v(half) rise=1
+  meas tran m_b2_low when v(xdut.b2_a)=$&low rise=1
+  meas tran m_b2_high when v(xdut.b2_a)=$&high rise=1
+  meas tran m_shi when v(xdut.xcore.xfog_a.shi)=v(half) fall=1
+  meas tran m_shi_high when v(xdut.xcore.xfog_a.shi)=$&high fall=1
+  meas tran m_shi_low when v(xdut.xcore.xfog_a.shi)=$&low fall=1
+  if $tin < 0
+    let nw = v(xdut.xcore.xfog_a.nw)
+    wrdata settle.txt nw
+    set settle_b2 = "$&m_b2"
+  end
+end
+echo "settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low" > window.txt
+echo "$settle_b2 110e-12 160e-12 $&m_b1 $&m_b2 $&m_b2_low $&m_b2_high $&m_shi $&m_shi_high $&m_shi_low" >> window.txt
 .endc
 .end

@@ -416,3 +416,45 @@ test farthest_picks_either_order {
     expect_error {measure::farthest 32.0 {}}
     expect_error {measure::farthest 32.0 {31.0 x}}
 }
+
+# waveform sampled every ps: a step of height 0.3 V settling with tau after start, plus a slow drift
+proc settling_wave {tau drift {stop 200e-12}} {
+    set times {}
+    set values {}
+    for {set step -20} {$step * 1e-12 <= $stop} {incr step} {
+        set x [expr {$step * 1e-12}]
+        lappend times [expr {1e-9 + $x}]
+        lappend values [expr {$x < 0 ? 0.0 : 0.3 * (1 - exp(-$x / $tau)) - $drift * $x}]
+    }
+    return [list $times $values]
+}
+
+# within 1 % of 0.3 V at tau ln 100 = 47.43 ps, so the last sample outside is at 47 ps
+test settle_time_known {
+    lassign [settling_wave 10.3e-12 0.0] times values
+    near [measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01] 47e-12 1e-15
+}
+
+# a drift of 1 % per 100 ps is the final value moving, not settling
+test settle_time_with_drift {
+    lassign [settling_wave 10.3e-12 3e7] times values
+    set settled [measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01]
+    if {$settled < 46e-12 || $settled > 48e-12} {
+        error "settled at $settled s"
+    }
+}
+
+test settle_time_not_flat {
+    lassign [settling_wave 60e-12 0.0] times values
+    expect_error {measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01} {*not flat*}
+}
+
+test settle_time_short_wave {
+    lassign [settling_wave 10e-12 0.0 120e-12] times values
+    expect_error {measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01} {*waveform covers*}
+}
+
+test settle_time_window_swapped {
+    lassign [settling_wave 10e-12 0.0] times values
+    expect_error {measure::settle_time $times $values 1e-9 150e-12 100e-12 0.01} {*fit window*}
+}
