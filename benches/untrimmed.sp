@@ -6,6 +6,14 @@
 .include $ROOT/benches/trim_sources.sp
 vref ref 0 {vdd}
 
+* Generator a's shi and nw are xfog_a.shi and xfog_a.nw of the core in the schematic and xfog_a_shi
+* and xfog_a_nw in the extracted core, which is flat. Each name is tied to ground through 1 TOhm, so
+* that both exist in either view, and the control block reads their sum.
+rtie_shi xdut.xcore.xfog_a.shi 0 1e12
+rtie_shi_flat xdut.xcore.xfog_a_shi 0 1e12
+rtie_nw xdut.xcore.xfog_a.nw 0 1e12
+rtie_nw_flat xdut.xcore.xfog_a_nw 0 1e12
+
 vsrc1 src1 0 pwl(0 0 1 0)
 vsrc2 src2 0 pwl(0 0 1 0)
 vtie1_a src1_a src1 0
@@ -16,7 +24,7 @@ vtie2_b src2_b src2 0
 .control
 set num_threads=1
 save v(y_a) v(y_b) v(in1_a) v(in2_a) v(half) v(xdut.b1_a) v(xdut.b2_a) v(xdut.xcore.xfog_a.shi)
-+ v(xdut.xcore.xfog_a.nw)
++ v(xdut.xcore.xfog_a_shi) v(xdut.xcore.xfog_a.nw) v(xdut.xcore.xfog_a_nw)
 let level = @vref[dc]
 let pair = 30n
 let tins = vector(9)
@@ -83,6 +91,7 @@ foreach tin -200e-12 30e-12
   alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
   alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
   tran 1p 1.45n 0.75n 1p
+  let shi = v(xdut.xcore.xfog_a.shi) + v(xdut.xcore.xfog_a_shi)
   let m_b1 = -1
   let m_b2 = -1
   let m_b2_low = -1
@@ -94,11 +103,11 @@ foreach tin -200e-12 30e-12
   meas tran m_b2 when v(xdut.b2_a)=v(half) rise=1
   meas tran m_b2_low when v(xdut.b2_a)=$&low rise=1
   meas tran m_b2_high when v(xdut.b2_a)=$&high rise=1
-  meas tran m_shi when v(xdut.xcore.xfog_a.shi)=v(half) fall=1
-  meas tran m_shi_high when v(xdut.xcore.xfog_a.shi)=$&high fall=1
-  meas tran m_shi_low when v(xdut.xcore.xfog_a.shi)=$&low fall=1
+  meas tran m_shi when shi=v(half) fall=1
+  meas tran m_shi_high when shi=$&high fall=1
+  meas tran m_shi_low when shi=$&low fall=1
   if $tin < 0
-    let nw = v(xdut.xcore.xfog_a.nw)
+    let nw = v(xdut.xcore.xfog_a.nw) + v(xdut.xcore.xfog_a_nw)
     wrdata settle.txt nw
     set settle_b2 = "$&m_b2"
   end
