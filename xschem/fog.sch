@@ -66,12 +66,12 @@ C {lab_pin.sym} 980 210 0 1 {name=l33 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 980 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 240 0 0 {name=l35 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 980 240 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 1280 240 0 0 {name=MD1P w=1u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1280 240 0 0 {name=MD1P w=6u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 270 0 1 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1260 240 0 0 {name=l39 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 1300 240 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {reset edge only, small to load b1 less} 1260 285 0 0 0.12 0.12 {}
+T {reset edge, holds d1 high while the supply ramps} 1260 285 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 1600 240 0 0 {name=MD2Pa w=8u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 270 0 1 {name=l42 sig_type=std_logic lab=dn}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 660 450 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 510 0 1 {name=l54 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 620 480 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 660 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 960 480 0 0 {name=MD2N w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 480 0 0 {name=MD2N w=6u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l57 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 510 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 480 0 0 {name=l59 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 980 480 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {reset edge only} 940 525 0 0 0.12 0.12 {}
+T {reset edge, holds dn low while the supply ramps} 940 525 0 0 0.12 0.12 {}
 C {lv_nmos.sym} 1280 480 0 0 {name=MGNa w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 1 {name=l61 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 1300 510 0 1 {name=l62 sig_type=std_logic lab=ng}

@@ -8,7 +8,7 @@ C {ipin.sym} -600 0 0 0 {name=p1 lab=in}
 C {opin.sym} -600 60 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 120 2 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 180 2 0 {name=p4 lab=vss}
-C {lv_pmos.sym} 0 0 0 0 {name=M1 w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 0 0 0 0 {name=M1 w=2u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=in}
@@ -56,9 +56,9 @@ C {lab_pin.sym} 660 210 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 270 0 1 {name=l34 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 240 0 0 {name=l35 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 660 240 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 960 240 0 0 {name=M4 w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 240 0 0 {name=M4 w=6u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 980 270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 240 0 0 {name=l39 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 980 240 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {reset edge only} 940 285 0 0 0.12 0.12 {}
+T {reset edge, holds out low while the supply ramps} 940 285 0 0 0.12 0.12 {}
