@@ -482,3 +482,110 @@ the fast-phase delay (measured with IN2 1 ns ahead) and IN2 plus the slow-phase 
 IN1 1 ns ahead), and an IN2 edge that comes alone schedules y at the early end. The model is still
 263 ps early at Tin = -200 ps at tt, where the circuit leaves the linear law and the window has not
 yet taken over.
+
+Buffers at 0.3 um and the settling of the fast phase
+----------------------------------------------------
+
+The rising-edge devices of the input buffer (M2, M3) and of the delay buffer (MD1N, MD2P, MGN, MGR)
+were lengthened from 0.13 to 0.3 um, so that the kit's 2 nm of length mismatch per instance is 0.7 %
+of their current. At the old widths this nearly doubled the input buffer's delay (pad to b2 from 63
+to 106 ps at tt) and b2's rise time (34 to 66 ps), and the input buffers' offset did not fall. Delay
+spreads of single buffers under the whole mismatch of the input buffers (scratch bench, schematic,
+tt, 12 to 16 samples) gave 0.36 to 0.47 ps for two-stage buffers from 4 x 1.5/0.3 to 4 x 4/0.3 um in
+the first stage, 0.54 ps for a four-stage buffer and no change with eight units in place of four.
+Separate runs put 0.40 ps on the first stage and 0.21 ps on the second. The first stage sees its
+input through the 2 kOhm of the pad: its threshold mismatch falls with the root of its gate area
+while the input's time constant grows with that area, so its delay spread has a floor near 0.25 to
+0.3 ps for a 30 ps source edge, whatever the length. The second stage is limited by its own long
+delay. The input buffers stay above their 0.25 ps share, and the committed sizes (4 x 3/0.3 and 4 x
+10/0.3 um) trade a little of it for a faster b2. The delay buffer meets its share:
+
+.. list-table:: Offset by device group, ``tclsh benches/offset_groups.tcl -view schematic -groups
+   input_buffers,delay_buffer -samples 16`` (tt, code 12, seeds 1 to 16)
+   :header-rows: 1
+
+   * - Group
+     - 0.13 um (ps)
+     - 0.3 um (ps)
+   * - input buffers
+     - 0.518
+     - 0.537
+   * - delay buffer
+     - 0.385
+     - 0.229
+
+With the longer devices the function bench failed at tt (works = 0): while the supply ramped, the
+small reset devices let b1, b2, d1 and dn sit between the rails, and y_a and y_b rose once near 13 ns,
+outside every pair window. M4, MD1P and MD2N at 6/0.13 um and M1 at 2/0.13 um hold those nodes, and
+the bench works at tt, ss_cold and ff_hot.
+
+The untrimmed bench now prints how long before its turn-off at Tin = +30 ps the wide branch's current
+has settled within 1 % (settle_margin_ps). The extracted core has no device currents, so the foot of
+MWF (nw) stands for the current. Its final value is a line fitted 100 to 140 ps after b2 with in2
+200 ps ahead, because the settled current still falls as R falls. That fall bends, so the settling
+time moves with the fit window (76 to 93 ps at tt for windows from 90-130 to 120-180 ps), and the
+figure is good to about 5 ps. The extracted core is flat, so generator A's nets are xfog_a_nw and
+xfog_a_shi there and xfog_a.nw and xfog_a.shi in the schematic. The deck ties both names to ground
+through 1 TOhm and reads their sum. Note also that ngspice's echo does not expand $&const.NAME, so
+a value kept across transients is held in a control variable.
+
+.. list-table:: Fast phase of generator A at mid-code, untrimmed bench (schematic unless named)
+   :header-rows: 1
+
+   * - Buffers, corner
+     - T_d (ps)
+     - b2 rise (ps)
+     - shi fall (ps)
+     - settling (ps)
+     - margin (ps)
+   * - 0.13 um, tt
+     - 71.4
+     - 33.8
+     - 18.6
+     - 48.5
+     - -14.0
+   * - 0.13 um, ss_cold
+     - 96.1
+     - 39.1
+     - 22.7
+     - 51.6
+     - 6.6
+   * - 0.13 um, ff_hot
+     - 56.3
+     - 29.7
+     - 17.5
+     - 63.2
+     - -43.1
+   * - 0.13 um, tt, extracted
+     - 72.0
+     - 36.2
+     - 20.8
+     - 52.1
+     - -15.9
+   * - 0.3 um, tt
+     - 113.2
+     - 66.6
+     - 31.5
+     - 84.4
+     - -3.6
+   * - 0.3 um, ss_cold
+     - 131.1
+     - 66.1
+     - 31.3
+     - 84.2
+     - 13.8
+   * - 0.3 um, ff_hot
+     - 103.6
+     - 68.6
+     - 34.8
+     - 90.5
+     - -18.7
+
+Rise and fall times are 10 to 90 %. The 0.13 um rows come from hand runs of the deck's fast-phase
+part on the schematic of commit 9f9471c (the full deck reads within about 2 ps of them), the extracted
+row from ``signoff sim`` on the drawn core of that commit, and the 0.3 um rows from ``signoff sim
+signoff/ftda.toml untrimmed --corner CORNER --schematic``. The wide branch takes 48 to 63 ps after a 30 to 39 ps b2 edge and 84 to 91 ps
+after a 66 to 69 ps edge, so even the old buffers needed about 100 ps of T_d at tt, and ff_hot, where
+T_d is shortest and the settled current falls fastest with R, is the worst corner. A margin of 10 ps
+at ff_hot needs about 29 ps more T_d there, about 145 ps at tt, which the window and the swing of R
+cannot hold. The committed T_d is left near the delay of three stages at 0.3 um.

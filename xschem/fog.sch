@@ -44,7 +44,7 @@ C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {b-pmos, parks s near 0.6 v} 1260 45 0 0 0.12 0.12 {}
-T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 107 ps at tt} -20 200 0 0 0.2 0.2 {}
+T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 113 ps at tt} -20 200 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 270 0 1 {name=l22 sig_type=std_logic lab=vss}
