@@ -1,7 +1,7 @@
 # Reads what a bench deck wrote in $SIGNOFF_DIR and prints its figures as "name = number".
 # Every file has a header line of column names and one row of numbers a line, times in seconds.
 #   untrimmed  edges.txt    tin code t_in1 t_in2 t_ya t_yb, rows at -20, 0 and +20 ps at codes 12, 0 and 24
-#              settle.txt   time nw, generator a with in2 200 ps ahead, at mid-code
+#   fastphase  settle.txt   time nw, generator a with in2 200 ps ahead, at mid-code
 #              window.txt   settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high
 #                           t_shi_low, one row: the b2 edge of the settle.txt run, the fit window after
 #                           it, then generator a's edges at tin = +30 ps (b1 and b2 rising, shi falling)
@@ -52,14 +52,14 @@ proc untrimmed {} {
     set gains [dict merge $gains [measure::generator_gains $middle -20e-12 20e-12]]
     dict set gains gain_code0 [measure::gain $bottom -20e-12 20e-12]
     dict set gains gain_code24 [measure::gain $top -20e-12 20e-12]
-    dict for {name value} [dict merge $gains [fast_phase]] {
+    dict for {name value} $gains {
         figure $name $value
     }
 }
 
 # T_d, the edges at the wide switch and how long before its turn-off at +30 ps the wide branch has
 # settled within 1 %
-proc fast_phase {} {
+proc fastphase {} {
     set window [input window.txt]
     if {[llength [measure::column $window t_b2]] != 1} {
         error "window.txt must hold one row"
@@ -76,12 +76,11 @@ proc fast_phase {} {
     set wave [input settle.txt]
     set settle [measure::settle_time [measure::column $wave time] [measure::column $wave nw] \
         $settle_b2 $fit_from $fit_to 0.01]
-    return [dict create \
-        td_ps [expr {($t_shi - $t_b1) * 1e12}] \
-        b2_rise_ps [expr {($t_b2_high - $t_b2_low) * 1e12}] \
-        shi_fall_ps [expr {($t_shi_low - $t_shi_high) * 1e12}] \
-        settle_ps [expr {$settle * 1e12}] \
-        settle_margin_ps [expr {($t_shi - $t_b2 - $settle) * 1e12}]]
+    figure td_ps [expr {($t_shi - $t_b1) * 1e12}]
+    figure b2_rise_ps [expr {($t_b2_high - $t_b2_low) * 1e12}]
+    figure shi_fall_ps [expr {($t_shi_low - $t_shi_high) * 1e12}]
+    figure settle_ps [expr {$settle * 1e12}]
+    figure settle_margin_ps [expr {($t_shi - $t_b2 - $settle) * 1e12}]
 }
 
 # input_ps at mid-code, codes 0 and 24 beside it
@@ -203,7 +202,7 @@ proc calibrate {} {
     figure locked_cycle [measure::locked_from [measure::column $table locked]]
 }
 
-set benches {untrimmed offset core linearity trimmed function calibrate}
+set benches {untrimmed fastphase offset core linearity trimmed function calibrate}
 if {[llength $argv] != 1 || [lindex $argv 0] ni $benches} {
     puts stderr "usage: tclsh benches/post.tcl BENCH, with BENCH one of: $benches"
     exit 2

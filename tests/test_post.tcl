@@ -69,16 +69,8 @@ proc post_fails {bench folder pattern} {
 }
 
 # gains of 33 and 31 at code 12, 27 and 25 at code 0, 39 and 37 at code 24, rows in the deck's order 12, 0, 24
-# nw = 0.3 V (1 - exp(-t / 15.04 ps)) after the b2 edge of the settle run comes within 1 % at 69.25 ps,
-# so the last sample outside is at 69.0 ps, and shi falls 90 ps after b2 at +30 ps
 test post_untrimmed {
-    set figures [figures_of [run_post untrimmed measure_untrimmed_codes] {gain gain_a gain_b gain_code0 gain_code24
-        td_ps b2_rise_ps shi_fall_ps settle_ps settle_margin_ps}]
-    near [dict get $figures td_ps] 140.0 1e-6
-    near [dict get $figures b2_rise_ps] 40.0 1e-6
-    near [dict get $figures shi_fall_ps] 20.0 1e-6
-    near [dict get $figures settle_ps] 69.0 1e-6
-    near [dict get $figures settle_margin_ps] 21.0 1e-6
+    set figures [figures_of [run_post untrimmed measure_untrimmed_codes] {gain gain_a gain_b gain_code0 gain_code24}]
     near [dict get $figures gain] 32.0 1e-4
     near [dict get $figures gain_a] 33.0 1e-4
     near [dict get $figures gain_b] 31.0 1e-4
@@ -86,20 +78,31 @@ test post_untrimmed {
     near [dict get $figures gain_code24] 38.0 1e-4
 }
 
-test post_untrimmed_shi_before_b2 {
-    post_fails untrimmed measure_untrimmed_shi_early {*shi falls before b1 or b2 rises*}
+# nw = 0.3 V (1 - exp(-t / 15.04 ps)) after the b2 edge of the settle run comes within 1 % at 69.25 ps,
+# so the last sample outside is at 69.0 ps, and shi falls 90 ps after b2 at +30 ps
+test post_fastphase {
+    set figures [figures_of [run_post fastphase measure_fastphase] {td_ps b2_rise_ps shi_fall_ps settle_ps settle_margin_ps}]
+    near [dict get $figures td_ps] 140.0 1e-6
+    near [dict get $figures b2_rise_ps] 40.0 1e-6
+    near [dict get $figures shi_fall_ps] 20.0 1e-6
+    near [dict get $figures settle_ps] 69.0 1e-6
+    near [dict get $figures settle_margin_ps] 21.0 1e-6
 }
 
-test post_untrimmed_shi_missing {
-    post_fails untrimmed measure_untrimmed_shi_missing {*window.txt: the deck measured nothing for t_shi in row 1*}
+test post_fastphase_shi_before_b2 {
+    post_fails fastphase measure_fastphase_shi_early {*shi falls before b1 or b2 rises*}
 }
 
-test post_untrimmed_settle_garbled {
-    post_fails untrimmed measure_untrimmed_settle_garbled {*settle.txt: row 241: nw is not a number: 0.3O*}
+test post_fastphase_shi_missing {
+    post_fails fastphase measure_fastphase_shi_missing {*window.txt: the deck measured nothing for t_shi in row 1*}
 }
 
-test post_untrimmed_ringing {
-    post_fails untrimmed measure_untrimmed_ringing {*settling: the waveform is not flat from 150 to 200 ps after the start*}
+test post_fastphase_settle_garbled {
+    post_fails fastphase measure_fastphase_settle_garbled {*settle.txt: row 241: nw is not a number: 0.3O*}
+}
+
+test post_fastphase_ringing {
+    post_fails fastphase measure_fastphase_ringing {*settling: the waveform is not flat from 150 to 200 ps after the start*}
 }
 
 test post_untrimmed_without_codes {
