@@ -44,98 +44,98 @@ C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {b-pmos, parks s near 0.6 v} 1260 45 0 0 0.12 0.12 {}
-T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 113 ps at tt} -20 200 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 72 ps at tt} -20 200 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 270 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l23 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 20 240 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {four units at 0.3 um, so length mismatch stays near 0.3 %} -20 285 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 240 0 0 {name=MD1Nb w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four units, so length mismatch averages} -20 285 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 320 240 0 0 {name=MD1Nb w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l25 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 340 270 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 240 0 0 {name=l27 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 340 240 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 640 240 0 0 {name=MD1Nc w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 240 0 0 {name=MD1Nc w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 660 270 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 240 0 0 {name=l31 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 660 240 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 960 240 0 0 {name=MD1Nd w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 240 0 0 {name=MD1Nd w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l33 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 980 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 240 0 0 {name=l35 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 980 240 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 1280 240 0 0 {name=MD1P w=6u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1280 240 0 0 {name=MD1P w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 270 0 1 {name=l38 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1260 240 0 0 {name=l39 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 1300 240 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {reset edge, holds d1 high while the supply ramps} 1260 285 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 1600 240 0 0 {name=MD2Pa w=8u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset edge only} 1260 285 0 0 0.12 0.12 {}
+C {lv_pmos.sym} 1600 240 0 0 {name=MD2Pa w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 270 0 1 {name=l42 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1580 240 0 0 {name=l43 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1620 240 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {four units at 0.3 um, wide because the pmos at 0.3 um is slow} 1580 285 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 0 480 0 0 {name=MD2Pb w=8u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four units} 1580 285 0 0 0.12 0.12 {}
+C {lv_pmos.sym} 0 480 0 0 {name=MD2Pb w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 510 0 1 {name=l46 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 480 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 480 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 320 480 0 0 {name=MD2Pc w=8u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 320 480 0 0 {name=MD2Pc w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 450 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 510 0 1 {name=l50 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 300 480 0 0 {name=l51 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 340 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 640 480 0 0 {name=MD2Pd w=8u l=0.3u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 640 480 0 0 {name=MD2Pd w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 450 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 510 0 1 {name=l54 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 620 480 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 660 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 960 480 0 0 {name=MD2N w=6u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 480 0 0 {name=MD2N w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l57 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 980 510 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 480 0 0 {name=l59 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 980 480 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {reset edge, holds dn low while the supply ramps} 940 525 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 1280 480 0 0 {name=MGNa w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset edge only} 940 525 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 1280 480 0 0 {name=MGNa w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 1 {name=l61 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 1300 510 0 1 {name=l62 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1260 480 0 0 {name=l63 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1300 480 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {turns the wide branch off, 0.3 um with mgr wider below it} 1260 525 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 1600 480 0 0 {name=MGNb w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turns the wide branch off} 1260 525 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 1600 480 0 0 {name=MGNb w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 1 {name=l65 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 1620 510 0 1 {name=l66 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1580 480 0 0 {name=l67 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1620 480 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 0 720 0 0 {name=MGNc w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 720 0 0 {name=MGNc w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l69 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 20 750 0 1 {name=l70 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 720 0 0 {name=l71 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 720 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 320 720 0 0 {name=MGNd w=3u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 720 0 0 {name=MGNd w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 690 0 1 {name=l73 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 340 750 0 1 {name=l74 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 300 720 0 0 {name=l75 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 340 720 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 640 720 0 0 {name=MGRa w=5u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 720 0 0 {name=MGRa w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 690 0 1 {name=l77 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 660 750 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 720 0 0 {name=l79 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 660 720 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 960 720 0 0 {name=MGRb w=5u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 720 0 0 {name=MGRb w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=l81 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 980 750 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 720 0 0 {name=l83 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 980 720 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1280 720 0 0 {name=MGRc w=5u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1280 720 0 0 {name=MGRc w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 1 {name=l85 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1300 750 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 720 0 0 {name=l87 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1300 720 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 720 0 0 {name=MGRd w=5u l=0.3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1600 720 0 0 {name=MGRd w=4u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 1 {name=l89 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1620 750 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 720 0 0 {name=l91 sig_type=std_logic lab=rh}
