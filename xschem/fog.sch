@@ -167,45 +167,45 @@ C {lab_pin.sym} 1300 930 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 990 0 1 {name=l110 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 1260 960 0 0 {name=l111 sig_type=std_logic lab=rh}
 C {lab_pin.sym} 1300 960 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {end point: r read by a matched inverter near 0.65 v, its output restarts the wide branch} -20 1160 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 1200 0 0 {name=MENa w=1u l=3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {end point: r read by a matched inverter near 0.64 v, its output restarts the wide branch} -20 1160 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 0 1200 0 0 {name=MENa w=1.5u l=0.7u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l113 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 20 1230 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l115 sig_type=std_logic lab=r}
 C {lab_pin.sym} 20 1200 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {sets the end point, 12 um2 in four units} -20 1245 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1200 0 0 {name=MENb w=1u l=3u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the end point near 0.63 v, 4.2 um2 in four units; more area would add gate charge to r} -20 1245 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 320 1200 0 0 {name=MENb w=1.5u l=0.7u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 1 {name=l117 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 340 1230 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 1200 0 0 {name=l119 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 1200 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 640 1200 0 0 {name=MENc w=1u l=3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 1200 0 0 {name=MENc w=1.5u l=0.7u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l121 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 660 1230 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l123 sig_type=std_logic lab=r}
 C {lab_pin.sym} 660 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 960 1200 0 0 {name=MENd w=1u l=3u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 1200 0 0 {name=MENd w=1.5u l=0.7u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 1 {name=l125 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 980 1230 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1200 0 0 {name=l127 sig_type=std_logic lab=r}
 C {lab_pin.sym} 980 1200 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {lv_pmos.sym} 1280 1200 0 0 {name=MEPa w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1280 1200 0 0 {name=MEPa w=8u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1230 0 1 {name=l130 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1260 1200 0 0 {name=l131 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1300 1200 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {short, so its gate load on r stays small} 1260 1245 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 1600 1200 0 0 {name=MEPb w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1600 1200 0 0 {name=MEPb w=8u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1230 0 1 {name=l134 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1580 1200 0 0 {name=l135 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1620 1200 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 0 1440 0 0 {name=MEPc w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 0 1440 0 0 {name=MEPc w=8u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1470 0 1 {name=l138 sig_type=std_logic lab=rl}
 C {lab_pin.sym} -20 1440 0 0 {name=l139 sig_type=std_logic lab=r}
 C {lab_pin.sym} 20 1440 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 320 1440 0 0 {name=MEPd w=3u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 320 1440 0 0 {name=MEPd w=8u l=0.25u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1410 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1470 0 1 {name=l142 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 300 1440 0 0 {name=l143 sig_type=std_logic lab=r}
@@ -233,51 +233,66 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1440 0 0 {name=l159 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1620 1440 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {n2: the wide branch sets i_f while shi is high, the narrow branch sets the slow current} -20 1640 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 1680 0 0 {name=MW w=14u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l161 sig_type=std_logic lab=r}
-C {lab_pin.sym} 20 1710 0 1 {name=l162 sig_type=std_logic lab=nx}
+C {lv_nmos.sym} 0 1680 0 0 {name=MW w=32u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l161 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 20 1710 0 1 {name=l162 sig_type=std_logic lab=nw}
 C {lab_pin.sym} -20 1680 0 0 {name=l163 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1680 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {in2 switch above the wide branch} -20 1725 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1680 0 0 {name=MWS w=8u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1650 0 1 {name=l165 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 340 1710 0 1 {name=l166 sig_type=std_logic lab=nw}
+T {in2 switch, below the wide switch so its edge reaches no node of r} -20 1725 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 320 1680 0 0 {name=MWS w=44u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1650 0 1 {name=l165 sig_type=std_logic lab=r}
+C {lab_pin.sym} 340 1710 0 1 {name=l166 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 300 1680 0 0 {name=l167 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 340 1680 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {wide branch switch} 300 1725 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 640 1680 0 0 {name=MWFa w=2.5u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide switch next to r: r leaves the branch as soon as shi falls} 300 1725 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 640 1680 0 0 {name=MWFa w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1650 0 1 {name=l169 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 660 1710 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1680 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1680 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {i_f, about 850 uA} 620 1725 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 960 1680 0 0 {name=MWFb w=2.5u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {i_f, about 2.2 mA, 45 um2 in four units; it and its switches are in triode, the switches take under a third of the drop} 620 1725 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 960 1680 0 0 {name=MWFb w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 1 {name=l173 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 980 1710 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1680 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1680 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1280 1680 0 0 {name=MWFc w=2.5u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1280 1680 0 0 {name=MWFc w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1650 0 1 {name=l177 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 1300 1710 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1680 0 0 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1680 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 1680 0 0 {name=MWFd w=2.5u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1600 1680 0 0 {name=MWFd w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1650 0 1 {name=l181 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 1620 1710 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1680 0 0 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1680 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 0 1920 0 0 {name=MNS w=4u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 1920 0 0 {name=MNS w=10u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l185 sig_type=std_logic lab=r}
 C {lab_pin.sym} 20 1950 0 1 {name=l186 sig_type=std_logic lab=nn}
 C {lab_pin.sym} -20 1920 0 0 {name=l187 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1920 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {narrow branch switch, its own node} -20 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1920 0 0 {name=MNN w=2.42u l=10u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1890 0 1 {name=l189 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 340 1950 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 1920 0 0 {name=l191 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1920 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {slow current, about 38 uA} 300 1965 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 320 1920 0 0 {name=MNNa w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1890 0 1 {name=l311 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 340 1950 0 1 {name=l312 sig_type=std_logic lab=nm1}
+C {lab_pin.sym} 300 1920 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1920 0 1 {name=l314 sig_type=std_logic lab=vss}
+T {slow current, about 95 uA, two in series by two in parallel at the length of the wide branch, so both follow the corners alike} 300 1965 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1890 0 1 {name=l315 sig_type=std_logic lab=nm1}
+C {lab_pin.sym} 980 1950 0 1 {name=l316 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 1920 0 0 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1920 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {lv_nmos.sym} 1280 1920 0 0 {name=MNNc w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1890 0 1 {name=l319 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 1300 1950 0 1 {name=l320 sig_type=std_logic lab=nm2}
+C {lab_pin.sym} 1260 1920 0 0 {name=l321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 1920 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lv_nmos.sym} 1600 1920 0 0 {name=MNNd w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1890 0 1 {name=l323 sig_type=std_logic lab=nm2}
+C {lab_pin.sym} 1620 1950 0 1 {name=l324 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1920 0 0 {name=l325 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1920 0 1 {name=l326 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 640 1920 0 0 {name=MPW w=0.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1890 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1950 0 1 {name=l194 sig_type=std_logic lab=r}
@@ -285,13 +300,28 @@ C {lab_pin.sym} 620 1920 0 0 {name=l195 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 660 1920 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {resets r while in2 is low} 620 1965 0 0 0.12 0.12 {}
 T {keepers: a static reference sets k, the c-pmos and the legs mirror it into r} -20 2120 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 2160 0 0 {name=MKR w=0.6u l=10u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l197 sig_type=std_logic lab=k}
-C {lab_pin.sym} 20 2190 0 1 {name=l198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 2160 0 0 {name=l199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2160 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {reference, about 8.5 uA} -20 2205 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 320 2160 0 0 {name=MK w=8u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_nmos.sym} 0 2160 0 0 {name=MKRa w=4u l=15u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l295 sig_type=std_logic lab=k}
+C {lab_pin.sym} 20 2190 0 1 {name=l296 sig_type=std_logic lab=kr1}
+C {lab_pin.sym} -20 2160 0 0 {name=l297 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2160 0 1 {name=l298 sig_type=std_logic lab=vss}
+T {reference, about 10 uA, four 4 um wide units in series so the width term stays near 0.05 percent} -20 2205 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 1280 2160 0 0 {name=MKRb w=4u l=15u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2130 0 1 {name=l299 sig_type=std_logic lab=kr1}
+C {lab_pin.sym} 1300 2190 0 1 {name=l300 sig_type=std_logic lab=kr2}
+C {lab_pin.sym} 1260 2160 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 2160 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {lv_nmos.sym} 1600 2160 0 0 {name=MKRc w=4u l=15u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2130 0 1 {name=l303 sig_type=std_logic lab=kr2}
+C {lab_pin.sym} 1620 2190 0 1 {name=l304 sig_type=std_logic lab=kr3}
+C {lab_pin.sym} 1580 2160 0 0 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2160 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lv_nmos.sym} 1920 2160 0 0 {name=MKRd w=4u l=15u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 2130 0 1 {name=l307 sig_type=std_logic lab=kr3}
+C {lab_pin.sym} 1940 2190 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 2160 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 2160 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lv_pmos.sym} 320 2160 0 0 {name=MK w=9.4u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2130 0 1 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 2190 0 1 {name=l202 sig_type=std_logic lab=k}
 C {lab_pin.sym} 300 2160 0 0 {name=l203 sig_type=std_logic lab=k}
@@ -303,12 +333,12 @@ C {lab_pin.sym} 660 2190 0 1 {name=l206 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 2160 0 0 {name=l207 sig_type=std_logic lab=k}
 C {lab_pin.sym} 660 2160 0 1 {name=l208 sig_type=std_logic lab=vdd}
 T {holds k while r couples into the keepers} 620 2205 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 960 2160 0 0 {name=MC w=2.8u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 960 2160 0 0 {name=MC w=9.6u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2130 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 2190 0 1 {name=l210 sig_type=std_logic lab=r}
 C {lab_pin.sym} 940 2160 0 0 {name=l211 sig_type=std_logic lab=k}
 C {lab_pin.sym} 980 2160 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {c-pmos, about 3 uA} 940 2205 0 0 0.12 0.12 {}
+T {c-pmos, about 11 uA} 940 2205 0 0 0.12 0.12 {}
 T {xor of s, read below its parked level, and rh, then the output pair} -20 2360 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 2400 0 0 {name=MX1 w=1u l=0.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l213 sig_type=std_logic lab=sh_n}
@@ -401,10 +431,6 @@ C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1580 2880 0 0 {name=l283 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1620 2880 0 1 {name=l284 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3330 0 1 {name=l285 sig_type=std_logic lab=r}
-C {lab_pin.sym} 0 3390 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {c_r with the gates on r} -20 3405 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 320 3360 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 320 3330 0 1 {name=l287 sig_type=std_logic lab=r}
 C {lab_pin.sym} 320 3390 0 1 {name=l288 sig_type=std_logic lab=vss}
