@@ -14,18 +14,18 @@ C {iopin.sym} -600 360 2 0 {name=p7 lab=k}
 C {iopin.sym} -600 420 2 0 {name=p8 lab=vdd}
 C {iopin.sym} -600 480 2 0 {name=p9 lab=vss}
 T {n1 = nand(in1, r) parks sd with b-pmos, the delay buffer does not read it} -20 -40 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 0 0 0 {name=MNI w=2u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 0 0 0 {name=MNI w=0.6u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {in1 switch on the sd side} -20 45 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 0 0 0 {name=MNR w=1u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 0 0 0 {name=MNR w=0.3u l=1u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 340 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 0 0 0 {name=l7 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {r device, about 100 uA while parked} 300 45 0 0 0.12 0.12 {}
+T {r device, about 18 uA while parked: s only has to stay above the xor threshold} 300 45 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 0 0 0 {name=MPI w=0.3u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 30 0 1 {name=l10 sig_type=std_logic lab=sd}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 980 30 0 1 {name=l14 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 940 0 0 0 {name=l15 sig_type=std_logic lab=r}
 C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {pulls s up once r has fallen} 940 45 0 0 0.12 0.12 {}
-C {lv_pmos.sym} 1280 0 0 0 {name=MB w=4u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1280 0 0 0 {name=MB w=1.5u l=0.13u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {b-pmos, parks s near 0.6 v} 1260 45 0 0 0.12 0.12 {}
+T {b-pmos, parks s near 0.6 v, 0.48 v at ss_cold against a threshold of 0.38 v} 1260 45 0 0 0.12 0.12 {}
 T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 72 ps at tt} -20 200 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 sig_type=std_logic lab=d1}
@@ -272,23 +272,23 @@ C {lab_pin.sym} 20 1950 0 1 {name=l186 sig_type=std_logic lab=nn}
 C {lab_pin.sym} -20 1920 0 0 {name=l187 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1920 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {narrow branch switch, its own node} -20 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1920 0 0 {name=MNNa w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 1920 0 0 {name=MNNa w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1890 0 1 {name=l311 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 340 1950 0 1 {name=l312 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 300 1920 0 0 {name=l313 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1920 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {slow current, about 95 uA, two in series by two in parallel at the length of the wide branch, so both follow the corners alike} 300 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l315 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 980 1950 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1920 0 0 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1920 0 1 {name=l318 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1280 1920 0 0 {name=MNNc w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1280 1920 0 0 {name=MNNc w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 1 {name=l319 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 1300 1950 0 1 {name=l320 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 1260 1920 0 0 {name=l321 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1920 0 1 {name=l322 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 1920 0 0 {name=MNNd w=1.05u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1600 1920 0 0 {name=MNNd w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1890 0 1 {name=l323 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 1620 1950 0 1 {name=l324 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1920 0 0 {name=l325 sig_type=std_logic lab=vdd}
