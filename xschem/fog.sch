@@ -233,7 +233,7 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1440 0 0 {name=l159 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 1620 1440 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {n2: the wide branch sets i_f while shi is high, the narrow branch sets the slow current} -20 1640 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 1680 0 0 {name=MW w=32u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 1680 0 0 {name=MW w=14u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l161 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 20 1710 0 1 {name=l162 sig_type=std_logic lab=nw}
 C {lab_pin.sym} -20 1680 0 0 {name=l163 sig_type=std_logic lab=in2}
@@ -272,23 +272,23 @@ C {lab_pin.sym} 20 1950 0 1 {name=l186 sig_type=std_logic lab=nn}
 C {lab_pin.sym} -20 1920 0 0 {name=l187 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1920 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {narrow branch switch, its own node} -20 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 1920 0 0 {name=MNNa w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 1920 0 0 {name=MNNa w=1u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1890 0 1 {name=l311 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 340 1950 0 1 {name=l312 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 300 1920 0 0 {name=l313 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1920 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {slow current, about 95 uA, two in series by two in parallel at the length of the wide branch, so both follow the corners alike} 300 1965 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l315 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 980 1950 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1920 0 0 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1920 0 1 {name=l318 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1280 1920 0 0 {name=MNNc w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1280 1920 0 0 {name=MNNc w=1u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1890 0 1 {name=l319 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 1300 1950 0 1 {name=l320 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 1260 1920 0 0 {name=l321 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1920 0 1 {name=l322 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 1920 0 0 {name=MNNd w=1.04u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1600 1920 0 0 {name=MNNd w=1u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1890 0 1 {name=l323 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 1620 1950 0 1 {name=l324 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1920 0 0 {name=l325 sig_type=std_logic lab=vdd}
@@ -431,6 +431,10 @@ C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1580 2880 0 0 {name=l283 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1620 2880 0 1 {name=l284 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 1 {name=l285 sig_type=std_logic lab=r}
+C {lab_pin.sym} 0 3390 0 1 {name=l286 sig_type=std_logic lab=vss}
+T {widens the window for ff_hot, where the wide current has the least time to settle} -20 3405 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 320 3360 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 320 3330 0 1 {name=l287 sig_type=std_logic lab=r}
 C {lab_pin.sym} 320 3390 0 1 {name=l288 sig_type=std_logic lab=vss}

@@ -8,7 +8,7 @@ C {iopin.sym} -600 0 2 0 {name=p1 lab=vdd}
 C {ipin.sym} -600 60 0 0 {name=p2 lab=k}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=en_n}
 C {iopin.sym} -600 180 2 0 {name=p4 lab=r}
-C {lv_pmos.sym} 0 0 0 0 {name=M1 w=1u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 0 0 0 0 {name=M1 w=1.08u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=k}
