@@ -422,6 +422,132 @@ At ff_hot with 1.14 V and at ff with MIM wcs, the latest edge at code 24 with a 
 larger C_R of MIM wcs or the lower supply lengthens it. The shorter slow phase that the offset needs
 is also the fix here.
 
+Slow window of 40 ps (review H1 and H2)
+---------------------------------------
+
+The generator of this section shortens the slow window from about 165 ps to about 40 ps at tt
+(schematic), so that the narrow branch and the keepers enter the offset with a quarter of their old
+multiplier and the offset no longer grows with the code. The MIM on R shrinks from 8 x 8 to 3.5 x 3.5
+um and the end point's NMOS to a third of its gate area, the wide branch carries about 2 mA instead
+of 0.83 mA, the wide switch MWS sits next to R, and the narrow branch has the length of the wide
+device. These steps failed on the way. Each was run by hand on one generator with its input buffers
+and trim bank (schematic, tt unless a corner is named), then on the sign-off benches with
+``--schematic``.
+
+A long narrow device in a short slow phase. Scaled to 5.3/10 um, the narrow device stayed in triode
+through the slow phase, so the half of its channel on the drain side (about 365 fF) hung on R behind
+the narrow switch. When in2 rose, the narrow branch drew 1.5 mA from R at first and still 200 uA
+after 250 ps, so the slow phase started late and bent. The narrow branch is now four 1/1.5 um units,
+two in series by two in parallel.
+
+Recovery of the end point's output. The end point's NMOS (four 1/3 um units) is in triode while R is
+high, so half of its channel (about 80 fF) couples R into rl. R now falls 0.5 V in 60 ps, which drove
+rl to -0.38 V, and rl took about 400 ps to recover through the same device. The charge it returned
+held R flat for that time. The NMOS is now four 1.5/0.7 um units, a third of the gate charge at twice
+the W/L, and the threshold stays near 0.63 V.
+
+The node between the switches recharging from R. With the in2 switch next to R, the node between the
+two switches (about 45 um of junction) rose from 0.45 V towards R through the in2 switch in weak
+inversion for about 300 ps after shi fell, which again held R at the start of the slow phase. The wide
+switch MWS now sits next to R and the in2 switch MW below it, so R leaves the branch as soon as shi
+falls. This costs fast phase: in reset that node sits near 1.06 V, and current leaves R only after MW
+has pulled it down, 20 to 25 ps after b2 crosses half supply.
+
+A wide in2 switch at ff_hot. With MW at 32 um the linearity over 20 ps after trim was 2.14 % at
+ff_hot (codes 8 and 9), where T_d is 58 ps. The wider switch held the node above it up longer, so at
++20 ps the wide current was still rising when shi fell, and the slope of one generator's output fell
+from 40 to 33 s/s between +10 and +20 ps and to 15 s/s above. Back at 14 um the row read 1.97 %, with
+a 5 x 5 um MIM on R for a wider window at ff_hot 0.76 %, and with the adopted 3.5 x 3.5 um MIM 1.21
+%. The MIM also raises the untrimmed gain at code 0 and leaves code 24 unchanged (the 5 x 5 um one
+by 11 % at tt and 15 % at ff_hot), so the trim step shrinks and the legs were widened from 0.85 to 1
+um to restore it. The cause of this shift was not traced.
+
+Switches that set I_f. The wide device cannot saturate with its gate at vdd: at L of 1 um or more it
+needs about 0.7 V of drain voltage (current against drain voltage at tt), and R is 0.8 to 0.95 V when
+the fast phase ends, so the wide branch is a triode stack. With 20 and 32 um switches the wide device
+sat at 0.3 V, the top switch saturated, the switches set I_f and its corner dependence, and the
+untrimmed gain was 25.0, 29.1 and 35.4 s/s at ss_cold, tt and ff_hot. With 100 um switches and the
+narrow branch at the wide device's length, the frozen gain was flat within 2 % over the corners, but
+so wide an in2 switch fails the linearity above. The untrimmed gain of the adopted generator moves by
+-11 and +20 % at ss_cold and ff_hot. Part of it is the fast phase of review H3: at ff_hot the wide
+current has had the least time to settle when shi falls.
+
+The adopted generator measures as follows on the schematic. W, T_s0 and C_R/I_f come from one
+generator by hand at mid-code, T_s0 from the fall of shi to R crossing the end point's threshold (0.63,
+0.57 and 0.71 V at tt, ss_cold and ff_hot), the gains from the untrimmed bench and the linearity
+after trim from the linearity bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T_d (ps)
+     - T_s0 (ns)
+     - W (ps)
+     - C_R/I_f (ps/mV)
+     - G at codes 0, 12, 24 (s/s)
+     - Linearity over ±20 and ±30 ps (%)
+   * - tt
+     - 72
+     - 1.30
+     - 43
+     - 0.171
+     - 22.5, 29.9, 41.9
+     - 0.21, 0.94
+   * - ss_cold
+     - 98
+     - 1.30
+     - 48
+     - 0.182
+     - 19.7, 26.5, 38.7
+     - 0.04, 0.41
+   * - ff_hot
+     - 57
+     - 1.22
+     - 34
+     - 0.161
+     - 25.5, 35.9, 50.0
+     - 1.21, 3.43
+
+C_R/I_f lies below the 0.2 to 0.25 ps/mV of the plan because the effective fast phase is shorter than
+T_d. The untrimmed bench puts the trim step at the lock point at 2.7, 3.3 and 2.6 % at tt, ss_cold
+and ff_hot, because the legs carry a fixed current while I_f follows the corner.
+
+The offset by device group under the kit's whole mismatch (``benches/offset_groups.tcl`` on the
+schematic, tt, code 12, 16 samples a group) is below, measured on commit 3ec0635, which differs from
+the adopted generator only by a 5 x 5 um MIM and 1.08 um legs. Each group of the generator's own devices stays
+within 0.25 ps, and their root sum is 0.32 ps. The input and delay buffers, which this change left
+alone, carry the rest. Against the previous generator, measured the same way, the input buffers are
+unchanged (0.518 ps) and the delay buffer is down from 0.385 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (ps)
+   * - input buffers
+     - 0.514
+   * - delay buffer
+     - 0.336
+   * - wide branch
+     - 0.203
+   * - narrow branch
+     - 0.191
+   * - end point
+     - 0.106
+   * - keepers (reference, diode, C-PMOS, legs)
+     - 0.094
+   * - XOR and output pair
+     - 0.069
+   * - MIM, N1 and B-PMOS, pull-up
+     - below 0.02 each
+   * - root sum
+     - 0.692
+
+The offset row measured 0.62 ps over 30 samples on the same commit (``signoff sim signoff/ftda.toml
+offset --corner tt --schematic``), and 0.63 and 0.68 ps at codes 0 and 24, against 1.09, 0.86 and
+1.97 ps for the previous generator. It stays pending for the two buffers.
+
 Feedback keepers (review V1)
 ----------------------------
 
@@ -460,6 +586,23 @@ a keeper current that is flat over the starting levels of the slow phase and fal
 for example from an N1 whose current is set by a device with its gate at vdd, and S held near its
 parked level between pairs at the cost of static current. None of the three was adopted, and the
 item stays open with attempt 3 as its best figure.
+
+Keeper attempt 4 ran by hand on the generator of commit 4c2eedb (slow window of about 40 ps, one
+generator with its input buffers and trim bank, schematic, not a sign-off run). N1 got a device with
+its gate at vdd (0.8/2 um) below its R device to set its current, B-PMOS became 4/0.5 um, and the
+C-PMOS (1.05/0.5 um) took its gate from S, so that it mirrors about a quarter of the N1 current. The
+legs stayed on the static K. At code 12 the gain was 28.7, 25.9 and 34.6 s/s at tt, ss_cold and
+ff_hot, the linearity of one generator over ±20 ps before trim 1.15, 0.82 and 1.39 % (1.43, 1.22 and
+1.60 % with static keepers), and the window 33, 35 and 26 ps. Switching off the in1 device of N1
+moved the output at +20 ps by 95 ps, 8 % of the span over ±20 ps, so N1 did act on the timing. The
+shift was only 0.5 ps at -20 ps, though, and grew with the length of the slow phase: S falls from vdd
+after IN1 and settles about 0.7 ns later, so the C-PMOS current rises through the slow phase instead
+of staying flat and falling near the end point. The window at ff_hot fell below 27 ps, and power and
+the group budget were not measured. It was not adopted. A keeper current that is flat at the start of
+the slow phase needs S held near its parked level between pairs, which costs static N1 current in
+both generators. The static keepers stay, and N1 is cut to about 18 uA (0.6/0.13 um in1 device,
+0.3/1 um R device, 1.5/0.13 um B-PMOS), which parks S at 0.48 V at ss_cold against the 0.38 V
+threshold of the XOR input.
 
 Timed model: a cancelled edge that still fired
 ----------------------------------------------

@@ -238,7 +238,7 @@ C {lab_pin.sym} 20 1650 0 1 {name=l161 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 20 1710 0 1 {name=l162 sig_type=std_logic lab=nw}
 C {lab_pin.sym} -20 1680 0 0 {name=l163 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 20 1680 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {in2 switch, below the wide switch so its edge reaches no node of r} -20 1725 0 0 0.12 0.12 {}
+T {in2 switch below the wide switch, so its edge reaches no node of r; wider, it holds nx up longer after b2 and shortens the fast phase} -20 1725 0 0 0.12 0.12 {}
 C {lv_nmos.sym} 320 1680 0 0 {name=MWS w=44u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1650 0 1 {name=l165 sig_type=std_logic lab=r}
 C {lab_pin.sym} 340 1710 0 1 {name=l166 sig_type=std_logic lab=nx}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1580 2880 0 0 {name=l283 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1620 2880 0 1 {name=l284 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3330 0 1 {name=l285 sig_type=std_logic lab=r}
 C {lab_pin.sym} 0 3390 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {widens the window for ff_hot, where the wide current has the least time to settle} -20 3405 0 0 0.12 0.12 {}
