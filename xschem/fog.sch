@@ -250,7 +250,7 @@ C {lab_pin.sym} 660 1650 0 1 {name=l169 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 660 1710 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1680 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1680 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {i_f, about 2.2 mA, 45 um2 in four units; it and its switches are in triode, the switches take under a third of the drop} 620 1725 0 0 0.12 0.12 {}
+T {i_f, about 1.8 mA, 45 um2 in four units; the branch is a triode stack, and 2 nm more length on either switch moves i_f by under 0.1 percent} 620 1725 0 0 0.12 0.12 {}
 C {lv_nmos.sym} 960 1680 0 0 {name=MWFb w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 1 {name=l173 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 980 1710 0 1 {name=l174 sig_type=std_logic lab=vss}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 340 1890 0 1 {name=l311 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 340 1950 0 1 {name=l312 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 300 1920 0 0 {name=l313 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1920 0 1 {name=l314 sig_type=std_logic lab=vss}
-T {slow current, about 95 uA, two in series by two in parallel at the length of the wide branch, so both follow the corners alike} 300 1965 0 0 0.12 0.12 {}
+T {slow current, about 93 uA, two in series by two in parallel at the length of the wide device, so both follow the corners alike} 300 1965 0 0 0.12 0.12 {}
 C {lv_nmos.sym} 960 1920 0 0 {name=MNNb w=1u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l315 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 980 1950 0 1 {name=l316 sig_type=std_logic lab=vss}
