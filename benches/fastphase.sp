@@ -25,13 +25,11 @@ set num_threads=1
 save v(half) v(xdut.b1_a) v(xdut.b2_a) v(xdut.xcore.xfog_a.shi) v(xdut.xcore.xfog_a_shi)
 + v(xdut.xcore.xfog_a.nw) v(xdut.xcore.xfog_a_nw)
 let level = @vref[dc]
-* Fast phase of generator a at mid-code. With in2 200 ps ahead the wide branch runs long enough to
-* settle, and at tin = +30 ps the delay buffer turns it off. No device current is probed, so that
-* the extracted core runs the same deck: nw, the foot of MWF whose gate is at vdd, stands for the
-* branch current. MWF runs in triode there and its current grows less than in proportion to nw,
-* so nw within 1 % of its final value holds the current within 1 %. The final value is a line fitted
-* 100 to 140 ps after b2, because the settled current still falls with r; the current bends with r, so
-* the settling time moves by about 5 ps when that window moves by 10 ps.
+* With in2 200 ps ahead the wide branch runs until its current peaks, and at tin = +30 ps the
+* delay buffer turns it off. No device current is probed, so that the extracted core runs the same
+* deck: nw, the foot of MWF whose gate is at vdd, stands for the branch current (MWF runs in triode,
+* so nw within 1 % holds the current within 1 %). Once the switches are on the current falls with r,
+* so it is judged against its peak.
 set wr_singlescale
 set wr_vecnames
 let low = 0.1 * level
@@ -65,7 +63,7 @@ foreach tin -200e-12 30e-12
     set settle_b2 = "$&m_b2"
   end
 end
-echo "settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low" > window.txt
-echo "$settle_b2 100e-12 140e-12 $&m_b1 $&m_b2 $&m_b2_low $&m_b2_high $&m_shi $&m_shi_high $&m_shi_low" >> window.txt
+echo "settle_b2 t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low" > window.txt
+echo "$settle_b2 $&m_b1 $&m_b2 $&m_b2_low $&m_b2_high $&m_shi $&m_shi_high $&m_shi_low" >> window.txt
 .endc
 .end

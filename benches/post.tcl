@@ -2,9 +2,9 @@
 # Every file has a header line of column names and one row of numbers a line, times in seconds.
 #   untrimmed  edges.txt    tin code t_in1 t_in2 t_ya t_yb, rows at -20, 0 and +20 ps at codes 12, 0 and 24
 #   fastphase  settle.txt   time nw, generator a with in2 200 ps ahead, at mid-code
-#              window.txt   settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high
-#                           t_shi_low, one row: the b2 edge of the settle.txt run, the fit window after
-#                           it, then generator a's edges at tin = +30 ps (b1 and b2 rising, shi falling)
+#              window.txt   settle_b2 t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low, one row:
+#                           the b2 edge of the settle.txt run, then generator a's edges at tin = +30 ps
+#                           (b1 and b2 rising, shi falling)
 #   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at codes 12, 0 and 24
 #   trimmed    search.txt   low high vdd grant_a_low grant_b_low grant_a_high grant_b_high, one row,
 #                           the final codes of the trim search and the grant voltages at each
@@ -64,7 +64,7 @@ proc fastphase {} {
     if {[llength [measure::column $window t_b2]] != 1} {
         error "window.txt must hold one row"
     }
-    foreach name {settle_b2 fit_from fit_to t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low} {
+    foreach name {settle_b2 t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low} {
         set $name [lindex [measure::column $window $name] 0]
     }
     if {!($t_b2_low < $t_b2 && $t_b2 < $t_b2_high && $t_shi_high < $t_shi && $t_shi < $t_shi_low)} {
@@ -74,8 +74,7 @@ proc fastphase {} {
         error "window.txt: shi falls before b1 or b2 rises"
     }
     set wave [input settle.txt]
-    set settle [measure::settle_time [measure::column $wave time] [measure::column $wave nw] \
-        $settle_b2 $fit_from $fit_to 0.01]
+    set settle [measure::rise_to_peak [measure::column $wave time] [measure::column $wave nw] $settle_b2 0.01]
     figure td_ps [expr {($t_shi - $t_b1) * 1e12}]
     figure b2_rise_ps [expr {($t_b2_high - $t_b2_low) * 1e12}]
     figure shi_fall_ps [expr {($t_shi_low - $t_shi_high) * 1e12}]

@@ -456,59 +456,41 @@ proc measure::farthest {target values} {
 
 # settling of the fast phase
 
-# Time after start at which a waveform comes within tolerance (relative) of its final value for
-# good. The final value is a line fitted from start + fit_from to start + fit_to, so that the slow
-# drift of the settled waveform is not taken for settling. A waveform that is not flat there fails.
-proc measure::settle_time {times values start fit_from fit_to tolerance} {
+# Time after start at which a waveform first comes within tolerance (relative) of its peak. The
+# fast phase's current never flattens, because it falls with R once its switches are on, so the
+# peak stands for the settled value. A waveform still rising at the end of the record fails.
+proc measure::rise_to_peak {times values start tolerance} {
     if {[llength $times] != [llength $values] || [llength $times] < 3} {
         error "settling: times and values differ in length or hold fewer than three points"
     }
-    if {$fit_from <= 0 || $fit_to <= $fit_from || $tolerance <= 0} {
-        error "settling: the fit window must lie after the start and the tolerance be positive"
+    if {$tolerance <= 0 || $tolerance >= 1} {
+        error "settling: the tolerance must lie between 0 and 1"
     }
-    set fit_start [expr {$start + $fit_from}]
-    set fit_end [expr {$start + $fit_to}]
-    if {[lindex $times 0] > $start || [lindex $times end] < $fit_end} {
-        error "settling: waveform covers [format %g [lindex $times 0]] to [format %g [lindex $times end]] s, not [format %g $start] to [format %g $fit_end] s"
+    if {[lindex $times 0] > $start || [lindex $times end] <= $start} {
+        error "settling: waveform covers [format %g [lindex $times 0]] to [format %g [lindex $times end]] s, not [format %g $start] s"
     }
-
-    set xs {}
-    set ys {}
-    foreach time $times value $values {
-        if {$time >= $fit_start && $time <= $fit_end} {
-            lappend xs [expr {$time - $start}]
-            lappend ys $value
-        }
-    }
-    if {[llength $xs] < 3} {
-        error "settling: fewer than three points in the fit window"
-    }
-    lassign [linefit $xs $ys] slope intercept
-
-    # a fit that wanders by more than a quarter of the tolerance is no final value
-    set squares 0.0
-    foreach x $xs y $ys {
-        set squares [expr {$squares + ($y - ($slope * $x + $intercept)) ** 2}]
-    }
-    set mean [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]
-    if {$mean == 0.0 || sqrt($squares / [llength $xs]) > 0.25 * $tolerance * abs($mean)} {
-        error "settling: the waveform is not flat from [format %g [expr {$fit_from * 1e12}]] to [format %g [expr {$fit_to * 1e12}]] ps after the start"
-    }
-
-    set settled 0.0
     set previous {}
+    set peak {}
+    set last {}
     foreach time $times value $values {
         if {$previous ne {} && $time < $previous} {
             error "time goes back from $previous to $time"
         }
         set previous $time
-        if {$time < $start || $time >= $fit_start} {
-            continue
-        }
-        set final [expr {$slope * ($time - $start) + $intercept}]
-        if {abs($value - $final) > $tolerance * abs($final)} {
-            set settled [expr {$time - $start}]
+        if {$time >= $start && ($peak eq {} || $value > $peak)} {
+            set peak $value
+            set at $time
         }
     }
-    return $settled
+    if {$peak <= 0} {
+        error "settling: the waveform never rises after the start"
+    }
+    if {$at == [lindex $times end]} {
+        error "settling: the waveform still rises at the end of the record"
+    }
+    foreach time $times value $values {
+        if {$time >= $start && $value >= (1.0 - $tolerance) * $peak} {
+            return [expr {$time - $start}]
+        }
+    }
 }

@@ -417,44 +417,46 @@ test farthest_picks_either_order {
     expect_error {measure::farthest 32.0 {31.0 x}}
 }
 
-# waveform sampled every ps: a step of height 0.3 V settling with tau after start, plus a slow drift
-proc settling_wave {tau drift {stop 200e-12}} {
+# waveform sampled every ps from 20 ps before start: a line up to 0.3 V at rise, then down by fall per second
+proc peaked_wave {rise fall {stop 200e-12}} {
     set times {}
     set values {}
     for {set step -20} {$step * 1e-12 <= $stop} {incr step} {
         set x [expr {$step * 1e-12}]
         lappend times [expr {1e-9 + $x}]
-        lappend values [expr {$x < 0 ? 0.0 : 0.3 * (1 - exp(-$x / $tau)) - $drift * $x}]
+        lappend values [expr {$x < 0 ? 0.0 : $x < $rise ? 0.3 * $x / $rise : 0.3 - $fall * ($x - $rise)}]
     }
     return [list $times $values]
 }
 
-# within 1 % of 0.3 V at tau ln 100 = 47.43 ps, so the last sample outside is at 47 ps
-test settle_time_known {
-    lassign [settling_wave 10.3e-12 0.0] times values
-    near [measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01] 47e-12 1e-15
+# 1 % below the peak of 0.3 V is 0.297 V, first reached at the sample at 80 ps of an 80 ps rise,
+# and at 40 ps of a 40 ps one
+test rise_to_peak_known {
+    lassign [peaked_wave 80e-12 1e9] times values
+    near [measure::rise_to_peak $times $values 1e-9 0.01] 80e-12 1e-15
+    lassign [peaked_wave 40e-12 1e9] times values
+    near [measure::rise_to_peak $times $values 1e-9 0.01] 40e-12 1e-15
 }
 
-# a drift of 1 % per 100 ps is the final value moving, not settling
-test settle_time_with_drift {
-    lassign [settling_wave 10.3e-12 3e7] times values
-    set settled [measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01]
-    if {$settled < 46e-12 || $settled > 48e-12} {
-        error "settled at $settled s"
-    }
+# with 10 % the sample at 72 ps of an 80 ps rise is the first at 0.27 V
+test rise_to_peak_tolerance {
+    lassign [peaked_wave 80e-12 1e9] times values
+    near [measure::rise_to_peak $times $values 1e-9 0.1] 72e-12 1e-15
 }
 
-test settle_time_not_flat {
-    lassign [settling_wave 60e-12 0.0] times values
-    expect_error {measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01} {*not flat*}
+test rise_to_peak_still_rising {
+    lassign [peaked_wave 300e-12 1e9] times values
+    expect_error {measure::rise_to_peak $times $values 1e-9 0.01} {*still rises*}
 }
 
-test settle_time_short_wave {
-    lassign [settling_wave 10e-12 0.0 120e-12] times values
-    expect_error {measure::settle_time $times $values 1e-9 100e-12 150e-12 0.01} {*waveform covers*}
+test rise_to_peak_short_wave {
+    lassign [peaked_wave 80e-12 1e9] times values
+    expect_error {measure::rise_to_peak $times $values 2e-9 0.01} {*waveform covers*}
+    expect_error {measure::rise_to_peak {1 2} {0 1} 1 0.01} {*fewer than three*}
 }
 
-test settle_time_window_swapped {
-    lassign [settling_wave 10e-12 0.0] times values
-    expect_error {measure::settle_time $times $values 1e-9 150e-12 100e-12 0.01} {*fit window*}
+test rise_to_peak_bad_tolerance {
+    lassign [peaked_wave 80e-12 1e9] times values
+    expect_error {measure::rise_to_peak $times $values 1e-9 0} {*tolerance*}
+    expect_error {measure::rise_to_peak $times $values 1e-9 1.5} {*tolerance*}
 }

@@ -78,15 +78,16 @@ test post_untrimmed {
     near [dict get $figures gain_code24] 38.0 1e-4
 }
 
-# nw = 0.3 V (1 - exp(-t / 15.04 ps)) after the b2 edge of the settle run comes within 1 % at 69.25 ps,
-# so the last sample outside is at 69.0 ps, and shi falls 90 ps after b2 at +30 ps
+# The fast-phase cases are written by tests/cases/fastphase_waves.tcl. nw rises in a line to its peak
+# 80 ps after the b2 edge of the settle run and first lies within 1 % of it at the sample at 79.5 ps,
+# and shi falls 90 ps after b2 at +30 ps.
 test post_fastphase {
     set figures [figures_of [run_post fastphase measure_fastphase] {td_ps b2_rise_ps shi_fall_ps settle_ps settle_margin_ps}]
     near [dict get $figures td_ps] 140.0 1e-6
     near [dict get $figures b2_rise_ps] 40.0 1e-6
     near [dict get $figures shi_fall_ps] 20.0 1e-6
-    near [dict get $figures settle_ps] 69.0 1e-6
-    near [dict get $figures settle_margin_ps] 21.0 1e-6
+    near [dict get $figures settle_ps] 79.5 1e-6
+    near [dict get $figures settle_margin_ps] 10.5 1e-6
 }
 
 test post_fastphase_shi_before_b2 {
@@ -101,8 +102,8 @@ test post_fastphase_settle_garbled {
     post_fails fastphase measure_fastphase_settle_garbled {*settle.txt: row 241: nw is not a number: 0.3O*}
 }
 
-test post_fastphase_ringing {
-    post_fails fastphase measure_fastphase_ringing {*settling: the waveform is not flat from 150 to 200 ps after the start*}
+test post_fastphase_still_rising {
+    post_fails fastphase measure_fastphase_rising {*settling: the waveform still rises at the end of the record*}
 }
 
 test post_untrimmed_without_codes {
