@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements, the plan and
 the draft limits. Each finding below was worked as a concrete case. The table keeps the failing case,
-its severity, the fix taken and the bench or row that covers it. A later review of the plan added the
-cases at the end of the table.
+its severity, the fix taken and the bench or row that covers it. Later reviews of the changed
+generators added the cases at the end of the table. Each fix describes the generator that was current
+when its finding was met: R1 to R13 and G1 to G7 the first cut, V1 to V5 the sixth generator, H1 to H8
+the seventh, which is the circuit of the project now. Where a later generator changed a fix, its entry
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +22,19 @@ cases at the end of the table.
      - Tapered legs add a fixed current, so a part at 24 s/s untrimmed reaches only 30.5 s/s at
        code 24 and the search saturates without dithering.
      - serious
-     - The 24 legs are equal PMOS mirrors of the N1 current (0.15/3.4 um), so each takes a fixed share
-       of the slow current at every corner.
+     - First cut: the 24 legs are equal PMOS mirrors of the N1 current (0.15/3.4 um), so each takes a
+       fixed share of the slow current at every corner. Seventh generator: equal 1/2 um mirrors of the
+       static node K, with a step of 2.6 to 3.3 % at the lock point.
      - rows calibration and gain_trimmed at every corner; the calibrate and trimmed benches print the
        final codes. The sf and fs crossings are not run yet.
    * - R2
      - The linear window T_s0/G shrinks to about 21 ps at ff_hot, so the -20 ps point saturates and
        FOG B, which runs at -20 ps in calibration, biases the trim.
      - serious
-     - The keeper delay is N1 discharging S, an NMOS current into a node that carries a MIM, and C_R
-       places the start of the slow phase where the slow current is flat. The first cut still runs a
-       window far wider than 33 ps (T_s0 near 3 ns at tt), which the offset row pays for.
+     - First cut: the keeper delay is N1 discharging S, an NMOS current into a node that carries a MIM,
+       and C_R places the start of the slow phase where the slow current is flat, with a window far
+       wider than 33 ps (T_s0 near 3 ns at tt). Seventh generator: W of about 43 ps at tt, 48 ps at
+       ss_cold and 34 ps at ff_hot at mid-code (schematic, hand runs).
      - rows linearity and linearity_30ps at every corner. The MIM bcs and 1.14 V crossings are not run
        yet.
    * - R3
@@ -60,7 +65,8 @@ cases at the end of the table.
      - The keeper loop rings at about 150 ps, so S crosses the XOR threshold several times.
      - serious
      - B-PMOS is a diode on the node that N1 drives, which the level above joins to S, so the keeper
-       loop has a single pole. The loop bench breaks it at that join.
+       loop has a single pole. The loop bench breaks it at that join. Since the sixth generator that
+       loop no longer sets the timing (V1, H5).
      - loop bench (row stability), resolve bench (row stability_resolve).
    * - R7
      - The model's gain taken from 10 ps points and judged at 20 ps differs by 7 % for a cubic bow.
@@ -88,7 +94,8 @@ cases at the end of the table.
    * - R11
      - Matching devices put about 1.3 pF on each S node, about 116 uW in all.
      - minor
-     - The first cut switches far less capacitance. Power is measured, not estimated.
+     - The first cut switches far less capacitance. Power is measured, not estimated (seventh
+       generator: @@POWER@@ uW at tt).
      - row power.
    * - R12
      - In calibration pair B couples into R_A through the supply.
@@ -136,7 +143,7 @@ cases at the end of the table.
        Every relative mismatch of the fast phase enters the offset multiplied by that time. The
        sign-off run measured 7.29 ps sigma.
      - serious
-     - Partly fixed. The generator was rebuilt with a delay buffer from IN1 (T_d about 72 ps at tt),
+     - Partly fixed by the sixth generator, which has a delay buffer from IN1 (T_d about 72 ps at tt),
        a matched end-point inverter on R that restarts the wide branch, and keepers on their own
        static node K (failure notes, attempt 6). The offset row measures 1.36 ps on the extracted
        core (1.09 ps on the schematic) against 0.6 ps.
@@ -147,7 +154,7 @@ cases at the end of the table.
      - The 3.4 um legs move G by about 1.5 % a step, so twelve legs reach 25.8 to 36.4 s/s at tt and
        a part at 24 s/s untrimmed can't reach 32 s/s.
      - serious
-     - Fixed. The legs mirror K and step the gain by about 3 % at the lock point (31.8 and 32.8 s/s
+     - Fixed in the sixth generator. The legs mirror K and step the gain by about 3 % at the lock point (31.8 and 32.8 s/s
        at codes 13 and 14 at tt). Codes 0 and 24 give 22.9 and 48.1 s/s at tt, 18.9 and 37.0 s/s at
        ss_cold and 27.3 and 64.0 s/s at ff_hot, and code 24 resolves within 14 ns.
      - figures gain_code0 and gain_code24 of the untrimmed bench, rows calibration, gain_trimmed
@@ -161,8 +168,9 @@ cases at the end of the table.
    * - G6
      - The latest edge at code 24 and Tin of +2 ns is 18.7 ns at tt against the 20 ns row.
      - minor
-     - Improved to 13.3, 13.5 and 13.6 ns at tt, ss_cold and ff_hot by the stronger slow current at
-       code 24. The 8 ns target is not met, because the slow phase at mid-code is still about 4 ns.
+     - Improved to 13.3, 13.5 and 13.6 ns at tt, ss_cold and ff_hot in the sixth generator by the
+       stronger slow current at code 24. The seventh generator, with its slow phase of about 1.3 ns,
+       resolves within @@RESOLVE@@ ns.
      - row stability_resolve.
    * - G3
      - The binary trim search always returns two adjacent codes, also when the arbiter never flips,
@@ -272,3 +280,85 @@ cases at the end of the table.
      - Calibration starts from reset at mid-code, where 98 % or more of the dies lock within 20
        cycles at every corner. The datasheet says so.
      - make calibration-records (timed model, outside CI).
+   * - P5
+     - The sixth generator and the point-symmetric drawing of the core were reviewed again, with
+       the project's netlists, decks and CI figures and one probe transient of the whole circuit.
+     - serious
+     - The findings are H1 to H8 below. They were met by the seventh generator (short slow window,
+       failure notes) and a redrawing of the core with its static devices common-centroid.
+     - rows H1 to H8.
+   * - H1
+     - Offset 1.36 ps sigma on the extracted core against 0.6 ps, with six device groups at 0.32 to
+       0.42 ps each. The slow window W = T_s0/G was about 140 ps, C_R/I_f 0.43 ps/mV and the buffers'
+       devices 0.13 um long.
+     - serious
+     - Partly fixed. The seventh generator has W of about 43 ps at tt (T_s0 1.3 ns), C_R/I_f of
+       0.17 ps/mV, a wide current device of 45 um2, a narrow branch at the wide device's length and a
+       keeper reference of four 4/15 um units in series. Every group of the generator is below 0.25
+       ps (@@GROUPS@@). The input buffers (@@INBUF@@ ps) and the delay buffer (@@DELAY@@ ps) are
+       the largest terms. At 0.3 um the input buffers did not improve and T_d grew to 113 ps, more
+       than the short window allows, so both stay at 0.13 um (failure notes, attempts 7 to 9). The
+       offset row reads @@OFFSET@@ ps on the extracted core.
+     - row offset (30 samples, extracted), make offset-groups (schematic and extracted).
+   * - H2
+     - The offset grew with the code (1.03, 1.36 and 2.69 ps at codes 0, 12 and 24), ss_cold
+       calibrated near code 20 with an untrimmed gain of 24.96 s/s, and 8 of 20 mismatch samples at
+       ss_cold missed ±12 %.
+     - serious
+     - Fixed in the generator. With the short window the offset no longer grows with the code
+       (@@CODES@@ ps at codes 0, 12 and 24, extracted), and the untrimmed gain is @@UNTRIMMED@@ s/s
+       at tt, ss_cold and ff_hot. The calibration records draw each die's offset with the sigma
+       measured at its code.
+     - make calibrated-mismatch (ss_cold and ff_hot at their calibrated codes, 30 offset and 20
+       trimmed samples), make calibration-records.
+   * - H3
+     - The fast phase follows the edge shapes of the buffers: the wide branch was on for about 70 ps
+       while b2 was still rising, and the core driven by kit inverters gained 11.6 s/s.
+     - serious
+     - Not met. The fastphase bench measures T_d, the edges at the wide switch and the time after b2
+       at which the wide branch's current comes within 1 % of its peak. That takes about 82 ps at tt,
+       so at Tin = +30 ps the branch is turned off 50 ps before it has settled. A T_d long enough to
+       settle (about 120 ps at tt) leaves no slow window at the generator's C_R/I_f. The linearity
+       rows hold at every corner over ±20 ps, and the ±30 ps stretch row misses at ff_hot.
+     - fastphase bench (signoff sim, outside CI), pending item fast_phase_settling, rows linearity and
+       linearity_30ps.
+   * - H4
+     - The drawn core's offset row could not fail: 0.000 ps is an identity of a point-symmetric
+       netlist driven identically, and the planted layout fault was caught by LVS. Its bench drove
+       the core through kit inverters.
+     - serious
+     - Fixed. The core bench drives each input through the input buffer's own netlist and the pad
+       resistance, core_gain is now a binding row of the project, and a second planted fault (about
+       5 fF more on R_B's track, clean in DRC and LVS) is caught by the offset row alone.
+     - core bench, faults r_b_track_widened and leg_on_partner_track in the ftda_core configuration.
+   * - H5
+     - S, N1 and B-PMOS did no work, N1 parked S with about 61 uA per generator through the slow
+       phase, and the loop bench measured B-PMOS's own diode.
+     - serious
+     - Not fixed, recorded as keeper attempt 4. Keepers fed from S made N1 act on the timing (95 ps
+       at +20 ps) but rose through the slow phase, because S settles about 0.7 ns after IN1. The
+       static keepers stay, N1 is cut to about 18 uA, and the README and datasheet say that the
+       keepers are static mirrors.
+     - pending item keeper_feedback, row power.
+   * - H6
+     - Point symmetry cancels no linear gradient, and the static devices that set I_s lay farthest
+       from the axis.
+     - minor
+     - Fixed. The narrow branch and the keepers' reference and diode are drawn in a band of rows on
+       the axis, A and B common-centroid with dummies, while the fast nodes keep their point symmetry
+       and shields.
+     - make offset-gradient (@@GRADIENT@@).
+   * - H7
+     - The trimmed bench landed one code above the calibrate bench at tt and at ss_cold.
+     - minor
+     - Fixed. ngspice runs a deck with XSPICE models at trtol=1 and every other deck at 7, which timed
+       generator A about 10 ps early. Every bench now runs at trtol=1, and both benches end at the
+       same codes (@@H7CODES@@).
+     - trimmed and calibrate benches (failure notes).
+   * - H8
+     - The datasheet stated neither the input edge behind its figures nor the wait after power-up,
+       and an empty file was committed at the root.
+     - minor
+     - Fixed. The datasheet states both (the power-up bench gives the pairs to wait), and the file
+       is removed.
+     - datasheet, powerup bench.

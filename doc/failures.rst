@@ -245,8 +245,8 @@ function bench worked at all three corners and the untrimmed gain was 28.8 and 3
 ss_cold. At ff_hot code 24 no longer resolved within the window of the untrimmed bench. It was not
 adopted, because it moves the gain, fails at code 24 and would need the layout redrawn.
 
-Attempt 6, a delay buffer from IN1 and a matched end point (adopted)
---------------------------------------------------------------------
+Attempt 6, a delay buffer from IN1 and a matched end point (the sixth generator)
+--------------------------------------------------------------------------------
 
 The sixth redesign takes the fast phase off S altogether. Two inverters from IN1 and a NAND with rh
 drive shi, the gate of the wide-branch switch, so T_d is a gate delay of about 72 ps at tt that no
@@ -422,8 +422,8 @@ At ff_hot with 1.14 V and at ff with MIM wcs, the latest edge at code 24 with a 
 larger C_R of MIM wcs or the lower supply lengthens it. The shorter slow phase that the offset needs
 is also the fix here.
 
-Slow window of 40 ps (review H1 and H2)
----------------------------------------
+Attempt 7, a slow window of 40 ps (adopted, review H1 and H2)
+-------------------------------------------------------------
 
 The generator of this section shortens the slow window from about 165 ps to about 40 ps at tt
 (schematic), so that the narrow branch and the keepers enter the offset with a quarter of their old
@@ -641,8 +641,8 @@ early in a 7 ns delay, which is one trim step in the calibration arrangement. Wi
 without d_cosim gave 34 ps as well, in about the same CPU time. Every bench of both configurations
 now runs with trtol=1.
 
-Buffers at 0.3 um and the settling of the fast phase
-----------------------------------------------------
+Attempt 8, input and delay buffers at 0.3 um (not adopted)
+-----------------------------------------------------------
 
 The rising-edge devices of the input buffer (M2, M3) and of the delay buffer (MD1N, MD2P, MGN, MGR)
 were lengthened from 0.13 to 0.3 um, so that the kit's 2 nm of length mismatch per instance is 0.7 %
@@ -655,8 +655,11 @@ Separate runs put 0.40 ps on the first stage and 0.21 ps on the second. The firs
 input through the 2 kOhm of the pad: its threshold mismatch falls with the root of its gate area
 while the input's time constant grows with that area, so its delay spread has a floor near 0.25 to
 0.3 ps for a 30 ps source edge, whatever the length. The second stage is limited by its own long
-delay. The input buffers stay above their 0.25 ps share, and the committed sizes (4 x 3/0.3 and 4 x
-10/0.3 um) trade a little of it for a faster b2. The delay buffer meets its share:
+delay. The input buffers stay above their 0.25 ps share at every size tried. The delay buffer meets its
+share, but its delay T_d grew from 72 to 113 ps at tt, and the seventh generator's window is set for
+72 ps: with the 0.3 um buffers the linearity bench at tt railed at code 24 with 30.2 s/s (schematic,
+hand merge of both changes). Both buffers therefore stay at 0.13 um, with the seventh generator's
+figures (0.514 and 0.336 ps in the group run of attempt 7). The runs on the sixth generator gave:
 
 .. list-table:: Offset by device group, ``tclsh benches/offset_groups.tcl -view schematic -groups
    input_buffers,delay_buffer -samples 16`` (tt, code 12, seeds 1 to 16)
@@ -674,20 +677,27 @@ delay. The input buffers stay above their 0.25 ps share, and the committed sizes
 
 With the longer devices the function bench failed at tt (works = 0): while the supply ramped, the
 small reset devices let b1, b2, d1 and dn sit between the rails, and y_a and y_b rose once near 13 ns,
-outside every pair window. M4, MD1P and MD2N at 6/0.13 um and M1 at 2/0.13 um hold those nodes, and
-the bench works at tt, ss_cold and ff_hot.
+outside every pair window. M4, MD1P and MD2N at 6/0.13 um and M1 at 2/0.13 um held those nodes, and
+the bench worked at tt, ss_cold and ff_hot.
 
-The untrimmed bench now prints how long before its turn-off at Tin = +30 ps the wide branch's current
-has settled within 1 % (settle_margin_ps). The extracted core has no device currents, so the foot of
-MWF (nw) stands for the current. Its final value is a line fitted 100 to 140 ps after b2 with in2
-200 ps ahead, because the settled current still falls as R falls. That fall bends, so the settling
-time moves with the fit window (76 to 93 ps at tt for windows from 90-130 to 120-180 ps), and the
-figure is good to about 5 ps. The extracted core is flat, so generator A's nets are xfog_a_nw and
+Settling of the fast phase (review H3)
+--------------------------------------
+
+
+The fastphase bench prints how long before its turn-off at Tin = +30 ps the wide branch's current has
+settled within 1 % (settle_margin_ps). The extracted core has no device currents, so the foot of MWF
+(nw) stands for the current. With in2 200 ps ahead the current rises, peaks and then falls with R.
+On the sixth generator its final value was first taken as a line fitted 100 to 140 ps after b2, and
+the figure moved with the fit window (76 to 93 ps at tt for windows from 90-130 to 120-180 ps). On the
+seventh generator, whose fast phase takes R down by 0.5 V in 60 ps, nw is never flat there and the
+fit failed, which voided the gain rows while the measure sat in the untrimmed bench. The settling is
+now the time at which nw first comes within 1 % of its peak, and the measure has its own bench, which
+carries no row. The extracted core is flat, so generator A's nets are xfog_a_nw and
 xfog_a_shi there and xfog_a.nw and xfog_a.shi in the schematic. The deck ties both names to ground
 through 1 TOhm and reads their sum. Note also that ngspice's echo does not expand $&const.NAME, so
 a value kept across transients is held in a control variable.
 
-.. list-table:: Fast phase of generator A at mid-code, untrimmed bench (schematic unless named)
+.. list-table:: Fast phase of generator A at mid-code, sixth generator, settling from the fitted line (schematic unless named)
    :header-rows: 1
 
    * - Buffers, corner
@@ -742,8 +752,12 @@ a value kept across transients is held in a control variable.
 Rise and fall times are 10 to 90 %. The 0.13 um rows come from hand runs of the deck's fast-phase
 part on the schematic of commit 9f9471c (the full deck reads within about 2 ps of them), the extracted
 row from ``signoff sim`` on the drawn core of that commit, and the 0.3 um rows from ``signoff sim
-signoff/ftda.toml untrimmed --corner CORNER --schematic``. The wide branch takes 48 to 63 ps after a 30 to 39 ps b2 edge and 84 to 91 ps
+signoff/ftda.toml untrimmed --corner CORNER --schematic`` on the bench of that time. The wide branch takes 48 to 63 ps after a 30 to 39 ps b2 edge and 84 to 91 ps
 after a 66 to 69 ps edge, so even the old buffers needed about 100 ps of T_d at tt, and ff_hot, where
 T_d is shortest and the settled current falls fastest with R, is the worst corner. A margin of 10 ps
 at ff_hot needs about 29 ps more T_d there, about 145 ps at tt, which the window and the swing of R
-cannot hold. The committed T_d is left near the delay of three stages at 0.3 um.
+cannot hold. On the seventh generator at tt (``signoff sim signoff/ftda.toml fastphase --corner tt
+--schematic``) T_d is 70.5 ps, b2 rises in 40.5 ps, shi falls in 30.7 ps, and the current comes
+within 1 % of its peak 81.9 ps after b2, so the margin is -50.2 ps. The item stays open
+(fast_phase_settling in the pending list), because a T_d of about 120 ps would leave the generator no
+slow window.

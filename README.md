@@ -24,17 +24,20 @@ stands in for the circuit in chip simulations, with its parameters measured on t
 ```
 
 Each generator discharges its node R through the two branches of N2. The later input starts the
-fast phase, in which the wide branch discharges R at I_f/C_R. A delay buffer from IN1 (two inverters
-and a NAND) turns the wide branch off about 72 ps after IN1 at tt. R then falls at the slow net
-current I_s, the narrow branch of N2 less the C-PMOS keeper and the trim legs, until a matched
-inverter on R switches near 0.65 V and turns the wide branch on again, so the end point regenerates.
-The slow phase lasts G·Tin longer with G = I_f/I_s (Design and analysis of a feedback time difference
-amplifier with linear and programmable gain, sections 4 and 5). Both branches of N2 are NMOS with
-their gates at vdd, and the keepers and legs are PMOS mirrors of a static reference on their own node
-K, so G is set by device ratios. N1 and the diode-connected B-PMOS park S, which the XOR reads through
-a low threshold, and y is the XOR of S and the end point. The calibration and trim search follow the
-architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants the
-first output edge, and trim_search steps the code up after grant_a and down after grant_b.
+fast phase, in which the wide branch (about 1.8 mA at tt) discharges R at I_f/C_R. A delay buffer from
+IN1 (two inverters and a NAND) turns the wide branch off about 72 ps after IN1 at tt through the
+switch next to R. R then falls at the slow net current I_s, the narrow branch of N2 less the C-PMOS
+keeper and the trim legs, until a matched inverter on R switches near 0.63 V and turns the wide branch
+on again, so the end point regenerates. The slow phase lasts G·Tin longer with G = I_f/I_s (Design and
+analysis of a feedback time difference amplifier with linear and programmable gain, sections 4 and
+5). With a slow phase of about 1.3 ns at Tin = 0 the window W = T_s0/G is about 43 ps at tt, so the
+mismatch of the slow current enters the offset with a small multiplier. Both branches of N2 are NMOS
+with their gates at vdd and the same length, and the keepers and legs are PMOS mirrors of a static
+reference on their own node K, so G is set by device ratios. The keepers are static mirrors, not the
+feedback keepers of the source paper: N1 and the diode-connected B-PMOS only park S, which the XOR
+reads through a low threshold, and y is the XOR of S and the end point. The calibration and trim search
+follow the architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants
+the first output edge, and trim_search steps the code up after grant_a and down after grant_b.
 
 ## Results
 
