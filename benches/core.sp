@@ -10,14 +10,20 @@ vsupply vdd_pad 0 {vdd}
 rsupply vdd_pad vdd 2
 cdecouple vdd 0 50p
 
-* the sources fall, so that each input of the core rises through its own kit inverter;
-* both pairs take the same edges, as in use
+* Each input of the core takes the edge of its own input buffer, driven through the pad
+* resistance as in gouge_ftda; both pairs take the same sources, as in use. The buffer is
+* simulated from its schematic, since only the core is drawn.
+.include $ROOT/build/xschem/inbuf.spice
 vsrc1 src1 0 pwl(0 0 1 0)
 vsrc2 src2 0 pwl(0 0 1 0)
-xdrive1_a in1_a src1 vdd 0 sg13g2_inv_1
-xdrive2_a in2_a src2 vdd 0 sg13g2_inv_1
-xdrive1_b in1_b src1 vdd 0 sg13g2_inv_1
-xdrive2_b in2_b src2 vdd 0 sg13g2_inv_1
+rin1_a src1 pad1_a 2k
+rin2_a src2 pad2_a 2k
+rin1_b src1 pad1_b 2k
+rin2_b src2 pad2_b 2k
+xbuf1_a pad1_a in1_a vdd 0 inbuf
+xbuf2_a pad2_a in2_a vdd 0 inbuf
+xbuf1_b pad1_b in1_b vdd 0 inbuf
+xbuf2_b pad2_b in2_b vdd 0 inbuf
 
 xcore in1_a in2_a in1_b in2_b y_a y_b trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5
 + trim_n6 trim_n7 trim_n8 trim_n9 trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15
@@ -43,10 +49,10 @@ let k = 0
 while k < n
   let edge1 = pair - tins[k]/2
   let edge2 = pair + tins[k]/2
-  let low1 = edge1 + 30p
-  let low2 = edge2 + 30p
-  alter @vsrc1[pwl] = [ 0 $&level $&edge1 $&level $&low1 0 1 0 ]
-  alter @vsrc2[pwl] = [ 0 $&level $&edge2 $&level $&low2 0 1 0 ]
+  let top1 = edge1 + 30p
+  let top2 = edge2 + 30p
+  alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
+  alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
   tran 20p 25n
   * a failed measure keeps the value it had, so each edge starts from a time no edge can have
   let m_ya = -1
