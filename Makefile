@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/ftda.toml
 APT_PACKAGES := tcl make patch gnuplot-nox
 
-.PHONY: all deps build sim test plots clean crossings offset-terms
+.PHONY: all deps build sim test plots clean crossings offset-terms offset-gradient
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -43,3 +43,7 @@ crossings: build
 
 offset-terms: build
 	tclsh benches/offset_terms.tcl 6
+
+# outside CI: offset of the extracted core under a threshold gradient of 1 mV per 100 um along x, then y
+offset-gradient: build
+	tclsh benches/offset_gradient.tcl 1e-5
