@@ -26,6 +26,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc clear {layer x1 y1 x2 y2} {
+    lassign $::origin ox oy
+    set box [lmap value [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {snap $value}]
+    if {$::turned} {
+        set box [lmap value [list [lindex $box 2] [lindex $box 3] [lindex $box 0] [lindex $box 1]] {expr {-$value}}]
+    }
+    box values {*}$box
+    erase $layer
+}
+
 # square of half-size h around x y
 proc square {layer x y h} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -393,24 +403,50 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
 }
 
 # Rows of A's half from the axis outwards; B's half is the same turned about the origin.
-# abba puts a quarter of the device in each of A B B A here, so that with the turned
-# copy, which reads B A A B, each generator has four units around a common centre. ab
-# puts half of each generator's device in A B, and home puts A's whole device here and
-# B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
-# the bank, and the MIM row is drawn over the first of them. Every device is now home:
-# units of B in A's rows put tracks of B beside and across those of A, and the coupling
-# made the timing of each generator depend on the other's.
+# Each entry is a device and its arrangement:
+#   home   A's whole device here, B's in the turned copy, point-symmetric with it
+#   ab     half of each generator's device here as A B
+#   abba   a quarter of each generator's device in each of A B B A
+#   right  a quarter of each generator's device here, A's right of the axis and B's left
+#   left   the same with A's left of the axis and B's right
+# abba, and right with left in another row, leave each generator four units around the
+# origin once the half is turned, so that a linear gradient along either axis cancels
+# between them. A device may be followed by flip, which puts the drain first.
+# The devices that carry only static or slow currents and set I_s or the end point
+# (keeper diode and reference, C-PMOS, narrow branch, end-point inverter) lie in quarters,
+# right and left, in a band of rows beyond the others. Each side of such a row holds one
+# generator, so no track of one passes a device of the other. The other devices are home,
+# those whose mismatch moves the timing most nearest the axis, because the offset that a
+# gradient leaves in a point-symmetric pair grows with their distance from it. MKD only
+# decouples k, so it stays home on a row of its own.
+set arrangements {
+    home {parts 1 order a}
+    ab {parts 2 order {a b}}
+    abba {parts 4 order {a b b a}}
+    right {parts 4 order {b a}}
+    left {parts 4 order {a b}}
+}
 set rows {
     {p {MGQ home} {MGP home} {MD1P home} {MD2P home}}
     {n {MGN home} {MD2N home} {MGR home} {MD1N home}}
+    {n {MWF home} {MWS home} {MW home} {MNS home}}
+    {n {MHN home} {MHS home} {MNR home} {MNI home}}
+    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
-    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP home}}
-    {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN home}}
-    {n {MWF home} {MWS home} {MW home} {MNS home}}
-    {n {MNN home} {MKR home}}
-    {p {MK home} {MKD home} {MC home}}
+    {p {MEP right} {MK right} {MC right}}
+    {p {MEP left} {MK left} {MC left}}
+    {n {MEN left}}
+    {n {MNN left}}
+    {n {MKR left}}
+    {n {MKR right}}
+    {n {MNN right}}
+    {n {MEN right}}
+    {p {MKD home}}
 }
+
+# the MIM row is drawn over the rows from the one that holds this device
+set mim_over MHN
 
 # Fingers of one unit: up to 2 um wide, or 4 um where l is 1 um or more, and on a 10 nm
 # grid, so that both edges of a finger centred on the grid lie on it. MKD is a MOS
@@ -430,9 +466,10 @@ proc finger_count {name w l} {
 
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
-# places (-) on either side of r keep it away from k and s.
-set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y nh}
-set column_start 0.4
+# places (-) keep r away from k and s. k, r, nn and rl cross the axis to the rows that
+# hold both generators, so they lie next to one another.
+set column_nets {k - r nn rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
+set column_start 0.8
 set column_pitch 0.6
 set track_pitch 0.44
 
@@ -498,20 +535,86 @@ proc row_units {entries} {
     foreach entry $entries {
         lassign $entry name kind flip
         lassign [device $name] type w l count
-        set parts [dict get {abba 4 ab 2 home 1} $kind]
-        set per_instance [finger_count $name $w $l]
-        set fingers [expr {$count / $parts * $per_instance}]
-        set wf [expr {$w / $per_instance}]
-        foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
+        set parts [dict get $::arrangements $kind parts]
+        if {$count % $parts == 0} {
+            set per_instance [finger_count $name $w $l]
+            set fingers [expr {$count / $parts * $per_instance}]
+            set wf [expr {$w / $per_instance}]
+        } else {
+            # A device with fewer instances than parts is cut into parallel units of equal
+            # width on the 10 nm grid, which LVS merges back within its 1 %.
+            set unit_w [expr {round($w * $count / $parts * 100) / 100.0}]
+            if {abs($unit_w * $parts - $w * $count) > 0.01 * $w * $count} {
+                error "$name can't be cut into $parts units within 1 %"
+            }
+            set fingers [finger_count $name $unit_w $l]
+            set wf [expr {$unit_w / $fingers}]
+        }
+        foreach gen [dict get $::arrangements $kind order] {
             lappend units [list $name $gen $fingers $wf $l [expr {$flip ne ""}]]
         }
+        set sides [expr {$kind in {left right}}]
     }
     if {[lsearch -index 1 $units b] < 0} {
         return $units
     }
-    set left [list dummy - 1 {*}[lrange [lindex $units 0] 3 4] 0]
-    set right [list dummy - 1 {*}[lrange [lindex $units end] 3 4] 0]
-    list $left {*}$units $right
+    if {!$sides} {
+        return [list [dummy_beside [lindex $units 0]] {*}$units [dummy_beside [lindex $units end]]]
+    }
+
+    # Each side holds the units of one generator, in the order of the entries outwards
+    # from the axis, so that rows right and left mirror each other. The columns that cross
+    # the axis pass through a gap between the sides, with a dummy at each side of it.
+    set first [lindex $units 0 1]
+    set left [lreverse [lsearch -all -inline -index 1 $units $first]]
+    set right [lsearch -all -inline -index 1 -not $units $first]
+    list [dummy_beside [lindex $left 0]] {*}$left [dummy_beside [lindex $left end]] gap \
+        [dummy_beside [lindex $right 0]] {*}$right [dummy_beside [lindex $right end]]
+}
+
+# a dummy next to a long gate is 1 um long, to keep the row narrow
+proc dummy_beside {unit} {
+    list dummy - 1 [lindex $unit 3] [expr {min(1.0, [lindex $unit 4])}] 0
+}
+
+# Left edges of the units of a row, its width and the inner edge of its gap. A row
+# without a gap is centred on the axis. A row with one keeps its devices 0.6 clear of
+# the outermost column that crosses the axis.
+proc row_places {units rail} {
+    set gap [lsearch -exact $units gap]
+    if {$gap < 0} {
+        set parts [list $units]
+    } else {
+        set parts [list [lrange $units 0 [expr {$gap - 1}]] [lrange $units [expr {$gap + 1}] end]]
+    }
+    set widths {}
+    foreach part $parts {
+        set width -0.6
+        foreach unit $part {
+            lassign $unit name gen fingers wf l
+            set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
+        }
+        lappend widths $width
+    }
+    set inner 0
+    if {$gap < 0} {
+        set starts [list [expr {-[lindex $widths 0] / 2}]]
+        set width [lindex $widths 0]
+    } else {
+        set inner [expr {$::crossing_reach + 0.7}]
+        set starts [list [expr {-$inner - [lindex $widths 0]}] $inner]
+        set width [expr {2 * ($inner + max([lindex $widths 0], [lindex $widths 1]))}]
+    }
+    set xs {}
+    foreach part $parts start $starts {
+        set x $start
+        foreach unit $part {
+            lassign $unit name gen fingers wf l
+            lappend xs $x
+            set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
+        }
+    }
+    list $xs $width $inner
 }
 
 # contact and gate nets of a unit, as {contact nets} gate
@@ -532,14 +635,25 @@ proc unit_nets {unit rail} {
 }
 
 # Tracks of a channel by the left edge first: each net takes the first track, nearest
-# the devices, on which it fits after the nets already there.
-proc assign_tracks {extents channel} {
-    set spans {}
+# the devices, on which it fits after the nets already there. In a row that holds both
+# generators A's tracks come first, then a shield on the rail the width of the row, then
+# B's.
+proc assign_tracks {extents channel shield} {
+    set groups {a {} b {} - {}}
     dict for {key span} $extents {
-        if {[lindex $key 0] eq $channel} {
-            lappend spans [list [lindex $key 1] {*}$span]
+        if {[lindex $key 0] eq $channel && [lindex $key 1] ne $shield} {
+            dict lappend groups [lindex [local_of [lindex $key 1]] 0] [list [lindex $key 1] {*}$span]
         }
     }
+    if {![dict exists $extents [list $channel $shield]]} {
+        return [pack_tracks [concat {*}[dict values $groups]]]
+    }
+    set slots [pack_tracks [concat [dict get $groups a] [dict get $groups -]]]
+    lappend slots [list $shield]
+    concat $slots [pack_tracks [dict get $groups b]]
+}
+
+proc pack_tracks {spans} {
     set slots {}
     set ends {}
     foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
@@ -564,27 +678,24 @@ proc assign_tracks {extents channel} {
 proc plan_row {type entries bottom} {
     global track_pitch
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
-    set units [row_units $entries]
-    set width [expr {([llength $units] - 1) * 0.6}]
+    set units [lsearch -all -inline -exact -not [row_units $entries] gap]
+    lassign [row_places [row_units $entries] $rail] xs width inner
     set high 0.30
     set low 999
     foreach unit $units {
         lassign $unit name gen fingers wf l
-        set width [expr {$width + [unit_width $wf $l $fingers]}]
         set high [expr {max($high, $wf)}]
         set low [expr {min($low, max(0.30, $wf))}]
     }
 
     # units and pins
-    set x [expr {-$width / 2}]
     set placed {}
     set pins {}
-    foreach unit $units {
+    foreach unit $units x $xs {
         lassign $unit name gen fingers wf l
         lassign [unit_nets $unit $rail] contacts gate
         lassign [chain_layout [snap $x] [lrepeat $fingers [list $wf $l]]] centres edges
         lappend placed [list $unit [snap $x] $contacts $gate]
-        set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
         foreach net $contacts cx $centres {
             if {$net ne $rail} {
                 dict lappend pins [list sd $net] $cx
@@ -613,15 +724,37 @@ proc plan_row {type entries bottom} {
         dict set extents $key [list $left $right]
     }
 
+    # shields between the generators, where a channel holds tracks of both
+    foreach channel {sd gates} {
+        set gens {}
+        foreach key [dict keys $extents] {
+            if {[lindex $key 0] eq $channel} {
+                lappend gens [lindex [local_of [lindex $key 1]] 0]
+            }
+        }
+        if {"a" in $gens && "b" in $gens} {
+            set column [column_x $rail]
+            dict set extents [list $channel $rail] [list -$column $column]
+        }
+    }
+
     # The first source and drain tracks lie under the devices themselves, as high as the
-    # shortest contact lets its strip reach down to them.
-    set sd_slots [assign_tracks $extents sd]
-    set gate_slots [assign_tracks $extents gates]
+    # shortest contact lets its strip reach down to them. In a row that holds both
+    # generators they lie below the devices, because a track under a gate of the other
+    # generator coupled to it by some 0.2 fF.
+    set sd_slots [assign_tracks $extents sd $rail]
+    set gate_slots [assign_tracks $extents gates $rail]
     set rail_y [snap [expr {$bottom + 0.3}]]
     set count [llength $sd_slots]
-    set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $rail_y + 0.54 + ($count - 1) * $track_pitch + 0.165 - $low / 2)}]]
+    set top_track [expr {$rail_y + 0.54 + ($count - 1) * $track_pitch}]
+    if {[dict exists $extents [list sd $rail]]} {
+        set yc [snap [expr {$top_track + 0.4 + $high / 2}]]
+        set y $top_track
+    } else {
+        set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $top_track + 0.165 - $low / 2)}]]
+        set y [expr {$yc + $low / 2 - 0.165}]
+    }
     set tracks {}
-    set y [expr {$yc + $low / 2 - 0.165}]
     foreach slot $sd_slots {
         foreach net $slot {
             dict set tracks [list sd $net] [snap $y]
@@ -636,7 +769,7 @@ proc plan_row {type entries bottom} {
         set y [expr {$y + $track_pitch}]
     }
     set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
-    dict create type $type rail $rail units $placed width $width height $high \
+    dict create type $type rail $rail units $placed width $width inner $inner height $high \
         bottom $bottom rail_y $rail_y yc $yc tracks $tracks extents $extents top $top
 }
 
@@ -731,7 +864,11 @@ proc draw_row {row} {
         }
         set xs [expr {[lindex [local_of $net] 0] eq "-" ? [list -$column $column] : [list $column]}]
         foreach x $xs {
-            via 2 3 $x $y h
+            if {[dict get $row inner] > 0 && [lindex [local_of $net] 0] ne "-"} {
+                lappend ::band_vias [list $x $y]
+            } else {
+                via 2 3 $x $y h
+            }
             meet $net $x $y
         }
     }
@@ -751,7 +888,8 @@ proc mim_unit {x y w l} {
 
 # The MIMs of A's half in one row over the devices, each whole. Each unit feeds its plate
 # up a TopMetal1 tab to a TopVia1 on an island of Metal5, whence Metal4 runs to the
-# column of its net, each feed at its own height.
+# column of its net, each feed at its own height. The first unit is centred on its column,
+# so that its feed keeps off the Metal4 columns of B left of the axis.
 proc mim_row {bottom} {
     global capacitors supply_x
     set units {}
@@ -766,10 +904,10 @@ proc mim_row {bottom} {
         set width [expr {$width + $uw + $gap}]
         set tall [expr {max($tall, $ul)}]
     }
-    set x [expr {-$width / 2}]
+    set x [expr {max(-$width / 2, [column_x [lindex $units 0 0]] - [lindex $units 0 1] / 2)}]
     set y [expr {$bottom + 0.6 + $tall / 2}]
     set plate_top [expr {$y + $tall / 2 + 0.6}]
-    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {-$x + 0.6}] $plate_top
+    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {$x + $width + 0.6}] $plate_top
     set feed [expr {$plate_top + 0.95}]
     foreach unit $units {
         lassign $unit net uw ul
@@ -780,10 +918,11 @@ proc mim_row {bottom} {
         square via5 $cx $feed 0.31
         via 4 5 $cx $feed h
         set column [column_x $net]
-        rect m4 [expr {min($cx, $column) - 0.145}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.145}] [expr {$feed + 0.1}]
+        rect m4 [expr {min($cx, $column) - 0.36}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.36}] [expr {$feed + 0.1}]
         via 3 4 $column $feed v
         meet $net $column $feed
         set x [expr {$x + $uw + $gap}]
+        lappend ::feeds $feed
         set feed [expr {$feed + 0.5}]
     }
 
@@ -799,9 +938,12 @@ proc mim_row {bottom} {
 }
 
 # Columns of A's half. A column of a net that B's half also reaches runs down to the axis,
-# where it meets the turned copy of its partner's column.
+# where it meets the turned copy of its partner's column. Through the band of rows that
+# hold both generators such a column is on Metal4, over a Metal3 plate on vdd, so that it
+# crosses tracks of the other generator shielded. Below the band B's columns stay on
+# Metal4 over a Metal3 strip on vdd, which covers A's rows beneath them.
 proc draw_columns {} {
-    global wiring
+    global wiring shared_top shared_bottom
     dict for {net points} $wiring {
         lassign [local_of $net] gen local
         set byx {}
@@ -815,17 +957,78 @@ proc draw_columns {} {
                 set low 0
             }
             set high [expr {max($high, $low + 0.45)}]
-            rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+            if {$gen eq "-" || $low > 0} {
+                rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+                continue
+            }
+
+            # B's columns here run on Metal4 all the way, A's on Metal3 outside the band
+            if {$gen eq "b"} {
+                rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$high + 0.145}]
+                continue
+            }
+            set start 0
+            if {$shared_bottom > 0} {
+                via 3 4 $x 0 v
+                rect m3 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$shared_bottom + 0.145}]
+                via 3 4 $x $shared_bottom v
+                set start $shared_bottom
+            }
+            rect m4 [expr {$x - 0.1}] $start [expr {$x + 0.1}] [expr {min($high + 0.145, $shared_top + 0.1)}]
+            if {$high > $shared_top} {
+                via 3 4 $x $shared_top v
+                rect m3 [expr {$x - 0.1}] [expr {$shared_top - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+            }
         }
     }
 }
 
 proc draw_half {} {
-    global planned mim_bottom bank_bottom supply_x trims wiring
+    global planned mim_bottom bank_bottom supply_x trims wiring shared_top shared_bottom crossing_reach
+    set ::band_vias {}
+    set ::feeds {}
     foreach row $planned {
         draw_row $row
     }
     mim_row $mim_bottom
+
+    # The columns that cross the axis run on Metal4 over a Metal3 plate on vdd, open only
+    # around their own vias, with a Metal4 strip on vdd between the k columns of A and B.
+    # The plate covers the rows to their ends, because Metal4 columns coupled to the tracks
+    # and strips of the other generator beside a narrower one.
+    if {$shared_top > 0} {
+        set reach [expr {[dict get $supply_x vss] - 0.9}]
+        set strip [expr {$crossing_reach + 0.7}]
+        set plate_low [expr {$shared_bottom > 0 ? $shared_bottom + 0.4 : 0}]
+        rect m3 -$reach $plate_low $reach [expr {$shared_top - 0.4}]
+        if {$shared_bottom > 0} {
+            rect m3 -$strip 0.4 0.45 $plate_low
+            rect m3 -0.45 0 0.45 0.4
+            set low 0
+            foreach feed [lsort -real $::feeds] {
+                rect m4 -0.4 $low 0.4 [expr {$feed - 0.5}]
+                set low [expr {$feed + 0.5}]
+            }
+            rect m4 -0.4 $low 0.4 $plate_low
+            via 3 4 0 [expr {$low + 0.5}] v
+        }
+        rect m4 -0.4 $plate_low 0.4 [expr {$shared_top - 0.4}]
+        via 3 4 0 [expr {$shared_top - 0.9}] v
+        foreach row $planned {
+            if {[dict get $row inner] > 0 && [dict get $row rail] eq "vdd"} {
+                foreach side {-1 1} {
+                    via 2 3 [expr {$side * ($reach - 0.3)}] [dict get $row tracks {sd vdd}] h
+                }
+            }
+        }
+        foreach place $::band_vias {
+            lassign $place x y
+            clear m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        }
+        foreach place $::band_vias {
+            via 2 4 {*}$place h
+        }
+    }
 
     set edge [expr {[dict get $supply_x vdd] + 0.4}]
     set outer {}
@@ -852,14 +1055,25 @@ proc draw_half {} {
     draw_columns
 
     # B's legs of this bank run outside the supply columns into B's half and meet the
-    # turned column of their net there at its end nearest the axis, so that no wire of B
+    # turned column of their net there near its end nearest the axis, so that no wire of B
     # passes the rows of A.
     set out_x [dict create k [expr {-[dict get $supply_x vdd] - 1.0}] r [expr {-[dict get $supply_x vdd] - 2.4}]]
+    # Jogs of k and of r must not meet their columns at one height. Where rows hold units
+    # of both generators, the jogs pass just beyond them, so that they cross no track of the
+    # other generator and meet the columns on Metal3.
+    set met {}
     foreach {name x y} $outer {
         set local [lindex [local_of $name] 1]
         set column [column_x $name]
         set side [dict get $out_x $local]
         set meet_y [expr {-[tcl::mathfunc::min {*}[lmap point [dict get $wiring [net a $local]] {lindex $point 1}]]}]
+        if {$shared_top > 0} {
+            set meet_y [expr {-0.6 - $shared_top}]
+        }
+        while {[llength [lmap used $met {expr {abs($used - $meet_y) < 0.6 ? 1 : [continue]}}]]} {
+            set meet_y [expr {$meet_y - 0.6}]
+        }
+        lappend met $meet_y
         rect [expr {$local eq "r" ? "m4" : "m2"}] [expr {$side - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         via [expr {$local eq "r" ? 3 : 2}] [expr {$local eq "r" ? 4 : 3}] $side $y h
         rect m3 [expr {$side - 0.1}] [expr {$meet_y - 0.145}] [expr {$side + 0.1}] [expr {$y + 0.145}]
@@ -869,45 +1083,92 @@ proc draw_half {} {
     }
 }
 
-# each device of fog in exactly one row of its own type
+# each device of fog whole in rows of its own type
 set placed {}
 foreach spec $rows {
     foreach entry [lrange $spec 1 end] {
-        set name [lindex $entry 0]
+        lassign $entry name kind
         if {[lindex [device $name] 0] ne [lindex $spec 0]} {
             error "$name is in a row of the other type"
         }
-        lappend placed $name
+        set arrangement [dict get $arrangements $kind]
+        dict incr placed $name [expr {4 / [dict get $arrangement parts] * [llength [dict get $arrangement order]]}]
     }
 }
 foreach name [dict keys $devices] {
-    if {[llength [lsearch -all $placed $name]] != 1} {
-        error "$name must be in exactly one row"
+    if {![dict exists $placed $name] || [dict get $placed $name] != 4} {
+        error "$name must be placed whole, once"
+    }
+}
+
+# outer edge of the columns that cross the axis to rows of both generators
+set crossing_reach 0
+foreach spec $rows {
+    set rail [expr {[lindex $spec 0] eq "n" ? "vss" : "vdd"}]
+    foreach unit [row_units [lrange $spec 1 end]] {
+        if {[lindex $unit 1] eq "b"} {
+            foreach gen {a b} {
+                lassign [unit_nets [lreplace $unit 1 1 $gen] $rail] contacts gate
+                foreach net [list {*}$contacts $gate] {
+                    if {[lindex [local_of $net] 0] ne "-" && [column_x $net] ne ""} {
+                        set crossing_reach [expr {max($crossing_reach, abs([column_x $net]) + 0.1)}]
+                    }
+                }
+            }
+        }
     }
 }
 
 # widths, for the supply columns at both sides, which must also clear the columns
 set widest 0
 foreach spec $rows {
-    set width [expr {-0.6}]
-    foreach unit [row_units [lrange $spec 1 end]] {
-        lassign $unit name gen fingers wf l
-        set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
-    }
-    set widest [expr {max($widest, $width)}]
+    set rail [expr {[lindex $spec 0] eq "n" ? "vss" : "vdd"}]
+    set widest [expr {max($widest, [lindex [row_places [row_units [lrange $spec 1 end]] $rail] 1])}]
 }
 set outer [expr {max($widest / 2, $column_start + ([llength $column_nets] - 1) * $column_pitch + 0.3)}]
 set supply_x [dict create vss [snap [expr {$outer + 1.0}]] vdd [snap [expr {$outer + 1.5}]]]
 
 # rows from the axis, whose rail is shared with the turned half
+# The band of rows that hold both generators ends 2 um short of the next row: the jogs
+# of the bank's outer columns pass there, and a row of one generator right beside the
+# band coupled to the other by some 0.05 fF.
 set planned {}
 set bottom -0.3
+set shared_before 0
 foreach spec $rows {
+    set shared [expr {[lsearch -index 1 -not [lrange $spec 1 end] home] >= 0}]
+    if {$shared_before && !$shared} {
+        set bottom [expr {$bottom + 2.0}]
+    }
     set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
     lappend planned $row
     set bottom [dict get $row top]
+    set shared_before $shared
 }
-set mim_bottom [expr {[dict get [lindex $planned 3] top] + 0.5}]
+set mim_index [lsearch [lmap spec $rows {expr {[lsearch -index 0 [lrange $spec 1 end] $mim_over] >= 0}}] 1]
+if {$mim_index < 1} {
+    error "the MIM row must lie over a row other than the first: $mim_over"
+}
+set mim_bottom [expr {[dict get [lindex $planned [expr {$mim_index - 1}]] top] + 0.5}]
+
+# the band of rows that hold units of both generators, which must be one block
+set shared_top 0
+set shared_bottom ""
+set shared_rows {}
+foreach spec $rows row $planned {
+    if {[lsearch -index 1 -not [lrange $spec 1 end] home] >= 0} {
+        set shared_top [dict get $row top]
+        if {$shared_bottom eq ""} {
+            set shared_bottom [expr {max(0, [dict get $row bottom])}]
+        }
+        lappend shared_rows 1
+    } else {
+        lappend shared_rows 0
+    }
+}
+if {[string match *10*1* [join $shared_rows ""]]} {
+    error "the rows that hold both generators must lie next to one another"
+}
 set bank_bottom [expr {$bottom + 1.0}]
 
 set channels {}
