@@ -434,14 +434,14 @@ set rows {
     {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
-    {p {MEP right} {MK right} {MC right}}
-    {p {MEP left} {MK left} {MC left}}
-    {n {MEN left}}
-    {n {MNN left}}
-    {n {MKR left}}
-    {n {MKR right}}
     {n {MNN right}}
+    {p {MEP right} {MK right} {MC right}}
     {n {MEN right}}
+    {n {MKR right}}
+    {n {MKR left}}
+    {n {MEN left}}
+    {p {MEP left} {MK left} {MC left}}
+    {n {MNN left}}
     {p {MKD home}}
 }
 
@@ -1129,15 +1129,17 @@ set outer [expr {max($widest / 2, $column_start + ([llength $column_nets] - 1) *
 set supply_x [dict create vss [snap [expr {$outer + 1.0}]] vdd [snap [expr {$outer + 1.5}]]]
 
 # rows from the axis, whose rail is shared with the turned half
-# The band of rows that hold both generators ends 2 um short of the next row: the jogs
+# The band of rows that hold both generators keeps 2 um from the rows beside it: the jogs
 # of the bank's outer columns pass there, and a row of one generator right beside the
-# band coupled to the other by some 0.05 fF.
+# band coupled to the other by some 0.05 fF. Rows whose gates are on k or r carry gate
+# tracks of both generators at their top, so each is followed by a row of its own
+# arrangement, and the band begins and ends with rows whose gates are on vdd.
 set planned {}
 set bottom -0.3
 set shared_before 0
 foreach spec $rows {
     set shared [expr {[lsearch -index 1 -not [lrange $spec 1 end] home] >= 0}]
-    if {$shared_before && !$shared} {
+    if {$shared_before != $shared && $bottom > 0} {
         set bottom [expr {$bottom + 2.0}]
     }
     set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
