@@ -468,7 +468,7 @@ proc finger_count {name w l} {
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
 # places (-) keep r away from k and s. k, r, nn and rl cross the axis to the rows that
 # hold both generators, so they lie next to one another.
-set column_nets {k - r nn rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
+set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
 set column_start 0.8
 set column_pitch 0.6
 set track_pitch 0.44
