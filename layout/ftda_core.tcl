@@ -373,23 +373,17 @@ proc bank_half {bottom trim_end} {
 
 # Generator devices from fog.spice, as name {type w l count drain gate source}. Instances
 # that differ only in a last letter a to d are the units of one device, so w is a unit's.
-set devices {}
+# Where such instances differ in their nets, as in a series stack, each is a device of its
+# own under its full name, and stacks lists them under the shared name.
 set capacitors {}
+set instances {}
 foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
     lassign $element name nets model params
     switch -glob -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             lassign $nets drain gate source
             set group [expr {[regexp {^(.*[A-Z0-9])[a-d]$} $name -> stem] ? $stem : $name}]
-            set entry [list [string index $model 8] [micron [dict get $params w]] [micron [dict get $params l]] 1 $drain $gate $source]
-            if {[dict exists $devices $group]} {
-                set known [dict get $devices $group]
-                if {[lreplace $known 3 3] ne [lreplace $entry 3 3]} {
-                    error "$name differs from the other units of $group"
-                }
-                lset entry 3 [expr {[lindex $known 3] + 1}]
-            }
-            dict set devices $group $entry
+            dict lappend instances $group [list $name [list [string index $model 8] [micron [dict get $params w]] [micron [dict get $params l]] 1 $drain $gate $source]]
         }
         cap_cmim {
             if {[lindex $nets 1] ne "vss"} {
@@ -401,6 +395,19 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
         default {error "fog: no drawing for $name ($model)"}
     }
 }
+set devices {}
+set stacks {}
+dict for {group members} $instances {
+    set entries [lsort -unique [lmap member $members {lindex $member 1}]]
+    if {[llength $entries] == 1} {
+        dict set devices $group [lreplace [lindex $entries 0] 3 3 [llength $members]]
+    } else {
+        foreach member [lsort -index 0 $members] {
+            dict set devices {*}$member
+            dict lappend stacks $group [lindex $member 0]
+        }
+    }
+}
 
 # Rows of A's half from the axis outwards; B's half is the same turned about the origin.
 # Each entry is a device and its arrangement:
@@ -409,6 +416,8 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
 #   abba   a quarter of each generator's device in each of A B B A
 #   right  a quarter of each generator's device here, A's right of the axis and B's left
 #   left   the same with A's left of the axis and B's right
+# A stack of four instances in right and left is spread whole instead: the first two in
+# the row right, as A's and B's unit, and the last two in the row left.
 # abba, and right with left in another row, leave each generator four units around the
 # origin once the half is turned, so that a linear gradient along either axis cancels
 # between them. A device may be followed by flip, which puts the drain first.
@@ -469,6 +478,26 @@ proc finger_count {name w l} {
 # places (-) keep r away from k and s. k, r, nn and rl cross the axis to the rows that
 # hold both generators, so they lie next to one another.
 set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
+
+# Other nets of the band, such as the inner nodes of a stack, also cross the axis and
+# take places right after rl.
+set extra {}
+foreach spec $rows {
+    foreach entry [lrange $spec 1 end] {
+        lassign $entry name kind
+        if {$kind eq "home"} {
+            continue
+        }
+        foreach member [expr {[dict exists $stacks $name] ? [dict get $stacks $name] : [list $name]}] {
+            foreach net [lrange [dict get $devices $member] 4 6] {
+                if {$net ni [list {*}$column_nets vdd vss {*}$extra]} {
+                    lappend extra $net
+                }
+            }
+        }
+    }
+}
+set column_nets [linsert $column_nets [expr {[lsearch $column_nets rl] + 1}] {*}$extra]
 set column_start 0.8
 set column_pitch 0.6
 set track_pitch 0.44
@@ -534,6 +563,21 @@ proc row_units {entries} {
     set units {}
     foreach entry $entries {
         lassign $entry name kind flip
+        if {[dict exists $::stacks $name]} {
+            set members [dict get $::stacks $name]
+            if {$kind ni {left right} || [llength $members] != 4} {
+                error "$name: a stack is drawn only as four instances right and left"
+            }
+            set first [expr {$kind eq "right" ? 0 : 2}]
+            foreach gen [dict get $::arrangements $kind order] {
+                set member [lindex $members [expr {$first + ($gen eq "b")}]]
+                lassign [device $member] type w l
+                set fingers [finger_count $member $w $l]
+                lappend units [list $member $gen $fingers [expr {$w / $fingers}] $l [expr {$flip ne ""}]]
+            }
+            set sides 1
+            continue
+        }
         lassign [device $name] type w l count
         set parts [dict get $::arrangements $kind parts]
         if {$count % $parts == 0} {
@@ -836,6 +880,12 @@ proc draw_row {row} {
     # rail over a tap the width of the row, tied to the supply columns at both ends
     set ry [dict get $row rail_y]
     rect m1 -$outer [expr {$ry - 0.2}] $outer [expr {$ry + 0.2}]
+
+    # Metal2 over the rail on the axis, which the first rows of A and of B share, keeps
+    # their lowest tracks apart.
+    if {$ry == 0} {
+        rect m2 -$outer -0.2 $outer 0.2
+    }
     rect [expr {$type eq "n" ? "psd" : "nsd"}] -$half [expr {$ry - 0.15}] $half [expr {$ry + 0.15}]
     rect [expr {$type eq "n" ? "psc" : "nsc"}] [expr {0.07 - $half}] [expr {$ry - 0.08}] [expr {$half - 0.07}] [expr {$ry + 0.08}]
     foreach side {-1 1} {
@@ -895,6 +945,9 @@ proc mim_row {bottom} {
     set units {}
     foreach {name w l local} $capacitors {
         lappend units [list [net a $local] $w $l]
+    }
+    if {![llength $units]} {
+        return
     }
     set gap 1.8
     set width [expr {-$gap}]
@@ -957,24 +1010,26 @@ proc draw_columns {} {
                 set low 0
             }
             set high [expr {max($high, $low + 0.45)}]
-            if {$gen eq "-" || $low > 0} {
+            if {$gen eq "-" || $shared_top == 0 || $high < $shared_bottom || ($low > $shared_top && $low > 0)} {
                 rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
                 continue
             }
 
             # B's columns here run on Metal4 all the way, A's on Metal3 outside the band
             if {$gen eq "b"} {
-                rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$high + 0.145}]
+                rect m4 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
                 continue
             }
-            set start 0
-            if {$shared_bottom > 0} {
-                via 3 4 $x 0 v
-                rect m3 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {$shared_bottom + 0.145}]
+            set start $low
+            if {$low < $shared_bottom} {
+                if {$low == 0} {
+                    via 3 4 $x 0 v
+                }
+                rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$shared_bottom + 0.145}]
                 via 3 4 $x $shared_bottom v
                 set start $shared_bottom
             }
-            rect m4 [expr {$x - 0.1}] $start [expr {$x + 0.1}] [expr {min($high + 0.145, $shared_top + 0.1)}]
+            rect m4 [expr {$x - 0.1}] [expr {$start - ($start == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {min($high + 0.145, $shared_top + 0.1)}]
             if {$high > $shared_top} {
                 via 3 4 $x $shared_top v
                 rect m3 [expr {$x - 0.1}] [expr {$shared_top - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
@@ -1086,13 +1141,16 @@ proc draw_half {} {
 # each device of fog whole in rows of its own type
 set placed {}
 foreach spec $rows {
-    foreach entry [lrange $spec 1 end] {
-        lassign $entry name kind
+    foreach unit [row_units [lrange $spec 1 end]] {
+        lassign $unit name gen
+        if {$name in {dummy gap}} {
+            continue
+        }
         if {[lindex [device $name] 0] ne [lindex $spec 0]} {
             error "$name is in a row of the other type"
         }
-        set arrangement [dict get $arrangements $kind]
-        dict incr placed $name [expr {4 / [dict get $arrangement parts] * [llength [dict get $arrangement order]]}]
+        set kind [lindex [lsearch -inline -index 0 [lrange $spec 1 end] [expr {[dict exists $devices $name] ? $name : [string range $name 0 end-1]}]] 1]
+        dict incr placed $name [expr {[dict exists $stacks [string range $name 0 end-1]] ? 4 : 4 / [dict get $arrangements $kind parts]}]
     }
 }
 foreach name [dict keys $devices] {
