@@ -218,7 +218,9 @@ proc bank_half {bottom trim_end} {
     set places {}
     lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges heights
     lassign $centres vdd_x tail_x r_x
-    set tail_half [expr {max(0.25, [lindex $heights 1] / 2 - 0.02)}]
+    # The Metal1 over the tail contact stays under 1 um long, because a wide strip any
+    # longer needs 0.22 um to the r contact beside it (M1.e).
+    set tail_half [expr {max(0.25, min(0.49, [lindex $heights 1] / 2 - 0.02))}]
     lassign $edges mirror switch
     set hop [expr {$r_x + 0.35}]
     set guard [expr {$hop + 0.5}]
@@ -325,7 +327,8 @@ proc bank_half {bottom trim_end} {
 
     # Metal2 strips between the tracks, and Metal1 under each k track where it crosses the
     # mirror gates of the other generator
-    rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
+    set strip [expr {max(0.1, $reach - 0.36)}]
+    rect m2 [expr {$mirror_x - $strip}] [expr {$low - 0.145}] [expr {$mirror_x + $strip}] [expr {$high + 0.145}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
     set cap [expr {[lindex $leg_mirror 0] / 2 + 0.18}]
     foreach {mid legs gen} $pads {
