@@ -3,117 +3,165 @@ ftda_core layout
 
 ftda_core, the two feedback output generators (fog A and fog B) with their trim banks, is drawn by
 one Magic script, ``layout/ftda_core.tcl``, which writes ``build/layout/ftda_core.gds``. The script
-draws the devices of ``xschem/fog.sch`` and ``xschem/trim_leg.sch`` as ``spice/trim_bank.spice``
-and ``spice/ftda_core.spice`` instantiate them. It reads the width and length of every device from
-the netlists that xschem writes (``build/xschem/fog.spice``, ``build/xschem/trim_leg.spice``), so
-a resize needs no edit of the script, and the GDS is remade when either netlist changes. Instances
-whose names differ only in a last letter a to d (MD1Na to MD1Nd) are the units of one device. The
-script stops with an error when a device of fog has no row, or one of the wrong type. The
-cparasitic elements are estimates of wire load and are not drawn.
+draws the devices of ``xschem/fog.sch`` and ``xschem/trim_leg.sch`` as ``spice/trim_bank.spice`` and
+``spice/ftda_core.spice`` instantiate them. It reads the width and length of every device from the
+netlists that xschem writes (``build/xschem/fog.spice``, ``build/xschem/trim_leg.spice``), so a
+resize needs no edit of the script, and the GDS is remade when either netlist changes. Instances
+whose names differ only in a last letter a to d (MD1Na to MD1Nd) are the units of one device. A
+device with fewer instances than the units it is drawn in is cut into parallel units of equal width
+on the 10 nm grid, which LVS merges back within its 1 %. The cparasitic elements are estimates of
+wire load and are not drawn.
+
+Every device of fog has one entry in the table ``rows`` of the script, which gives its row and its
+arrangement. The script stops with an error when a device has no entry, is not placed whole, or sits
+in a row of the other type.
 
 .. image:: layout.png
 
 Floorplan
 ---------
 
-The core is point-symmetric about its centre. The script draws A's half above the horizontal axis
-and draws the same half again turned by 180 degrees, which becomes B's half. Every wire of
-generator A therefore has a congruent twin in generator B. Each net of a generator rises on its own
-vertical Metal3 column, A's to the right of x = 0 and B's to the left. Every device of fog lies
-whole in the half of its own generator, so the rows of A's half carry no wire of B. The k and r
-columns lie nearest the axis, each with a free place beside it, so that r keeps away from k and
-from s.
-
-From the axis outwards each half holds nine rows and then the trim bank:
+The core is drawn as one half, generator A's, above the horizontal axis, and the same half again
+turned by 180 degrees about the origin, which becomes B's half. Each net of a generator rises on its
+own vertical column, A's to the right of x = 0 and B's to the left. From the axis outwards each half
+holds the home rows, a band of rows that hold both generators, the row of MKD and the trim bank.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Devices
-   * - 1 (PMOS, on the vdd rail shared with B's half)
-     - MGQ, MGP, MD1P, MD2P
-   * - 2
-     - MGN, MD2N, MGR, MD1N
-   * - 3
-     - MX1, MX3, MX5, MX7 to MX10, MO1, MO3
-   * - 4 (PMOS)
-     - MX2, MX4, MX6, MX11 to MX14, MO2, MO4
-   * - 5 (PMOS)
-     - MHR, MHI, MPR, MPI, MB, MPW, MEP
-   * - 6
-     - MHN, MHS, MNR, MNI, MEN
-   * - 7
-     - MWF, MWS, MW, MNS
-   * - 8
-     - MNN, MKR
-   * - 9 (PMOS)
-     - MK, MKD, MC
-
-The rows that carry r, s and k are placed next to the bank. C1 lies in one MIM row over rows 5
-and 6. Each row has its rail and tap at the bottom. Source and drain strips of Metal1 run down to
-horizontal Metal2 tracks, gates rise to tracks above, and the tracks reach the columns. The supply
-columns lie outside all others at both sides.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
+   * - Rows from the axis
      - Devices
      - Arrangement
-   * - devices of fog
-     - all, including the units a to d of MD1N, MD2P, MGN, MGR, MGQ, MEN, MEP and MWF
-     - whole in the half of their own generator, point-symmetric with their partner; the units of
-       one device lie side by side as its fingers
-   * - trim legs
-     - 24 of each generator
-     - 24 legs stacked A B B A between two dummies in each half. Leg k of A and leg k of B share
-       one switch gate pad, so trim_n k drives both. The upper half holds the even lines and the
-       lower half the odd ones.
-   * - C1
-     - 8 by 8 um MIM on r of each generator
-     - one unit in the half of its own generator
-   * - dummies
-     - two at the ends of each bank
-     - gate, source and drain on vdd; LVS drops them
+   * - 1 (PMOS, on the vdd rail shared with B's half)
+     - MGQ, MGP, MD1P, MD2P
+     - home
+   * - 2
+     - MGN, MD2N, MGR, MD1N
+     - home
+   * - 3
+     - MWF, MWS, MW, MNS
+     - home
+   * - 4
+     - MHN, MHS, MNR, MNI
+     - home
+   * - 5 (PMOS)
+     - MHR, MHI, MPR, MPI, MB, MPW
+     - home
+   * - 6, 7 (NMOS, PMOS)
+     - MX1 to MX14, MO1 to MO4
+     - home
+   * - band, 8 rows
+     - MNN, MKR, MEN (NMOS), MEP, MK, MC (PMOS)
+     - right and left, one row of each for every device
+   * - after the band
+     - MKD
+     - home
+   * - trim bank
+     - 24 legs of each generator
+     - A B B A
+
+A home device is drawn whole in its own generator's half, so A's device and B's are point-symmetric
+about the origin. The home rows are ordered roughly by how far a shift of their devices moves the
+offset, the delay buffer nearest the axis, because the offset that a linear gradient leaves in a
+point-symmetric pair grows with the distance of the pair from the axis. C1 lies in one MIM row over
+rows 4 and 5, centred on the r column. Each row has its rail and tap at the bottom. Source and drain
+strips of Metal1 run down to horizontal Metal2 tracks, gates rise to tracks above, and the tracks
+reach the columns. The supply columns lie outside all others at both sides.
+
+Common centroid
+---------------
+
+The devices that carry only static or slow currents and set I_s or the end point lie in the band:
+the keepers' reference MKR and diode MK, the C-PMOS MC, the narrow branch's MNN and the end-point
+inverter MEN and MEP. Each is drawn as four equal units for each generator. A row marked right holds
+a quarter of A's device right of the axis and a quarter of B's left of it, a row marked left the
+reverse, and the two rows place their units at mirrored x. With the turned half, each generator then
+has a unit at (x, y), (-x, y'), (x, -y) and (-x, -y'), so the centroids of A and of B both lie at
+the origin and a linear gradient along either axis cancels between them. Instances of one name that
+differ in their nets, such as a series stack, are devices of their own. A stack of four is spread
+whole over the four places, the first two instances in the row right and the last two in the row
+left, and its inner nets cross the axis on columns of their own beside rl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band row, from the axis
+     - Devices
+   * - 1 (NMOS)
+     - MNN right
+   * - 2 (PMOS)
+     - MEP, MK, MC right
+   * - 3, 4 (NMOS)
+     - MEN right, MKR right
+   * - 5, 6 (NMOS)
+     - MKR left, MEN left
+   * - 7 (PMOS)
+     - MEP, MK, MC left
+   * - 8 (NMOS)
+     - MNN left
+
+Each side of a band row holds the units of one generator, with a dummy at each end, and the sides
+are separated by a gap through which the columns of k, r, nn and rl cross the axis. The tracks of
+both generators share the row's channels, A's nearest the devices, then a shield track on the rail,
+then B's. In the band these columns run on Metal4 over a Metal3 plate on vdd, which is open only
+around each column's own vias, so that a track of one generator crosses the columns of the other
+shielded. Below the band B's columns stay on Metal4 over a Metal3 strip on vdd. A Metal4 strip on
+vdd runs between the k columns of A and of B along the whole crossing.
+
+The order of the band rows follows from the gate tracks. A row whose gates are on k or r carries
+gate tracks of both generators at its top, so it is followed by a row of its own arrangement, and
+the band begins and ends with the rows of MNN, whose gates are on vdd. The band keeps 2 um from the
+rows beside it, where the jogs of the bank's outer columns pass.
+
+The trim legs of both generators are stacked A B B A in each bank, between two dummies. Leg k of A
+and leg k of B share one switch gate pad, so trim_n k drives both. The upper half holds the even
+lines and the lower half the odd ones.
 
 Separation of the generators
 ----------------------------
 
 R is a high-impedance node that falls slowly while an interval is measured and then drops by about
 0.7 V within some 50 ps, so any capacitance from one generator's r to the other generator disturbs
-the other's timing. The drawing keeps every capacitance between a net of A and a net of B below
-0.1 fF in the extraction:
+the other's timing. Every capacitance between a net of A and a net of B must stay below 0.1 fF in
+the extraction:
 
-* No row holds units of both generators. A and B meet only at the vdd rail on the axis, which lies
-  between row 1 of A and row 1 of B, and in the two banks.
+* No home row holds units of both generators, and the first rows of A and of B, which share the rail
+  on the axis, are kept apart by a Metal2 strip on vdd over it. In the band no track of one
+  generator passes a device of the other, and the columns of the other generator are shielded as
+  described above.
 * Each bank holds the legs of both generators, because leg k of A and of B share the switch gate on
-  trim_n k. A's r and k tracks leave a bank towards the rows of its own half. The other
-  generator's r and k tracks leave it at the far end and run on Metal3 columns outside the supply
-  columns into their own half, where a Metal4 jog meets their column at its end nearest the axis.
-  No wire of B therefore runs past the rows of A, nor the other way round.
+  trim_n k. A's r and k tracks leave a bank towards the rows of its own half. The other generator's
+  r and k tracks leave it at the far end and run on Metal3 columns outside the supply columns into
+  their own half, where a Metal4 jog meets their column just beyond the band.
 * In the bank the r contacts of the other generator hop up to Metal4 beside the contact and reach
-  their r track, which runs on Metal4 over the own generator's Metal2 r track. A Metal3 plane on
-  vdd covers the bank and both r tracks, open only around the hops, and a Metal2 strip on vdd runs
+  their r track, which runs on Metal4 over the own generator's Metal2 r track. A Metal3 plane on vdd
+  covers the bank and both r tracks, open only around the hops, and a Metal2 strip on vdd runs
   between the hops and the own r track.
-* A Metal2 strip on vdd runs between the two k tracks. Where a k track crosses the mirror gates of
-  the other generator, a Metal1 plate on vdd lies between them.
-* Across each switch pad the mirror gates of A and of B face each other end to end. A poly strip on
-  vdd lies between them, on a poly spine tied to the vdd rail at both dummies. The switch pitch is
-  widened to 1.55 um for it.
+* A Metal2 strip on vdd runs between the two k tracks of a bank. Where a k track crosses the mirror
+  gates of the other generator, a Metal1 plate on vdd lies between them. Across each switch pad the
+  mirror gates of A and of B face each other end to end, with a poly strip on vdd between them.
 
 Departures
 ~~~~~~~~~~
 
-No device is cut into A B B A units across the two halves. Point symmetry gives each device equal
-wiring in both generators, but the centroids of A's and B's devices now lie on opposite sides of
-the axis, so a linear gradient across the core is not cancelled between the generators. Earlier
-drawings placed MD1N, MD2P, MGN, MGR, MGQ, MEN, MEP, MWF and C1 as A B B A groups; their tracks
-of A and of B shared channels and crossed each other's columns, which coupled up to 4 fF between
-the internal nets of the generators and 5.9 fF between r_a and r_b. Rows have no dummies, since
-none holds units of both generators. MKD is drawn as one gate of 12 by 12 um. The k node carries
-70 fF of wiring against the 10 fF estimated in the schematic, of which 54 fF is to vdd, part of it
-to the shields of the bank.
+MNS stays home in row 3, because its drain is r and its gate in2, and MKD stays home on a row of its
+own, because it only decouples k. MC and the end-point inverter are in the band although their nets
+switch: the shielding keeps their coupling to the other generator below the bound, and the nets grow
+longer instead. r now carries 134 fF of wiring and rl 58 fF, against 57 and 14 fF when every device
+was home, because both cross the axis into the band of the other half. Of the wiring on r, 33 fF is
+to k of its own generator and 10 fF to nn. The schematic estimates 60 fF on r.
+
+Earlier cuts of the band that failed the 0.1 fF bound were:
+
+* units of both generators side by side in one row, as A B B A. A's tracks then passed under B's
+  gates and beside B's contacts, and the columns ran over the other generator's devices. k_a and k_b
+  coupled by 1.1 fF.
+* one generator to each side, with both columns on Metal3. Each crossing of a Metal2 track under a
+  Metal3 column of the other generator added about 0.035 fF, and k_a and k_b coupled by 0.32 fF.
+* the MKD row right beside the band, whose 12 by 12 um gate on k coupled to the end of the other
+  generator's r column by some 0.045 fF in each half.
+* two PMOS band rows of opposite arrangement next to each other, whose k gate tracks coupled by
+  about 0.015 fF in each half.
 
 Checks
 ------
@@ -121,21 +169,33 @@ Checks
 .. code-block:: none
 
    make build                                         # netlists, layout, LVS netlist
-   signoff run signoff/ftda_core.toml                 # DRC, LVS, extraction, core bench, fault
+   signoff run signoff/ftda_core.toml                 # DRC, LVS, extraction, core bench, faults
    signoff extract signoff/ftda_core.toml ftda_core   # build/extracted/ftda_core.spice
+   make offset-gradient                               # outside CI, build/offset_gradient/table.txt
    make layout-png                                    # doc/layout.png
 
-LVS compares the layout with ``build/lvs/ftda_core.spice``, the netlists of fog, trim_leg,
-trim_bank and ftda_core without their estimated wire loads. The core bench, ``benches/core.sp``,
-drives the four inputs of the extracted core through kit inverters at mid-code with pairs at -10,
-0 and +10 ps, and fits t(y_a) - t(y_b) against Tin. The planted fault
-``tests/faults/leg_on_partner_track.patch`` wires the outermost leg of each bank half to the r
-track of the other generator, which LVS catches.
+LVS compares the layout with ``build/lvs/ftda_core.spice``, the netlists of fog, trim_leg, trim_bank
+and ftda_core without their estimated wire loads. The core bench, ``benches/core.sp``, drives each
+input of the extracted core through its own input buffer (``xschem/inbuf.sch``, from its schematic)
+and the 2 kOhm pad resistance, at mid-code, with pairs at -10, 0 and +10 ps, and fits t(y_a) -
+t(y_b) against Tin. Its offset row is locked, and its gain row, core_gain, binds within the bounds
+of gain_untrimmed.
+
+``make offset-gradient`` applies a threshold shift of 1 mV per 100 um along x, and then along y, to
+every MOS of the extracted core (delvto of the shift at the device's drawn position, the origin at
+the centre of the core) and runs the offset deck at tt and mid-code. The positions come from the
+device records of Magic's flat extraction that signoff makes for the run, matched to the simulated
+netlist by the nets and sizes of each device.
+
+Two planted faults prove the checks. ``tests/faults/leg_on_partner_track.patch`` wires the outermost
+leg of each bank half to the r track of the other generator, which LVS catches.
+``tests/faults/r_b_track_widened.patch`` widens the outer column of r_b by 3 um over 120 um, some
+4.6 fF more on r_b only. The drawing stays clean in DRC and LVS, and only the offset row catches it.
 
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` (SIGNOFF PASS):
+From ``signoff run signoff/ftda_core.toml`` on commit 52e75aa (SIGNOFF PASS), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -153,30 +213,46 @@ From ``signoff run signoff/ftda_core.toml`` (SIGNOFF PASS):
      -
      -
    * - bounding box
-     - 37.1 by 198.0 um (7345 um2)
+     - 49.3 by 286.0 um (14107 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 672 fF
+     - 1398 fF
      -
      -
    * - core offset (limit ±0.6 ps)
      - 0.000 ps
      - 0.000 ps
      - 0.000 ps
-   * - core gain, stretch (24 to 40 s/s)
-     - 10.6 s/s
-     - 7.9 s/s
-     - 15.0 s/s
-   * - core gain of the schematic (``signoff sim ... --schematic``)
-     - 11.9 s/s
-     - 8.7 s/s
-     - 17.0 s/s
+   * - core gain (24 to 40 s/s)
+     - 30.8 s/s
+     - 24.8 s/s
+     - 38.5 s/s
+   * - core offset with the fault r_b_track_widened
+     - 1.72 ps
+     - 2.25 ps
+     - 1.34 ps
 
-The stretch row on the gain is missed by the schematic as well, so the shortfall is not caused by
-the drawing. Drawings in which the generators coupled showed a higher extracted gain than the
-schematic (18.0 s/s at tt), because each generator's timing then followed the other's edges. That
-coupling acts differently in the calibration, where B starts 1280 ps after A, so the two disagreed.
+The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
+driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r.
+
+From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gradient along
+     - Device extent
+     - Offset
+   * - x
+     - -20.2 to 19.3 um
+     - -0.007 ps
+   * - y
+     - -141.6 to 141.2 um
+     - -0.061 ps
+
+The point-symmetric drawing before the band measured 0.089 ps along x and -0.574 ps along y.
+
 The extracted wiring of each net is the same for both generators:
 
 .. list-table::
@@ -185,22 +261,23 @@ The extracted wiring of each net is the same for both generators:
    * - Net
      - Wiring (fF)
    * - r
-     - 57.3
+     - 133.9
    * - k
-     - 70.4
+     - 181.4
    * - rh, rl
-     - 29.5, 13.6
+     - 32.1, 58.4
+   * - nn
+     - 47.4
    * - shi, dn, d1
-     - 18.6, 13.8, 9.5
+     - 19.2, 18.5, 13.5
    * - in1, in2
-     - 13.0, 15.7
+     - 10.3, 12.3
    * - s
-     - 14.5
+     - 16.0
    * - y
-     - 6.5
+     - 7.4
 
-Of the wiring on r, 6.2 fF couples to k of its own generator. The largest capacitances between the
-two generators are:
+The largest capacitances between the two generators are:
 
 .. list-table::
    :header-rows: 1
@@ -208,12 +285,14 @@ two generators are:
    * - Nets
      - Capacitance (fF)
    * - k_a, k_b
-     - 0.090
-   * - dn of A and shi of B, and the turned pair
-     - 0.058
-   * - r_a, r_b
-     - 0.052
+     - 0.093
    * - k_a and r_b, and the turned pair
-     - 0.037
-   * - all of r_a to nets of B
-     - 0.089
+     - 0.062
+   * - r_a, r_b
+     - 0.057
+   * - d1 of A and rh of B, and the turned pair
+     - 0.017
+
+Of k_a to k_b, 0.09 fF lies in the two banks. A Metal2 strip on vdd over the rail on the axis keeps
+the lowest tracks of the first rows of A and of B apart, which cut dn of A to shi of B from 0.057 to
+below 0.01 fF.
