@@ -424,13 +424,15 @@ dict for {group members} $instances {
 # abba, and right with left in another row, leave each generator four units around the
 # origin once the half is turned, so that a linear gradient along either axis cancels
 # between them. A device may be followed by flip, which puts the drain first.
-# The devices that carry only static or slow currents and set I_s or the end point
-# (keeper diode and reference, C-PMOS, narrow branch, end-point inverter) lie in quarters,
-# right and left, in a band of rows beyond the others. Each side of such a row holds one
-# generator, so no track of one passes a device of the other. The other devices are home,
-# those whose mismatch moves the timing most nearest the axis, because the offset that a
-# gradient leaves in a point-symmetric pair grows with their distance from it. MKD only
-# decouples k, so it stays home on a row of its own.
+# The devices whose nets are all static and that set I_s (keeper diode and reference, the
+# narrow branch's long device) lie in quarters, right and left, in a band of rows beyond
+# the others. Each side of such a row holds one generator, so no track of one passes a
+# device of the other. The other devices are home, those whose mismatch moves the timing
+# most nearest the axis, because the offset that a gradient leaves in a point-symmetric
+# pair grows with their distance from it. The C-PMOS and the end-point inverter are on r,
+# so they stay home in the first rows: drawn in the band they doubled the wiring on r and
+# on rl and cut the gradient's offset no further. MKD only decouples k, so it stays home on
+# a row of its own.
 set arrangements {
     home {parts 1 order a}
     ab {parts 2 order {a b}}
@@ -439,20 +441,18 @@ set arrangements {
     left {parts 4 order {a b}}
 }
 set rows {
-    {p {MGQ home} {MGP home} {MD1P home} {MD2P home}}
-    {n {MGN home} {MD2N home} {MGR home} {MD1N home}}
+    {p {MEP home} {MGQ home} {MGP home} {MD1P home} {MD2P home}}
+    {n {MEN home} {MGN home} {MD2N home} {MGR home} {MD1N home}}
     {n {MWF home} {MWS home} {MW home} {MNS home}}
     {n {MHN home} {MHS home} {MNR home} {MNI home}}
-    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
+    {p {MC home} {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
     {n {MNN right}}
-    {p {MEP right} {MK right} {MC right}}
-    {n {MEN right}}
+    {p {MK right}}
     {n {MKR right}}
     {n {MKR left}}
-    {n {MEN left}}
-    {p {MEP left} {MK left} {MC left}}
+    {p {MK left}}
     {n {MNN left}}
     {p {MKD home}}
 }
