@@ -33,10 +33,10 @@ holds the home rows, a band of rows that hold both generators, the row of MKD an
      - Devices
      - Arrangement
    * - 1 (PMOS, on the vdd rail shared with B's half)
-     - MGQ, MGP, MD1P, MD2P
+     - MEP, MGQ, MGP, MD1P, MD2P
      - home
    * - 2
-     - MGN, MD2N, MGR, MD1N
+     - MEN, MGN, MD2N, MGR, MD1N
      - home
    * - 3
      - MWF, MWS, MW, MNS
@@ -45,13 +45,13 @@ holds the home rows, a band of rows that hold both generators, the row of MKD an
      - MHN, MHS, MNR, MNI
      - home
    * - 5 (PMOS)
-     - MHR, MHI, MPR, MPI, MB, MPW
+     - MC, MHR, MHI, MPR, MPI, MB, MPW
      - home
    * - 6, 7 (NMOS, PMOS)
      - MX1 to MX14, MO1 to MO4
      - home
-   * - band, 8 rows
-     - MNN, MKR, MEN (NMOS), MEP, MK, MC (PMOS)
+   * - band, 6 rows
+     - MNN, MKR (NMOS), MK (PMOS)
      - right and left, one row of each for every device
    * - after the band
      - MKD
@@ -62,25 +62,25 @@ holds the home rows, a band of rows that hold both generators, the row of MKD an
 
 A home device is drawn whole in its own generator's half, so A's device and B's are point-symmetric
 about the origin. The home rows are ordered roughly by how far a shift of their devices moves the
-offset, the delay buffer nearest the axis, because the offset that a linear gradient leaves in a
-point-symmetric pair grows with the distance of the pair from the axis. C1 lies in one MIM row over
-rows 4 and 5, centred on the r column. Each row has its rail and tap at the bottom. Source and drain
-strips of Metal1 run down to horizontal Metal2 tracks, gates rise to tracks above, and the tracks
-reach the columns. The supply columns lie outside all others at both sides.
+offset, the end-point inverter and the delay buffer nearest the axis, because the offset that a
+linear gradient leaves in a point-symmetric pair grows with the distance of the pair from the axis.
+C1 lies in one MIM row over rows 4 and 5, centred on the r column. Each row has its rail and tap at
+the bottom. Source and drain strips of Metal1 run down to horizontal Metal2 tracks, gates rise to
+tracks above, and the tracks reach the columns. The supply columns lie outside all others at both
+sides.
 
 Common centroid
 ---------------
 
-The devices that carry only static or slow currents and set I_s or the end point lie in the band:
-the keepers' reference MKR and diode MK, the C-PMOS MC, the narrow branch's MNN and the end-point
-inverter MEN and MEP. Each is drawn as four equal units for each generator. A row marked right holds
-a quarter of A's device right of the axis and a quarter of B's left of it, a row marked left the
-reverse, and the two rows place their units at mirrored x. With the turned half, each generator then
-has a unit at (x, y), (-x, y'), (x, -y) and (-x, -y'), so the centroids of A and of B both lie at
-the origin and a linear gradient along either axis cancels between them. Instances of one name that
-differ in their nets, such as a series stack, are devices of their own. A stack of four is spread
-whole over the four places, the first two instances in the row right and the last two in the row
-left, and its inner nets cross the axis on columns of their own beside rl.
+The devices whose nets are all static and that set I_s lie in the band: the keepers' reference MKR
+and diode MK and the narrow branch's MNN. Each is drawn as four equal units for each generator. A
+row marked right holds a quarter of A's device right of the axis and a quarter of B's left of it, a
+row marked left the reverse, and the two rows place their units at mirrored x. With the turned half,
+each generator then has a unit at (x, y), (-x, y'), (x, -y) and (-x, -y'), so the centroids of A and
+of B both lie at the origin and a linear gradient along either axis cancels between them. Instances
+of one name that differ in their nets, such as a series stack, are devices of their own. A stack of
+four is spread whole over the four places, the first two instances in the row right and the last two
+in the row left, and its inner nets cross the axis on columns of their own beside rl.
 
 .. list-table::
    :header-rows: 1
@@ -90,28 +90,26 @@ left, and its inner nets cross the axis on columns of their own beside rl.
    * - 1 (NMOS)
      - MNN right
    * - 2 (PMOS)
-     - MEP, MK, MC right
+     - MK right
    * - 3, 4 (NMOS)
-     - MEN right, MKR right
-   * - 5, 6 (NMOS)
-     - MKR left, MEN left
-   * - 7 (PMOS)
-     - MEP, MK, MC left
-   * - 8 (NMOS)
+     - MKR right, MKR left
+   * - 5 (PMOS)
+     - MK left
+   * - 6 (NMOS)
      - MNN left
 
 Each side of a band row holds the units of one generator, with a dummy at each end, and the sides
-are separated by a gap through which the columns of k, r, nn and rl cross the axis. The tracks of
-both generators share the row's channels, A's nearest the devices, then a shield track on the rail,
-then B's. In the band these columns run on Metal4 over a Metal3 plate on vdd, which is open only
-around each column's own vias, so that a track of one generator crosses the columns of the other
-shielded. Below the band B's columns stay on Metal4 over a Metal3 strip on vdd. A Metal4 strip on
-vdd runs between the k columns of A and of B along the whole crossing.
+are separated by a gap through which the columns of k and nn cross the axis. The tracks of both
+generators share the row's channels, A's nearest the devices, then a shield track on the rail, then
+B's. In the band these columns run on Metal4 over a Metal3 plate on vdd, which is open only around
+each column's own vias, so that a track of one generator crosses the columns of the other shielded.
+Below the band B's columns stay on Metal4 over a Metal3 strip on vdd. A Metal4 strip on vdd runs
+between the k columns of A and of B along the whole crossing.
 
-The order of the band rows follows from the gate tracks. A row whose gates are on k or r carries
-gate tracks of both generators at its top, so it is followed by a row of its own arrangement, and
-the band begins and ends with the rows of MNN, whose gates are on vdd. The band keeps 2 um from the
-rows beside it, where the jogs of the bank's outer columns pass.
+The order of the band rows follows from the gate tracks. A row whose gates are on k carries gate
+tracks of both generators at its top, so it is followed by a row of its own arrangement, and the
+band begins and ends with the rows of MNN, whose gates are on vdd. The band keeps 2 um from the rows
+beside it, where the jogs of the bank's outer columns pass.
 
 The trim legs of both generators are stacked A B B A in each bank, between two dummies. Leg k of A
 and leg k of B share one switch gate pad, so trim_n k drives both. The upper half holds the even
@@ -144,12 +142,13 @@ the extraction:
 Departures
 ~~~~~~~~~~
 
-MNS stays home in row 3, because its drain is r and its gate in2, and MKD stays home on a row of its
-own, because it only decouples k. MC and the end-point inverter are in the band although their nets
-switch: the shielding keeps their coupling to the other generator below the bound, and the nets grow
-longer instead. r now carries 134 fF of wiring and rl 58 fF, against 57 and 14 fF when every device
-was home, because both cross the axis into the band of the other half. Of the wiring on r, 33 fF is
-to k of its own generator and 10 fF to nn. The schematic estimates 60 fF on r.
+The C-PMOS MC and the end-point inverter MEN and MEP are home in the first rows, although they set
+I_s and the end point, because their drain or gates are on r. A cut that drew them in the band as
+well met every bound too, but r then crossed the axis into the band of the other half and carried
+134 fF of wiring and rl 58 fF, against 70 and 16 fF now, in a core of 14107 um2. Its offsets under
+the gradient were -0.007 ps along x and -0.061 ps along y, no better than the figures below. MNS
+stays home in row 3, because its drain is r and its gate in2, and MKD stays home on a row of its
+own, because it only decouples k.
 
 Earlier cuts of the band that failed the 0.1 fF bound were:
 
@@ -195,7 +194,7 @@ leg of each bank half to the r track of the other generator, which LVS catches.
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` on commit 52e75aa (SIGNOFF PASS), extracted:
+From ``signoff run signoff/ftda_core.toml`` on commit 492ec7f (SIGNOFF PASS), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +212,11 @@ From ``signoff run signoff/ftda_core.toml`` on commit 52e75aa (SIGNOFF PASS), ex
      -
      -
    * - bounding box
-     - 49.3 by 286.0 um (14107 um2)
+     - 46.9 by 253.4 um (11892 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 1398 fF
+     - 1088 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -225,13 +224,13 @@ From ``signoff run signoff/ftda_core.toml`` on commit 52e75aa (SIGNOFF PASS), ex
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 30.8 s/s
-     - 24.8 s/s
-     - 38.5 s/s
+     - 30.4 s/s
+     - 24.3 s/s
+     - 38.3 s/s
    * - core offset with the fault r_b_track_widened
-     - 1.72 ps
-     - 2.25 ps
-     - 1.34 ps
+     - 1.68 ps
+     - 2.22 ps
+     - 1.29 ps
 
 The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
 driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r.
@@ -245,13 +244,13 @@ From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um
      - Device extent
      - Offset
    * - x
-     - -20.2 to 19.3 um
-     - -0.007 ps
+     - -19.0 to 18.1 um
+     - 0.014 ps
    * - y
-     - -141.6 to 141.2 um
-     - -0.061 ps
+     - -125.3 to 124.9 um
+     - -0.001 ps
 
-The point-symmetric drawing before the band measured 0.089 ps along x and -0.574 ps along y.
+The point-symmetric drawing with every device home measured 0.089 ps along x and -0.574 ps along y.
 
 The extracted wiring of each net is the same for both generators:
 
@@ -261,23 +260,24 @@ The extracted wiring of each net is the same for both generators:
    * - Net
      - Wiring (fF)
    * - r
-     - 133.9
+     - 69.7
    * - k
-     - 181.4
+     - 155.4
    * - rh, rl
-     - 32.1, 58.4
+     - 31.1, 15.7
    * - nn
-     - 47.4
+     - 37.0
    * - shi, dn, d1
-     - 19.2, 18.5, 13.5
+     - 16.2, 11.8, 8.0
    * - in1, in2
-     - 10.3, 12.3
+     - 9.1, 11.6
    * - s
-     - 16.0
+     - 14.0
    * - y
      - 7.4
 
-The largest capacitances between the two generators are:
+Of the wiring on r, 12 fF couples to k of its own generator. The largest capacitances between the
+two generators are:
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +288,10 @@ The largest capacitances between the two generators are:
      - 0.093
    * - k_a and r_b, and the turned pair
      - 0.062
+   * - r_a and nn of B, and the turned pair
+     - 0.058
    * - r_a, r_b
-     - 0.057
-   * - d1 of A and rh of B, and the turned pair
-     - 0.017
+     - 0.052
 
 Of k_a to k_b, 0.09 fF lies in the two banks. A Metal2 strip on vdd over the rail on the axis keeps
 the lowest tracks of the first rows of A and of B apart, which cut dn of A to shi of B from 0.057 to
