@@ -274,7 +274,8 @@ proc bank_half {bottom trim_end} {
         rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
         poly_contact $switch_x $mid
         rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
-        rect poly -0.345 [expr {$mid - 0.065}] [expr {[lindex $switch 0] - 0.3}] [expr {$mid + 0.065}]
+        rect poly -0.345 [expr {$mid - 0.115}] [expr {[lindex $switch 0] - 0.3}] [expr {$mid + 0.115}]
+        rect m1 [expr {$vdd_x + 0.11}] [expr {$mid - 0.3}] [expr {[lindex $mirror 1] - 0.15}] [expr {$mid + 0.3}]
         lappend places [list trim_n$i [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
     }
 
@@ -325,18 +326,46 @@ proc bank_half {bottom trim_end} {
         square pc -0.28 $end 0.08
     }
 
-    # Metal2 strips between the tracks, and Metal1 under each k track where it crosses the
-    # mirror gates of the other generator
+    # Metal2 strips between the tracks, and Metal1 on vdd over the mirror gates but for
+    # their own pads. The mirror gates of A and of B coupled k_a to k_b by 0.05 fF in each
+    # bank under Metal1 that covered only the other generator's track. The end pads, next
+    # to the dummies' own pads, keep that narrower cover.
     set strip [expr {max(0.1, $reach - 0.36)}]
     rect m2 [expr {$mirror_x - $strip}] [expr {$low - 0.145}] [expr {$mirror_x + $strip}] [expr {$high + 0.145}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
     set cap [expr {[lindex $leg_mirror 0] / 2 + 0.18}]
     foreach {mid legs gen} $pads {
-        set other [expr {$gen eq "a" ? "b" : "a"}]
         set ends [list [expr {[tcl::mathfunc::min {*}$legs] - $cap}] [expr {[tcl::mathfunc::max {*}$legs] + $cap}] [expr {$mid - 0.15}] [expr {$mid + 0.15}]]
-        set x [list $gate_track($other) $mirror_x]
-        rect m1 [expr {[tcl::mathfunc::min {*}$x] - ($gen eq "a" ? 0.2 : 0.3)}] [expr {[tcl::mathfunc::min {*}$ends] - 0.05}] \
-            [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
+        set low_y [expr {[tcl::mathfunc::min {*}$ends] - 0.05}]
+        set high_y [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
+        if {[llength $legs] == 1} {
+            set other [expr {$gen eq "a" ? "b" : "a"}]
+            set x [list $gate_track($other) $mirror_x]
+            rect m1 [expr {[tcl::mathfunc::min {*}$x] - ($gen eq "a" ? 0.2 : 0.3)}] $low_y \
+                [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] $high_y
+        } else {
+            set left [expr {$vdd_x + 0.11}]
+            set right [expr {[lindex $mirror 1] - 0.15}]
+            set hole_left [expr {$gate_track($gen) - 0.38}]
+            set hole_right [expr {$gate_track($gen) + 0.38}]
+            if {$hole_left - $left < 0.3} {
+                set hole_left $left
+            }
+            if {$right - $hole_right < 0.3} {
+                set hole_right $right
+            }
+            if {$hole_left > $left} {
+                rect m1 $left $low_y $hole_left $high_y
+            }
+            if {$right > $hole_right} {
+                rect m1 $hole_right $low_y $right $high_y
+            }
+            foreach {from to} [list $low_y [expr {$mid - 0.31}] [expr {$mid + 0.31}] $high_y] {
+                if {$to - $from >= 0.3} {
+                    rect m1 $hole_left $from $hole_right $to
+                }
+            }
+        }
         via 1 2 $mirror_x $mid
     }
 
