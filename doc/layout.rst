@@ -135,9 +135,11 @@ the extraction:
   their r track, which runs on Metal4 over the own generator's Metal2 r track. A Metal3 plane on vdd
   covers the bank and both r tracks, open only around the hops, and a Metal2 strip on vdd runs
   between the hops and the own r track.
-* A Metal2 strip on vdd runs between the two k tracks of a bank. Where a k track crosses the mirror
-  gates of the other generator, a Metal1 plate on vdd lies between them. Across each switch pad the
-  mirror gates of A and of B face each other end to end, with a poly strip on vdd between them.
+* A Metal2 strip on vdd runs between the two k tracks of a bank. Metal1 on vdd covers the whole
+  column of mirror gates, open only around each generator's own gate pads, and Metal1 on vdd also
+  lies between the gate ends of A and of B that face each other across each switch pad, over a poly
+  strip on vdd. With the Metal1 over the other generator's track alone, the mirror gates coupled k_a
+  to k_b by 0.05 fF in each bank.
 
 Departures
 ~~~~~~~~~~
@@ -194,7 +196,7 @@ leg of each bank half to the r track of the other generator, which LVS catches.
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` on commit 492ec7f (SIGNOFF PASS), extracted:
+From ``signoff run signoff/ftda_core.toml`` on commit 37b5d41 (SIGNOFF PASS), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +218,7 @@ From ``signoff run signoff/ftda_core.toml`` on commit 492ec7f (SIGNOFF PASS), ex
      -
      -
    * - wiring capacitance, whole core
-     - 1088 fF
+     - 1096 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -262,7 +264,7 @@ The extracted wiring of each net is the same for both generators:
    * - r
      - 69.7
    * - k
-     - 155.4
+     - 158.5
    * - rh, rl
      - 31.1, 15.7
    * - nn
@@ -285,7 +287,7 @@ two generators are:
    * - Nets
      - Capacitance (fF)
    * - k_a, k_b
-     - 0.093
+     - 0.066
    * - k_a and r_b, and the turned pair
      - 0.062
    * - r_a and nn of B, and the turned pair
@@ -293,6 +295,6 @@ two generators are:
    * - r_a, r_b
      - 0.052
 
-Of k_a to k_b, 0.09 fF lies in the two banks. A Metal2 strip on vdd over the rail on the axis keeps
+A Metal2 strip on vdd over the rail on the axis keeps
 the lowest tracks of the first rows of A and of B apart, which cut dn of A to shi of B from 0.057 to
 below 0.01 fF.
