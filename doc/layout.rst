@@ -247,7 +247,7 @@ From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um
      - Offset
    * - x
      - -19.0 to 18.1 um
-     - 0.014 ps
+     - 0.013 ps
    * - y
      - -125.3 to 124.9 um
      - -0.001 ps
