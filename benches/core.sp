@@ -11,8 +11,8 @@ rsupply vdd_pad vdd 2
 cdecouple vdd 0 50p
 
 * Each input of the core takes the edge of its own input buffer, driven through the pad
-* resistance as in gouge_ftda; both pairs take the same sources, as in use. The buffer is
-* simulated from its schematic, since only the core is drawn.
+* resistance as in gouge_ftda. Both pairs take the same sources, as in use. The buffers are
+* simulated from their schematic, since only the core is drawn.
 .include $ROOT/build/xschem/inbuf.spice
 vsrc1 src1 0 pwl(0 0 1 0)
 vsrc2 src2 0 pwl(0 0 1 0)
