@@ -507,8 +507,8 @@ proc finger_count {name w l} {
 
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
-# places (-) keep r away from k and s. k, r, nn and rl cross the axis to the rows that
-# hold both generators, so they lie next to one another.
+# places (-) keep r away from k, nn and s. Nets of the band cross the axis, so k, nn and
+# rl, which a band may hold, lie near it.
 set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
 
 # Other nets of the band, such as the inner nodes of a stack, also cross the axis and
