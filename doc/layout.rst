@@ -145,12 +145,13 @@ Departures
 ~~~~~~~~~~
 
 The C-PMOS MC and the end-point inverter MEN and MEP are home in the first rows, although they set
-I_s and the end point, because their drain or gates are on r. A cut that drew them in the band as
-well met every bound too, but r then crossed the axis into the band of the other half and carried
-134 fF of wiring and rl 58 fF, against 70 and 16 fF now, in a core of 14107 um2. Its offsets under
-the gradient were -0.007 ps along x and -0.061 ps along y, no better than the figures below. MNS
-stays home in row 3, because its drain is r and its gate in2, and MKD stays home on a row of its
-own, because it only decouples k.
+I_s and the end point, because their drain or gates are on r. With the sizes before the merge of
+05d35f4, a cut that drew them in the band as well met every bound too, but r then crossed the axis
+into the band of the other half and carried 134 fF of wiring and rl 58 fF, against 70 and 16 fF with
+them home, in a core of 14107 um2 against 11892 um2. Its offsets under the gradient were -0.007 ps
+along x and -0.061 ps along y, against 0.013 and -0.001 ps with them home. MNS stays home in row 3,
+because its drain is r and its gate in2, and MKD stays home on a row of its own, because it only
+decouples k.
 
 Earlier cuts of the band that failed the 0.1 fF bound were:
 
@@ -196,7 +197,8 @@ leg of each bank half to the r track of the other generator, which LVS catches.
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` on commit 37b5d41 (SIGNOFF PASS), extracted:
+From ``signoff run signoff/ftda_core.toml`` on commit 05d35f4, the drawing with the generator and
+buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -214,11 +216,11 @@ From ``signoff run signoff/ftda_core.toml`` on commit 37b5d41 (SIGNOFF PASS), ex
      -
      -
    * - bounding box
-     - 46.9 by 253.4 um (11892 um2)
+     - 65.0 by 302.2 um (19633 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 1096 fF
+     - 1698 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -226,16 +228,18 @@ From ``signoff run signoff/ftda_core.toml`` on commit 37b5d41 (SIGNOFF PASS), ex
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 30.4 s/s
-     - 24.3 s/s
-     - 38.3 s/s
+     - 22.2 s/s
+     - 22.0 s/s
+     - 12.1 s/s
    * - core offset with the fault r_b_track_widened
-     - 1.68 ps
-     - 2.22 ps
-     - 1.29 ps
+     - 0.82 ps
+     - 1.03 ps
+     - 0.79 ps
 
 The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
-driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r.
+driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r. The
+gain row misses with the merged sizes. Before that merge, at commit 37b5d41, the same drawing gave
+30.4, 24.3 and 38.3 s/s and the fault 1.68, 2.22 and 1.29 ps, in 46.9 by 253.4 um.
 
 From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um):
 
@@ -246,13 +250,14 @@ From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um
      - Device extent
      - Offset
    * - x
-     - -19.0 to 18.1 um
-     - 0.013 ps
+     - -28.1 to 27.1 um
+     - -0.004 ps
    * - y
-     - -125.3 to 124.9 um
-     - -0.001 ps
+     - -149.9 to 149.3 um
+     - -0.061 ps
 
-The point-symmetric drawing with every device home measured 0.089 ps along x and -0.574 ps along y.
+Before the merge the figures were 0.013 ps along x and -0.001 ps along y. The point-symmetric
+drawing with every device home measured 0.089 ps along x and -0.574 ps along y.
 
 The extracted wiring of each net is the same for both generators:
 
@@ -262,24 +267,23 @@ The extracted wiring of each net is the same for both generators:
    * - Net
      - Wiring (fF)
    * - r
-     - 69.7
+     - 91.4
    * - k
-     - 158.5
+     - 182.0
    * - rh, rl
-     - 31.1, 15.7
+     - 41.9, 21.9
    * - nn
-     - 37.0
+     - 24.2
    * - shi, dn, d1
-     - 16.2, 11.8, 8.0
+     - 26.6, 25.2, 17.7
    * - in1, in2
-     - 9.1, 11.6
+     - 13.7, 12.8
    * - s
-     - 14.0
+     - 16.8
    * - y
-     - 7.4
+     - 9.1
 
-Of the wiring on r, 12 fF couples to k of its own generator. The largest capacitances between the
-two generators are:
+The largest capacitances between the two generators are:
 
 .. list-table::
    :header-rows: 1
@@ -287,14 +291,13 @@ two generators are:
    * - Nets
      - Capacitance (fF)
    * - k_a, k_b
-     - 0.066
+     - 0.080
    * - k_a and r_b, and the turned pair
-     - 0.062
-   * - r_a and nn of B, and the turned pair
-     - 0.058
+     - 0.053
+   * - r_a and d1 of B, and the turned pair
+     - 0.050
    * - r_a, r_b
-     - 0.052
+     - 0.039
 
-A Metal2 strip on vdd over the rail on the axis keeps
-the lowest tracks of the first rows of A and of B apart, which cut dn of A to shi of B from 0.057 to
-below 0.01 fF.
+A Metal2 strip on vdd over the rail on the axis keeps the lowest tracks of the first rows of A and
+of B apart, which cut dn of A to shi of B from 0.057 to below 0.01 fF.
