@@ -4,7 +4,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/ftda.toml
 APT_PACKAGES := tcl make patch gnuplot-nox
 
-.PHONY: all deps build sim test plots clean crossings offset-terms offset-groups calibrated-mismatch
+.PHONY: all deps build sim test plots clean crossings offset-terms offset-groups calibrated-mismatch offset-gradient
 all: build
 
 include $(sort $(wildcard mk/*.mk))
@@ -54,3 +54,7 @@ offset-groups: build
 # the code where that corner calibrates
 calibrated-mismatch: build
 	tclsh benches/calibrated.tcl -jobs $(GROUP_JOBS)
+
+# outside CI: offset of the extracted core under a threshold gradient of 1 mV per 100 um along x, then y
+offset-gradient: build
+	tclsh benches/offset_gradient.tcl 1e-5

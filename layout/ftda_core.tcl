@@ -26,6 +26,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc clear {layer x1 y1 x2 y2} {
+    lassign $::origin ox oy
+    set box [lmap value [list [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]] {snap $value}]
+    if {$::turned} {
+        set box [lmap value [list [lindex $box 2] [lindex $box 3] [lindex $box 0] [lindex $box 1]] {expr {-$value}}]
+    }
+    box values {*}$box
+    erase $layer
+}
+
 # square of half-size h around x y
 proc square {layer x y h} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -208,7 +218,9 @@ proc bank_half {bottom trim_end} {
     set places {}
     lassign [chain_layout 0 [list $leg_mirror $leg_switch]] centres edges heights
     lassign $centres vdd_x tail_x r_x
-    set tail_half [expr {max(0.25, [lindex $heights 1] / 2 - 0.02)}]
+    # The Metal1 over the tail contact stays under 1 um long, because a wide strip any
+    # longer needs 0.22 um to the r contact beside it (M1.e).
+    set tail_half [expr {max(0.25, min(0.49, [lindex $heights 1] / 2 - 0.02))}]
     lassign $edges mirror switch
     set hop [expr {$r_x + 0.35}]
     set guard [expr {$hop + 0.5}]
@@ -262,7 +274,8 @@ proc bank_half {bottom trim_end} {
         rect poly {*}[lindex $switch 0] $y($j) {*}[lindex $switch 1] $y($i)
         poly_contact $switch_x $mid
         rect m1 [expr {$switch_x - 0.13}] [expr {$mid - 0.08}] $trim_end [expr {$mid + 0.08}]
-        rect poly -0.345 [expr {$mid - 0.065}] [expr {[lindex $switch 0] - 0.3}] [expr {$mid + 0.065}]
+        rect poly -0.345 [expr {$mid - 0.115}] [expr {[lindex $switch 0] - 0.3}] [expr {$mid + 0.115}]
+        rect m1 [expr {$vdd_x + 0.11}] [expr {$mid - 0.3}] [expr {[lindex $mirror 1] - 0.15}] [expr {$mid + 0.3}]
         lappend places [list trim_n$i [expr {$trim_end - 0.1 + $ox}] [expr {$mid + $oy}]]
     }
 
@@ -313,17 +326,46 @@ proc bank_half {bottom trim_end} {
         square pc -0.28 $end 0.08
     }
 
-    # Metal2 strips between the tracks, and Metal1 under each k track where it crosses the
-    # mirror gates of the other generator
-    rect m2 [expr {$mirror_x - 0.1}] [expr {$low - 0.145}] [expr {$mirror_x + 0.1}] [expr {$high + 0.145}]
+    # Metal2 strips between the tracks, and Metal1 on vdd over the mirror gates but for
+    # their own pads. The mirror gates of A and of B coupled k_a to k_b by 0.05 fF in each
+    # bank under Metal1 that covered only the other generator's track. The end pads, next
+    # to the dummies' own pads, keep that narrower cover.
+    set strip [expr {max(0.1, $reach - 0.36)}]
+    rect m2 [expr {$mirror_x - $strip}] [expr {$low - 0.145}] [expr {$mirror_x + $strip}] [expr {$high + 0.145}]
     rect m2 [expr {$guard - 0.1}] [expr {$low - 0.145}] [expr {$guard + 0.1}] [expr {$high + 0.145}]
     set cap [expr {[lindex $leg_mirror 0] / 2 + 0.18}]
     foreach {mid legs gen} $pads {
-        set other [expr {$gen eq "a" ? "b" : "a"}]
         set ends [list [expr {[tcl::mathfunc::min {*}$legs] - $cap}] [expr {[tcl::mathfunc::max {*}$legs] + $cap}] [expr {$mid - 0.15}] [expr {$mid + 0.15}]]
-        set x [list $gate_track($other) $mirror_x]
-        rect m1 [expr {[tcl::mathfunc::min {*}$x] - ($gen eq "a" ? 0.2 : 0.3)}] [expr {[tcl::mathfunc::min {*}$ends] - 0.05}] \
-            [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
+        set low_y [expr {[tcl::mathfunc::min {*}$ends] - 0.05}]
+        set high_y [expr {[tcl::mathfunc::max {*}$ends] + 0.05}]
+        if {[llength $legs] == 1} {
+            set other [expr {$gen eq "a" ? "b" : "a"}]
+            set x [list $gate_track($other) $mirror_x]
+            rect m1 [expr {[tcl::mathfunc::min {*}$x] - ($gen eq "a" ? 0.2 : 0.3)}] $low_y \
+                [expr {[tcl::mathfunc::max {*}$x] + ($gen eq "a" ? 0.3 : 0.2)}] $high_y
+        } else {
+            set left [expr {$vdd_x + 0.11}]
+            set right [expr {[lindex $mirror 1] - 0.15}]
+            set hole_left [expr {$gate_track($gen) - 0.38}]
+            set hole_right [expr {$gate_track($gen) + 0.38}]
+            if {$hole_left - $left < 0.3} {
+                set hole_left $left
+            }
+            if {$right - $hole_right < 0.3} {
+                set hole_right $right
+            }
+            if {$hole_left > $left} {
+                rect m1 $left $low_y $hole_left $high_y
+            }
+            if {$right > $hole_right} {
+                rect m1 $hole_right $low_y $right $high_y
+            }
+            foreach {from to} [list $low_y [expr {$mid - 0.31}] [expr {$mid + 0.31}] $high_y] {
+                if {$to - $from >= 0.3} {
+                    rect m1 $hole_left $from $hole_right $to
+                }
+            }
+        }
         via 1 2 $mirror_x $mid
     }
 
@@ -363,23 +405,17 @@ proc bank_half {bottom trim_end} {
 
 # Generator devices from fog.spice, as name {type w l count drain gate source}. Instances
 # that differ only in a last letter a to d are the units of one device, so w is a unit's.
-set devices {}
+# Where such instances differ in their nets, as in a series stack, each is a device of its
+# own under its full name, and stacks lists them under the shared name.
 set capacitors {}
+set instances {}
 foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
     lassign $element name nets model params
     switch -glob -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             lassign $nets drain gate source
             set group [expr {[regexp {^(.*[A-Z0-9])[a-d]$} $name -> stem] ? $stem : $name}]
-            set entry [list [string index $model 8] [micron [dict get $params w]] [micron [dict get $params l]] 1 $drain $gate $source]
-            if {[dict exists $devices $group]} {
-                set known [dict get $devices $group]
-                if {[lreplace $known 3 3] ne [lreplace $entry 3 3]} {
-                    error "$name differs from the other units of $group"
-                }
-                lset entry 3 [expr {[lindex $known 3] + 1}]
-            }
-            dict set devices $group $entry
+            dict lappend instances $group [list $name [list [string index $model 8] [micron [dict get $params w]] [micron [dict get $params l]] 1 $drain $gate $source]]
         }
         cap_cmim {
             if {[lindex $nets 1] ne "vss"} {
@@ -391,26 +427,67 @@ foreach element [read_subckt [file join $root build xschem fog.spice] fog] {
         default {error "fog: no drawing for $name ($model)"}
     }
 }
+set devices {}
+set stacks {}
+dict for {group members} $instances {
+    set entries [lsort -unique [lmap member $members {lindex $member 1}]]
+    if {[llength $entries] == 1} {
+        dict set devices $group [lreplace [lindex $entries 0] 3 3 [llength $members]]
+    } else {
+        foreach member [lsort -index 0 $members] {
+            dict set devices {*}$member
+            dict lappend stacks $group [lindex $member 0]
+        }
+    }
+}
 
 # Rows of A's half from the axis outwards; B's half is the same turned about the origin.
-# abba puts a quarter of the device in each of A B B A here, so that with the turned
-# copy, which reads B A A B, each generator has four units around a common centre. ab
-# puts half of each generator's device in A B, and home puts A's whole device here and
-# B's in the turned copy. flip puts the drain first. The rows on r, s and k lie next to
-# the bank, and the MIM row is drawn over the first of them. Every device is now home:
-# units of B in A's rows put tracks of B beside and across those of A, and the coupling
-# made the timing of each generator depend on the other's.
+# Each entry is a device and its arrangement:
+#   home   A's whole device here, B's in the turned copy, point-symmetric with it
+#   ab     half of each generator's device here as A B
+#   abba   a quarter of each generator's device in each of A B B A
+#   right  a quarter of each generator's device here, A's right of the axis and B's left
+#   left   the same with A's left of the axis and B's right
+# A stack of four instances in right and left is spread whole instead: the first two in
+# the row right, as A's and B's unit, and the last two in the row left.
+# abba, and right with left in another row, leave each generator four units around the
+# origin once the half is turned, so that a linear gradient along either axis cancels
+# between them. A device may be followed by flip, which puts the drain first.
+# The devices whose nets are all static and that set I_s (keeper diode and reference, the
+# narrow branch's long device) lie in quarters, right and left, in a band of rows beyond
+# the others. Each side of such a row holds one generator, so no track of one passes a
+# device of the other. The other devices are home, those whose mismatch moves the timing
+# most nearest the axis, because the offset that a gradient leaves in a point-symmetric
+# pair grows with their distance from it. The C-PMOS and the end-point inverter are on r,
+# so they stay home in the first rows: drawn in the band they doubled the wiring on r and
+# on rl and cut the gradient's offset no further. MKD only decouples k, so it stays home on
+# a row of its own.
+set arrangements {
+    home {parts 1 order a}
+    ab {parts 2 order {a b}}
+    abba {parts 4 order {a b b a}}
+    right {parts 4 order {b a}}
+    left {parts 4 order {a b}}
+}
 set rows {
-    {p {MGQ home} {MGP home} {MD1P home} {MD2P home}}
-    {n {MGN home} {MD2N home} {MGR home} {MD1N home}}
+    {p {MEP home} {MGQ home} {MGP home} {MD1P home} {MD2P home}}
+    {n {MEN home} {MGN home} {MD2N home} {MGR home} {MD1N home}}
+    {n {MWF home} {MWS home} {MW home} {MNS home}}
+    {n {MHN home} {MHS home} {MNR home} {MNI home}}
+    {p {MC home} {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
-    {p {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home} {MEP home}}
-    {n {MHN home} {MHS home} {MNR home} {MNI home} {MEN home}}
-    {n {MWF home} {MWS home} {MW home} {MNS home}}
-    {n {MNN home} {MKR home}}
-    {p {MK home} {MKD home} {MC home}}
+    {n {MNN right}}
+    {p {MK right}}
+    {n {MKR right}}
+    {n {MKR left}}
+    {p {MK left}}
+    {n {MNN left}}
+    {p {MKD home}}
 }
+
+# the MIM row is drawn over the rows from the one that holds this device
+set mim_over MHN
 
 # Fingers of one unit: up to 2 um wide, or 4 um where l is 1 um or more, and on a 10 nm
 # grid, so that both edges of a finger centred on the grid lie on it. MKD is a MOS
@@ -430,9 +507,30 @@ proc finger_count {name w l} {
 
 # Vertical wires of the generator nets, nearest the axis first: A's right of x = 0 and
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
-# places (-) on either side of r keep it away from k and s.
-set column_nets {k - r - s in1 in2 shi dn d1 ng rh rl nx nw nn x1 sh sh_n rh_n x_n y_b y nh}
-set column_start 0.4
+# places (-) keep r away from k, nn and s. Nets of the band cross the axis, so k, nn and
+# rl, which a band may hold, lie near it.
+set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
+
+# Other nets of the band, such as the inner nodes of a stack, also cross the axis and
+# take places right after rl.
+set extra {}
+foreach spec $rows {
+    foreach entry [lrange $spec 1 end] {
+        lassign $entry name kind
+        if {$kind eq "home"} {
+            continue
+        }
+        foreach member [expr {[dict exists $stacks $name] ? [dict get $stacks $name] : [list $name]}] {
+            foreach net [lrange [dict get $devices $member] 4 6] {
+                if {$net ni [list {*}$column_nets vdd vss {*}$extra]} {
+                    lappend extra $net
+                }
+            }
+        }
+    }
+}
+set column_nets [linsert $column_nets [expr {[lsearch $column_nets rl] + 1}] {*}$extra]
+set column_start 0.8
 set column_pitch 0.6
 set track_pitch 0.44
 
@@ -497,21 +595,102 @@ proc row_units {entries} {
     set units {}
     foreach entry $entries {
         lassign $entry name kind flip
+        if {[dict exists $::stacks $name]} {
+            set members [dict get $::stacks $name]
+            if {$kind ni {left right} || [llength $members] != 4} {
+                error "$name: a stack is drawn only as four instances right and left"
+            }
+            set first [expr {$kind eq "right" ? 0 : 2}]
+            foreach gen [dict get $::arrangements $kind order] {
+                set member [lindex $members [expr {$first + ($gen eq "b")}]]
+                lassign [device $member] type w l
+                set fingers [finger_count $member $w $l]
+                lappend units [list $member $gen $fingers [expr {$w / $fingers}] $l [expr {$flip ne ""}]]
+            }
+            set sides 1
+            continue
+        }
         lassign [device $name] type w l count
-        set parts [dict get {abba 4 ab 2 home 1} $kind]
-        set per_instance [finger_count $name $w $l]
-        set fingers [expr {$count / $parts * $per_instance}]
-        set wf [expr {$w / $per_instance}]
-        foreach gen [dict get {abba {a b b a} ab {a b} home {a}} $kind] {
+        set parts [dict get $::arrangements $kind parts]
+        if {$count % $parts == 0} {
+            set per_instance [finger_count $name $w $l]
+            set fingers [expr {$count / $parts * $per_instance}]
+            set wf [expr {$w / $per_instance}]
+        } else {
+            # A device with fewer instances than parts is cut into parallel units of equal
+            # width on the 10 nm grid, which LVS merges back within its 1 %.
+            set unit_w [expr {round($w * $count / $parts * 100) / 100.0}]
+            if {abs($unit_w * $parts - $w * $count) > 0.01 * $w * $count} {
+                error "$name can't be cut into $parts units within 1 %"
+            }
+            set fingers [finger_count $name $unit_w $l]
+            set wf [expr {$unit_w / $fingers}]
+        }
+        foreach gen [dict get $::arrangements $kind order] {
             lappend units [list $name $gen $fingers $wf $l [expr {$flip ne ""}]]
         }
+        set sides [expr {$kind in {left right}}]
     }
     if {[lsearch -index 1 $units b] < 0} {
         return $units
     }
-    set left [list dummy - 1 {*}[lrange [lindex $units 0] 3 4] 0]
-    set right [list dummy - 1 {*}[lrange [lindex $units end] 3 4] 0]
-    list $left {*}$units $right
+    if {!$sides} {
+        return [list [dummy_beside [lindex $units 0]] {*}$units [dummy_beside [lindex $units end]]]
+    }
+
+    # Each side holds the units of one generator, in the order of the entries outwards
+    # from the axis, so that rows right and left mirror each other. The columns that cross
+    # the axis pass through a gap between the sides, with a dummy at each side of it.
+    set first [lindex $units 0 1]
+    set left [lreverse [lsearch -all -inline -index 1 $units $first]]
+    set right [lsearch -all -inline -index 1 -not $units $first]
+    list [dummy_beside [lindex $left 0]] {*}$left [dummy_beside [lindex $left end]] gap \
+        [dummy_beside [lindex $right 0]] {*}$right [dummy_beside [lindex $right end]]
+}
+
+# a dummy next to a long gate is 1 um long, to keep the row narrow
+proc dummy_beside {unit} {
+    list dummy - 1 [lindex $unit 3] [expr {min(1.0, [lindex $unit 4])}] 0
+}
+
+# Left edges of the units of a row, its width and the inner edge of its gap. A row
+# without a gap is centred on the axis. A row with one keeps its devices 0.6 clear of
+# the outermost column that crosses the axis.
+proc row_places {units rail} {
+    set gap [lsearch -exact $units gap]
+    if {$gap < 0} {
+        set parts [list $units]
+    } else {
+        set parts [list [lrange $units 0 [expr {$gap - 1}]] [lrange $units [expr {$gap + 1}] end]]
+    }
+    set widths {}
+    foreach part $parts {
+        set width -0.6
+        foreach unit $part {
+            lassign $unit name gen fingers wf l
+            set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
+        }
+        lappend widths $width
+    }
+    set inner 0
+    if {$gap < 0} {
+        set starts [list [expr {-[lindex $widths 0] / 2}]]
+        set width [lindex $widths 0]
+    } else {
+        set inner [expr {$::crossing_reach + 0.7}]
+        set starts [list [expr {-$inner - [lindex $widths 0]}] $inner]
+        set width [expr {2 * ($inner + max([lindex $widths 0], [lindex $widths 1]))}]
+    }
+    set xs {}
+    foreach part $parts start $starts {
+        set x $start
+        foreach unit $part {
+            lassign $unit name gen fingers wf l
+            lappend xs $x
+            set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
+        }
+    }
+    list $xs $width $inner
 }
 
 # contact and gate nets of a unit, as {contact nets} gate
@@ -532,14 +711,25 @@ proc unit_nets {unit rail} {
 }
 
 # Tracks of a channel by the left edge first: each net takes the first track, nearest
-# the devices, on which it fits after the nets already there.
-proc assign_tracks {extents channel} {
-    set spans {}
+# the devices, on which it fits after the nets already there. In a row that holds both
+# generators A's tracks come first, then a shield on the rail the width of the row, then
+# B's.
+proc assign_tracks {extents channel shield} {
+    set groups {a {} b {} - {}}
     dict for {key span} $extents {
-        if {[lindex $key 0] eq $channel} {
-            lappend spans [list [lindex $key 1] {*}$span]
+        if {[lindex $key 0] eq $channel && [lindex $key 1] ne $shield} {
+            dict lappend groups [lindex [local_of [lindex $key 1]] 0] [list [lindex $key 1] {*}$span]
         }
     }
+    if {![dict exists $extents [list $channel $shield]]} {
+        return [pack_tracks [concat {*}[dict values $groups]]]
+    }
+    set slots [pack_tracks [concat [dict get $groups a] [dict get $groups -]]]
+    lappend slots [list $shield]
+    concat $slots [pack_tracks [dict get $groups b]]
+}
+
+proc pack_tracks {spans} {
     set slots {}
     set ends {}
     foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
@@ -564,27 +754,24 @@ proc assign_tracks {extents channel} {
 proc plan_row {type entries bottom} {
     global track_pitch
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
-    set units [row_units $entries]
-    set width [expr {([llength $units] - 1) * 0.6}]
+    set units [lsearch -all -inline -exact -not [row_units $entries] gap]
+    lassign [row_places [row_units $entries] $rail] xs width inner
     set high 0.30
     set low 999
     foreach unit $units {
         lassign $unit name gen fingers wf l
-        set width [expr {$width + [unit_width $wf $l $fingers]}]
         set high [expr {max($high, $wf)}]
         set low [expr {min($low, max(0.30, $wf))}]
     }
 
     # units and pins
-    set x [expr {-$width / 2}]
     set placed {}
     set pins {}
-    foreach unit $units {
+    foreach unit $units x $xs {
         lassign $unit name gen fingers wf l
         lassign [unit_nets $unit $rail] contacts gate
         lassign [chain_layout [snap $x] [lrepeat $fingers [list $wf $l]]] centres edges
         lappend placed [list $unit [snap $x] $contacts $gate]
-        set x [expr {$x + [unit_width $wf $l $fingers] + 0.6}]
         foreach net $contacts cx $centres {
             if {$net ne $rail} {
                 dict lappend pins [list sd $net] $cx
@@ -613,15 +800,37 @@ proc plan_row {type entries bottom} {
         dict set extents $key [list $left $right]
     }
 
+    # shields between the generators, where a channel holds tracks of both
+    foreach channel {sd gates} {
+        set gens {}
+        foreach key [dict keys $extents] {
+            if {[lindex $key 0] eq $channel} {
+                lappend gens [lindex [local_of [lindex $key 1]] 0]
+            }
+        }
+        if {"a" in $gens && "b" in $gens} {
+            set column [column_x $rail]
+            dict set extents [list $channel $rail] [list -$column $column]
+        }
+    }
+
     # The first source and drain tracks lie under the devices themselves, as high as the
-    # shortest contact lets its strip reach down to them.
-    set sd_slots [assign_tracks $extents sd]
-    set gate_slots [assign_tracks $extents gates]
+    # shortest contact lets its strip reach down to them. In a row that holds both
+    # generators they lie below the devices, because a track under a gate of the other
+    # generator coupled to it by some 0.2 fF.
+    set sd_slots [assign_tracks $extents sd $rail]
+    set gate_slots [assign_tracks $extents gates $rail]
     set rail_y [snap [expr {$bottom + 0.3}]]
     set count [llength $sd_slots]
-    set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $rail_y + 0.54 + ($count - 1) * $track_pitch + 0.165 - $low / 2)}]]
+    set top_track [expr {$rail_y + 0.54 + ($count - 1) * $track_pitch}]
+    if {[dict exists $extents [list sd $rail]]} {
+        set yc [snap [expr {$top_track + 0.4 + $high / 2}]]
+        set y $top_track
+    } else {
+        set yc [snap [expr {max($rail_y + 0.65 + $high / 2, $top_track + 0.165 - $low / 2)}]]
+        set y [expr {$yc + $low / 2 - 0.165}]
+    }
     set tracks {}
-    set y [expr {$yc + $low / 2 - 0.165}]
     foreach slot $sd_slots {
         foreach net $slot {
             dict set tracks [list sd $net] [snap $y]
@@ -636,7 +845,7 @@ proc plan_row {type entries bottom} {
         set y [expr {$y + $track_pitch}]
     }
     set top [snap [expr {$y - $track_pitch + 0.145 + 0.5}]]
-    dict create type $type rail $rail units $placed width $width height $high \
+    dict create type $type rail $rail units $placed width $width inner $inner height $high \
         bottom $bottom rail_y $rail_y yc $yc tracks $tracks extents $extents top $top
 }
 
@@ -703,6 +912,12 @@ proc draw_row {row} {
     # rail over a tap the width of the row, tied to the supply columns at both ends
     set ry [dict get $row rail_y]
     rect m1 -$outer [expr {$ry - 0.2}] $outer [expr {$ry + 0.2}]
+
+    # Metal2 over the rail on the axis, which the first rows of A and of B share, keeps
+    # their lowest tracks apart.
+    if {$ry == 0} {
+        rect m2 -$outer -0.2 $outer 0.2
+    }
     rect [expr {$type eq "n" ? "psd" : "nsd"}] -$half [expr {$ry - 0.15}] $half [expr {$ry + 0.15}]
     rect [expr {$type eq "n" ? "psc" : "nsc"}] [expr {0.07 - $half}] [expr {$ry - 0.08}] [expr {$half - 0.07}] [expr {$ry + 0.08}]
     foreach side {-1 1} {
@@ -731,7 +946,11 @@ proc draw_row {row} {
         }
         set xs [expr {[lindex [local_of $net] 0] eq "-" ? [list -$column $column] : [list $column]}]
         foreach x $xs {
-            via 2 3 $x $y h
+            if {[dict get $row inner] > 0 && [lindex [local_of $net] 0] ne "-"} {
+                lappend ::band_vias [list $x $y]
+            } else {
+                via 2 3 $x $y h
+            }
             meet $net $x $y
         }
     }
@@ -751,12 +970,16 @@ proc mim_unit {x y w l} {
 
 # The MIMs of A's half in one row over the devices, each whole. Each unit feeds its plate
 # up a TopMetal1 tab to a TopVia1 on an island of Metal5, whence Metal4 runs to the
-# column of its net, each feed at its own height.
+# column of its net, each feed at its own height. The first unit is centred on its column,
+# so that its feed keeps off the Metal4 columns of B left of the axis.
 proc mim_row {bottom} {
     global capacitors supply_x
     set units {}
     foreach {name w l local} $capacitors {
         lappend units [list [net a $local] $w $l]
+    }
+    if {![llength $units]} {
+        return
     }
     set gap 1.8
     set width [expr {-$gap}]
@@ -766,10 +989,10 @@ proc mim_row {bottom} {
         set width [expr {$width + $uw + $gap}]
         set tall [expr {max($tall, $ul)}]
     }
-    set x [expr {-$width / 2}]
+    set x [expr {max(-$width / 2, [column_x [lindex $units 0 0]] - [lindex $units 0 1] / 2)}]
     set y [expr {$bottom + 0.6 + $tall / 2}]
     set plate_top [expr {$y + $tall / 2 + 0.6}]
-    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {-$x + 0.6}] $plate_top
+    rect m5 [expr {$x - 0.6}] [expr {$bottom}] [expr {$x + $width + 0.6}] $plate_top
     set feed [expr {$plate_top + 0.95}]
     foreach unit $units {
         lassign $unit net uw ul
@@ -780,10 +1003,11 @@ proc mim_row {bottom} {
         square via5 $cx $feed 0.31
         via 4 5 $cx $feed h
         set column [column_x $net]
-        rect m4 [expr {min($cx, $column) - 0.145}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.145}] [expr {$feed + 0.1}]
+        rect m4 [expr {min($cx, $column) - 0.36}] [expr {$feed - 0.1}] [expr {max($cx, $column) + 0.36}] [expr {$feed + 0.1}]
         via 3 4 $column $feed v
         meet $net $column $feed
         set x [expr {$x + $uw + $gap}]
+        lappend ::feeds $feed
         set feed [expr {$feed + 0.5}]
     }
 
@@ -799,9 +1023,12 @@ proc mim_row {bottom} {
 }
 
 # Columns of A's half. A column of a net that B's half also reaches runs down to the axis,
-# where it meets the turned copy of its partner's column.
+# where it meets the turned copy of its partner's column. Through the band of rows that
+# hold both generators such a column is on Metal4, over a Metal3 plate on vdd, so that it
+# crosses tracks of the other generator shielded. Below the band B's columns stay on
+# Metal4 over a Metal3 strip on vdd, which covers A's rows beneath them.
 proc draw_columns {} {
-    global wiring
+    global wiring shared_top shared_bottom
     dict for {net points} $wiring {
         lassign [local_of $net] gen local
         set byx {}
@@ -815,17 +1042,80 @@ proc draw_columns {} {
                 set low 0
             }
             set high [expr {max($high, $low + 0.45)}]
-            rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+            if {$gen eq "-" || $shared_top == 0 || $high < $shared_bottom || ($low > $shared_top && $low > 0)} {
+                rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+                continue
+            }
+
+            # B's columns here run on Metal4 all the way, A's on Metal3 outside the band
+            if {$gen eq "b"} {
+                rect m4 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+                continue
+            }
+            set start $low
+            if {$low < $shared_bottom} {
+                if {$low == 0} {
+                    via 3 4 $x 0 v
+                }
+                rect m3 [expr {$x - 0.1}] [expr {$low - ($low == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {$shared_bottom + 0.145}]
+                via 3 4 $x $shared_bottom v
+                set start $shared_bottom
+            }
+            rect m4 [expr {$x - 0.1}] [expr {$start - ($start == 0 ? 0 : 0.145)}] [expr {$x + 0.1}] [expr {min($high + 0.145, $shared_top + 0.1)}]
+            if {$high > $shared_top} {
+                via 3 4 $x $shared_top v
+                rect m3 [expr {$x - 0.1}] [expr {$shared_top - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+            }
         }
     }
 }
 
 proc draw_half {} {
-    global planned mim_bottom bank_bottom supply_x trims wiring
+    global planned mim_bottom bank_bottom supply_x trims wiring shared_top shared_bottom crossing_reach
+    set ::band_vias {}
+    set ::feeds {}
     foreach row $planned {
         draw_row $row
     }
     mim_row $mim_bottom
+
+    # The columns that cross the axis run on Metal4 over a Metal3 plate on vdd, open only
+    # around their own vias, with a Metal4 strip on vdd between the k columns of A and B.
+    # The plate covers the rows to their ends, because Metal4 columns coupled to the tracks
+    # and strips of the other generator beside a narrower one.
+    if {$shared_top > 0} {
+        set reach [expr {[dict get $supply_x vss] - 0.9}]
+        set strip [expr {$crossing_reach + 0.7}]
+        set plate_low [expr {$shared_bottom > 0 ? $shared_bottom + 0.4 : 0}]
+        rect m3 -$reach $plate_low $reach [expr {$shared_top - 0.4}]
+        if {$shared_bottom > 0} {
+            rect m3 -$strip 0.4 0.45 $plate_low
+            rect m3 -0.45 0 0.45 0.4
+            set low 0
+            foreach feed [lsort -real $::feeds] {
+                rect m4 -0.4 $low 0.4 [expr {$feed - 0.5}]
+                set low [expr {$feed + 0.5}]
+            }
+            rect m4 -0.4 $low 0.4 $plate_low
+            via 3 4 0 [expr {$low + 0.5}] v
+        }
+        rect m4 -0.4 $plate_low 0.4 [expr {$shared_top - 0.4}]
+        via 3 4 0 [expr {$shared_top - 0.9}] v
+        foreach row $planned {
+            if {[dict get $row inner] > 0 && [dict get $row rail] eq "vdd"} {
+                foreach side {-1 1} {
+                    via 2 3 [expr {$side * ($reach - 0.3)}] [dict get $row tracks {sd vdd}] h
+                }
+            }
+        }
+        foreach place $::band_vias {
+            lassign $place x y
+            clear m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        }
+        foreach place $::band_vias {
+            via 2 4 {*}$place h
+        }
+    }
 
     set edge [expr {[dict get $supply_x vdd] + 0.4}]
     set outer {}
@@ -852,14 +1142,25 @@ proc draw_half {} {
     draw_columns
 
     # B's legs of this bank run outside the supply columns into B's half and meet the
-    # turned column of their net there at its end nearest the axis, so that no wire of B
+    # turned column of their net there near its end nearest the axis, so that no wire of B
     # passes the rows of A.
     set out_x [dict create k [expr {-[dict get $supply_x vdd] - 1.0}] r [expr {-[dict get $supply_x vdd] - 2.4}]]
+    # Jogs of k and of r must not meet their columns at one height. Where rows hold units
+    # of both generators, the jogs pass just beyond them, so that they cross no track of the
+    # other generator and meet the columns on Metal3.
+    set met {}
     foreach {name x y} $outer {
         set local [lindex [local_of $name] 1]
         set column [column_x $name]
         set side [dict get $out_x $local]
         set meet_y [expr {-[tcl::mathfunc::min {*}[lmap point [dict get $wiring [net a $local]] {lindex $point 1}]]}]
+        if {$shared_top > 0} {
+            set meet_y [expr {-0.6 - $shared_top}]
+        }
+        while {[llength [lmap used $met {expr {abs($used - $meet_y) < 0.6 ? 1 : [continue]}}]]} {
+            set meet_y [expr {$meet_y - 0.6}]
+        }
+        lappend met $meet_y
         rect [expr {$local eq "r" ? "m4" : "m2"}] [expr {$side - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         via [expr {$local eq "r" ? 3 : 2}] [expr {$local eq "r" ? 4 : 3}] $side $y h
         rect m3 [expr {$side - 0.1}] [expr {$meet_y - 0.145}] [expr {$side + 0.1}] [expr {$y + 0.145}]
@@ -869,45 +1170,97 @@ proc draw_half {} {
     }
 }
 
-# each device of fog in exactly one row of its own type
+# each device of fog whole in rows of its own type
 set placed {}
 foreach spec $rows {
-    foreach entry [lrange $spec 1 end] {
-        set name [lindex $entry 0]
+    foreach unit [row_units [lrange $spec 1 end]] {
+        lassign $unit name gen
+        if {$name in {dummy gap}} {
+            continue
+        }
         if {[lindex [device $name] 0] ne [lindex $spec 0]} {
             error "$name is in a row of the other type"
         }
-        lappend placed $name
+        set kind [lindex [lsearch -inline -index 0 [lrange $spec 1 end] [expr {[dict exists $devices $name] ? $name : [string range $name 0 end-1]}]] 1]
+        dict incr placed $name [expr {[dict exists $stacks [string range $name 0 end-1]] ? 4 : 4 / [dict get $arrangements $kind parts]}]
     }
 }
 foreach name [dict keys $devices] {
-    if {[llength [lsearch -all $placed $name]] != 1} {
-        error "$name must be in exactly one row"
+    if {![dict exists $placed $name] || [dict get $placed $name] != 4} {
+        error "$name must be placed whole, once"
+    }
+}
+
+# outer edge of the columns that cross the axis to rows of both generators
+set crossing_reach 0
+foreach spec $rows {
+    set rail [expr {[lindex $spec 0] eq "n" ? "vss" : "vdd"}]
+    foreach unit [row_units [lrange $spec 1 end]] {
+        if {[lindex $unit 1] eq "b"} {
+            foreach gen {a b} {
+                lassign [unit_nets [lreplace $unit 1 1 $gen] $rail] contacts gate
+                foreach net [list {*}$contacts $gate] {
+                    if {[lindex [local_of $net] 0] ne "-" && [column_x $net] ne ""} {
+                        set crossing_reach [expr {max($crossing_reach, abs([column_x $net]) + 0.1)}]
+                    }
+                }
+            }
+        }
     }
 }
 
 # widths, for the supply columns at both sides, which must also clear the columns
 set widest 0
 foreach spec $rows {
-    set width [expr {-0.6}]
-    foreach unit [row_units [lrange $spec 1 end]] {
-        lassign $unit name gen fingers wf l
-        set width [expr {$width + [unit_width $wf $l $fingers] + 0.6}]
-    }
-    set widest [expr {max($widest, $width)}]
+    set rail [expr {[lindex $spec 0] eq "n" ? "vss" : "vdd"}]
+    set widest [expr {max($widest, [lindex [row_places [row_units [lrange $spec 1 end]] $rail] 1])}]
 }
 set outer [expr {max($widest / 2, $column_start + ([llength $column_nets] - 1) * $column_pitch + 0.3)}]
 set supply_x [dict create vss [snap [expr {$outer + 1.0}]] vdd [snap [expr {$outer + 1.5}]]]
 
 # rows from the axis, whose rail is shared with the turned half
+# The band of rows that hold both generators keeps 2 um from the rows beside it: the jogs
+# of the bank's outer columns pass there, and a row of one generator right beside the
+# band coupled to the other by some 0.05 fF. Rows whose gates are on k or r carry gate
+# tracks of both generators at their top, so each is followed by a row of its own
+# arrangement, and the band begins and ends with rows whose gates are on vdd.
 set planned {}
 set bottom -0.3
+set shared_before 0
 foreach spec $rows {
+    set shared [expr {[lsearch -index 1 -not [lrange $spec 1 end] home] >= 0}]
+    if {$shared_before != $shared && $bottom > 0} {
+        set bottom [expr {$bottom + 2.0}]
+    }
     set row [plan_row [lindex $spec 0] [lrange $spec 1 end] $bottom]
     lappend planned $row
     set bottom [dict get $row top]
+    set shared_before $shared
 }
-set mim_bottom [expr {[dict get [lindex $planned 3] top] + 0.5}]
+set mim_index [lsearch [lmap spec $rows {expr {[lsearch -index 0 [lrange $spec 1 end] $mim_over] >= 0}}] 1]
+if {$mim_index < 1} {
+    error "the MIM row must lie over a row other than the first: $mim_over"
+}
+set mim_bottom [expr {[dict get [lindex $planned [expr {$mim_index - 1}]] top] + 0.5}]
+
+# the band of rows that hold units of both generators, which must be one block
+set shared_top 0
+set shared_bottom ""
+set shared_rows {}
+foreach spec $rows row $planned {
+    if {[lsearch -index 1 -not [lrange $spec 1 end] home] >= 0} {
+        set shared_top [dict get $row top]
+        if {$shared_bottom eq ""} {
+            set shared_bottom [expr {max(0, [dict get $row bottom])}]
+        }
+        lappend shared_rows 1
+    } else {
+        lappend shared_rows 0
+    }
+}
+if {[string match *10*1* [join $shared_rows ""]]} {
+    error "the rows that hold both generators must lie next to one another"
+}
 set bank_bottom [expr {$bottom + 1.0}]
 
 set channels {}
