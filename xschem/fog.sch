@@ -44,24 +44,24 @@ C {lab_pin.sym} 1300 30 0 1 {name=l18 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {b-pmos, parks s near 0.6 v, 0.48 v at ss_cold against a threshold of 0.38 v} 1260 45 0 0 0.12 0.12 {}
-T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 72 ps at tt} -20 200 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {delay buffer: in1 to shi through two inverters and nand(dn, rh), about 67 ps at tt} -20 200 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 0 240 0 0 {name=MD1Na w=1.5u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 270 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l23 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 20 240 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {four units, so length mismatch averages} -20 285 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 320 240 0 0 {name=MD1Nb w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four units at 0.25 um, so length mismatch averages, 1.5 um wide keeps t_d near 67 ps} -20 285 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 320 240 0 0 {name=MD1Nb w=1.5u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l25 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 340 270 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 240 0 0 {name=l27 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 340 240 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 640 240 0 0 {name=MD1Nc w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 240 0 0 {name=MD1Nc w=1.5u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 660 270 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 240 0 0 {name=l31 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 660 240 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 960 240 0 0 {name=MD1Nd w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 240 0 0 {name=MD1Nd w=1.5u l=0.25u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l33 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 980 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 240 0 0 {name=l35 sig_type=std_logic lab=in1}
