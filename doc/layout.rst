@@ -228,18 +228,21 @@ buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 22.2 s/s
-     - 22.0 s/s
-     - 12.1 s/s
+     - 27.67 s/s
+     - 24.08 s/s
+     - 33.79 s/s
    * - core offset with the fault r_b_track_widened
-     - 0.82 ps
-     - 1.03 ps
-     - 0.79 ps
+     - 0.75 ps
+     - 0.95 ps
+     - 0.59 ps
 
 The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
-driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r. The
-gain row misses with the merged sizes. Before that merge, at commit 37b5d41, the same drawing gave
-30.4, 24.3 and 38.3 s/s and the fault 1.68, 2.22 and 1.29 ps, in 46.9 by 253.4 um.
+driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r: it is
+caught at tt and ss_cold, and at ff_hot, where the window is shortest, it stays just inside the row.
+These figures come from ``signoff run signoff/ftda_core.toml`` on the merged seventh generator with
+its input and delay buffers at 0.13 um. A trial with the buffers at 0.3 um (failure notes, attempt
+8) gave 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and
+38.3 s/s in 46.9 by 253.4 um.
 
 From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um):
 

@@ -245,23 +245,23 @@ C {lab_pin.sym} 340 1710 0 1 {name=l166 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 300 1680 0 0 {name=l167 sig_type=std_logic lab=shi}
 C {lab_pin.sym} 340 1680 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {wide switch next to r: r leaves the branch as soon as shi falls} 300 1725 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 640 1680 0 0 {name=MWFa w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 1680 0 0 {name=MWFa w=9.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1650 0 1 {name=l169 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 660 1710 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1680 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 1680 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {i_f, about 1.8 mA, 45 um2 in four units; the branch is a triode stack, and 2 nm more length on either switch moves i_f by under 0.1 percent} 620 1725 0 0 0.12 0.12 {}
-C {lv_nmos.sym} 960 1680 0 0 {name=MWFb w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+T {i_f, about 2 mA, 57 um2 in four units, sized on the extracted core, which gains about 9 percent less than this schematic. the branch is a triode stack, and 2 nm more length on either switch moves i_f by under 0.1 percent} 620 1725 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 960 1680 0 0 {name=MWFb w=9.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 1 {name=l173 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 980 1710 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1680 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1680 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1280 1680 0 0 {name=MWFc w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1280 1680 0 0 {name=MWFc w=9.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1650 0 1 {name=l177 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 1300 1710 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1680 0 0 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1680 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lv_nmos.sym} 1600 1680 0 0 {name=MWFd w=7.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1600 1680 0 0 {name=MWFd w=9.5u l=1.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1650 0 1 {name=l181 sig_type=std_logic lab=nw}
 C {lab_pin.sym} 1620 1710 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1680 0 0 {name=l183 sig_type=std_logic lab=vdd}

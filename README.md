@@ -105,13 +105,21 @@ make test    # runs signoff on every configuration, prints signoff/pending and r
 `N passed, N failed` of the project's tests. `make plots` redraws the datasheet curves from the last
 sign-off run and `make layout-png` the layout picture. `make model-table` copies the model bench's
 tables of the last sign-off run into rtl/ftda_model.tbl, and `make flow` runs gouge_trim through the
-stock OpenROAD flow as the flow bench does. Three targets run outside CI: `make
-offset-terms` shifts the threshold of each device of one generator by its own sigma and prints the
-offset that each device group contributes, `make crossings` runs the short benches at the
-crossings of the supply, temperature and passive corners, and `make calibration-records` calibrates
-gouge_trim around the timed model from codes 0, 12 and 24 at every corner, with 100 offsets drawn at
-1.36 ps sigma for each, and prints the cycles to lock and the final codes (MODEL_TABLE names another
-model table).
+stock OpenROAD flow as the flow bench does. These targets run outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make offset-groups` | the offset bench at tt and mid-code with the kit's whole mismatch on one device group at a time, 16 fixed-seed samples a group, on the schematic and on the extracted core |
+| `make calibrated-mismatch` | at ss_cold and ff_hot, the offset (30 samples) and the trimmed gain (20 samples) under mismatch at the code where that corner calibrates |
+| `make offset-gradient` | the offset of the extracted core under a threshold gradient of 1 mV per 100 um along x and then y, each device shifted by its drawn position |
+| `make offset-terms` | the threshold of each device of one generator shifted by its own sigma, the offset that each group contributes |
+| `make crossings` | the short benches at the crossings of the supply, temperature and passive corners |
+| `make calibration-records` | gouge_trim around the timed model from codes 0, 12 and 24 at every corner, 100 dies each, every die's offset drawn with the sigma measured at its code (MODEL_TABLE names another model table) |
+
+Three benches of the models configuration carry no row, so `signoff run` does not run them, and
+`signoff sim signoff/ftda.toml BENCH --corner CORNER` does: fastphase (T_d and the settling of the
+wide branch), powerup (the pairs after the supply ramp before the output interval settles) and jitter
+(a noise estimate from .noise).
 
 | Folder | Contents |
 |---|---|
