@@ -1,4 +1,4 @@
-* calibrate: whole ftda with gouge_trim in d_cosim, 24 cycles from mid-code
+* calibrate: whole ftda with gouge_trim in d_cosim from mid-code until it locks, 24 cycles at most
 .param tr=30p start=30n
 .param supply_from={vdd}
 .include $ROOT/benches/fixture.sp
@@ -61,15 +61,33 @@ xtrim23 trim_n23 trim_q23 vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(locked) v(half) v(grant_a) v(grant_b)
-* A lock by cycle 20 shows its four reversals and the locked output by cycle 24. Steps of up to
-* 1 ns are allowed in the idle part of each cycle, which gave the same codes as 100 ps in 30 % less time.
+
+* The run stops 1 ns after locked rises, or after 24 cycles, where a lock by cycle 20 would show its
+* four reversals. Steps of up to 1 ns are allowed in the idle part of each cycle, which gave the
+* same codes as 100 ps in 30 % less time.
+stop when v(locked) > 0.5
 tran 100p 2.46u 0 1n
+let t_end = time[length(time)-1]
+if t_end < 2.45u
+  let t_more = t_end + 1n
+  delete all
+  stop when time > $&t_more
+  resume
+  let t_end = time[length(time)-1]
+end
+
+* the reset code at 50 ns, then the code after each step, 0.5 ns after its clock edge
+let cycles = floor((t_end - 55.5n)/100n) + 2
 setplot const
-let codes = vector(25)
-let lock_flags = vector(25)
+let cycles = tran1.cycles
+let codes = vector(cycles)
+let lock_flags = vector(cycles)
 let k = 0
-while k < 25
-  let at_time = 20n + 30n + k*100n
+while k < cycles
+  let at_time = 50n
+  if k > 0
+    let at_time = 55.5n + (k - 1)*100n
+  end
   setplot tran1
   meas tran b4 find v(code4) at=$&at_time
   meas tran b3 find v(code3) at=$&at_time
@@ -88,7 +106,7 @@ while k < 25
 end
 set wr_singlescale
 set wr_vecnames
-let cycle = vector(25)
+let cycle = vector(cycles)
 let code = codes
 let locked = lock_flags
 setscale cycle

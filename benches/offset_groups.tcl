@@ -99,6 +99,23 @@ if {$narrowed eq $deck} {
 set deck $narrowed
 set netlist [slurp $source/cells.spice]
 
+# the nets that the drawn core names, read from its extracted subcircuit
+set drawn_nets [dict create]
+set inside 0
+foreach line [split [string tolower $netlist] \n] {
+    if {[regexp {^\.subckt\s+ftda_core\s} $line]} {
+        set inside 1
+    } elseif {$inside && [regexp {^\.ends} $line]} {
+        set inside 0
+    } elseif {$inside && [regexp {^[xc]\S*\s+(\S+)\s+(\S+)\s+(\S+)?} $line -> first second third]} {
+        foreach net [list $first $second $third] {
+            if {$net ne "" && ![string match *=* $net]} {
+                dict set drawn_nets $net 1
+            }
+        }
+    }
+}
+
 # a device line: name, four nodes or two for a MIM, then its model
 set device_pattern {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\s}
 set mim_pattern {^(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s}
@@ -168,7 +185,8 @@ proc signature {type length drain gate source} {
     list $type $length $gate [lsort [list $drain $source]]
 }
 
-set extracted_groups [dict create]
+set loose {}
+set nets [dict create]
 if {$option(-view) eq "extracted"} {
     if {![file exists build/lvs/ftda_core.spice]} {
         error "no build/lvs/ftda_core.spice: run make build first"
@@ -186,7 +204,46 @@ if {$option(-view) eq "extracted"} {
             set key [signature $type $length $drain $gate $source]
         }
         dict lappend known $key [group_of $cell $name]
+        lappend loose [list $type $length $gate [lsort [list $drain $source]] [group_of $cell $name]]
+        dict set nets $drain 1
+        dict set nets $source 1
+        dict set nets $gate 1
     }
+}
+
+# Magic names an unlabelled net by its position (the inner nodes of a series stack), so such a net
+# matches any net of the schematic device whose other terminals agree.
+proc loose_match {type length drain gate source} {
+    set groups {}
+    foreach entry $::loose {
+        lassign $entry kind size control ends group
+        if {$kind ne $type || $size ne $length || $control ne $gate} {
+            continue
+        }
+        set unnamed 0
+        set fits 1
+        foreach net [list $drain $source] {
+            set index [lsearch -exact $ends $net]
+            if {$index >= 0} {
+                set ends [lreplace $ends $index $index]
+            } elseif {[dict exists $::nets $net]} {
+                set fits 0
+            } else {
+                incr unnamed
+            }
+        }
+
+        # what is left of the schematic device's ends must be nets that the drawing leaves unlabelled
+        foreach net $ends {
+            if {[dict exists $::drawn_nets $net]} {
+                set fits 0
+            }
+        }
+        if {$fits && $unnamed == [llength $ends]} {
+            lappend groups $group
+        }
+    }
+    lsort -unique $groups
 }
 
 # the group that a device line of cells.spice belongs to, with the subcircuit it sits in
@@ -209,10 +266,14 @@ proc line_group {cell line} {
         set length [length_of $line]
     }
     set key [signature $type $length $drain $gate $source]
-    if {![dict exists $::known $key]} {
+    if {[dict exists $::known $key]} {
+        set groups [lsort -unique [dict get $::known $key]]
+    } else {
+        set groups [loose_match $type $length $drain $gate $source]
+    }
+    if {![llength $groups]} {
         error "extracted device $name ($type, l=$length, $drain $gate $source) matches no schematic device"
     }
-    set groups [lsort -unique [dict get $::known $key]]
     if {[llength $groups] != 1} {
         error "extracted device $name matches devices of several groups: $groups"
     }

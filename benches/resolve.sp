@@ -17,7 +17,9 @@ vtie2_b src2_b src2 0
 set num_threads=1
 save v(y_a) v(y_b) v(half) v(in1_a) v(in2_a)
 let level = @vref[dc]
-let pair = 30n
+* the operating point is the idle state, so the pair comes soon after it; in1 leads by 2 ns at most
+let pair = 5n
+let lead = pair - 2n
 let window = 25n
 let stop = pair + window + 1n
 let latest = 0
@@ -34,8 +36,8 @@ foreach code 0 24
     let later = max(edge1, edge2) + 15p
     let m_ya = -1
     let m_yb = -1
-    meas tran m_ya when v(y_a)=v(half) rise=1 from=25n
-    meas tran m_yb when v(y_b)=v(half) rise=1 from=25n
+    meas tran m_ya when v(y_a)=v(half) rise=1 from=$&lead
+    meas tran m_yb when v(y_b)=v(half) rise=1 from=$&lead
     if m_ya lt 0
       echo code $code tin $tin: y_a never rose, counted as the whole window
       let m_ya = later + window

@@ -2,15 +2,14 @@ gouge-timer datasheet
 =====================
 
 gouge-timer is a self-trimmed feedback time-difference amplifier for the fine stage of a coarse-fine
-TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet comes from the CI run
-of ``.ci/run`` on a clean clone of commit e39f824 (``signoff run signoff/ftda.toml``), whose circuit,
-logic and benches this commit keeps. In that run every bench that holds gouge_ftda simulates the
-drawn ftda_core extracted from its layout (capacitance only), with the input buffers and the arbiter
-from their schematics with estimated wire loads. The loop bench breaks the keeper loop inside fog and
-runs on the schematic. Only the calibration records come from the timed model, and the noise
-section is an estimate from .noise on the schematic. The corners
-are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C,
-passives bcs).
+TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet comes from ``signoff
+run signoff/ftda.toml`` and ``signoff run signoff/ftda_core.toml`` on the circuit of this commit. In
+those runs every bench that holds gouge_ftda simulates the drawn ftda_core extracted from its layout
+(capacitance only), with the input buffers and the arbiter from their schematics with estimated wire
+loads. The loop bench breaks the keeper loop inside fog and runs on the schematic. Only the
+calibration records come from the timed model, and the noise section is an estimate from .noise on
+the schematic. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, passives wcs) and
+ff_hot (ff, 1.26 V, 85 C, passives bcs).
 
 Ports
 -----
@@ -40,6 +39,18 @@ Ports
      - supply
      - 1.14 to 1.26 V
 
+Operating conditions
+--------------------
+
+Every figure assumes the conditions of the benches. Each input pin is driven by an edge of 30 ps
+from 0 V to vdd through 2 kOhm, so the input buffer sees the edge that a pad and its wiring give. y_a
+and y_b each drive a kit inverter (sg13g2_inv_1) and 20 fF of wire, vdd is fed through 2 Ohm with
+50 pF of decoupling, and edge pairs come at least 100 ns apart (10 MHz). After the supply ramp, the
+keepers' node K settles over the first pairs: the output interval of +20 ps pairs every 100 ns from
+the end of a 20 ns supply ramp comes within 0.5 % of its settled value after three pairs at tt, ss_cold and ff_hot (``signoff sim signoff/ftda.toml powerup``, extracted
+core). The first pair reads 32 to 38 % short. cal_en should therefore be raised no earlier than the
+fourth cycle after the supply has settled.
+
 Gain
 ----
 
@@ -53,37 +64,38 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - ss_cold
      - ff_hot
    * - untrimmed gain at mid-code (s/s)
-     - 30.85
-     - 24.96
-     - 38.13
+     - 30.56
+     - 26.08
+     - 36.47
    * - untrimmed gain at codes 0 and 24 (s/s)
-     - 22.9, 48.1
-     - 18.9, 37.0
-     - 27.3, 64.0
+     - 23.8, 41.8
+     - 20.4, 36.6
+     - 26.2, 51.3
    * - trimmed gain, worse dither code (s/s)
-     - 32.83 (codes 13 and 14)
-     - 33.02 (codes 20 and 21)
-     - 32.67 (codes 6 and 7)
+     - 32.76 (codes 14 and 15)
+     - 31.33 (codes 19 and 20)
+     - 32.70 (codes 7 and 8)
    * - linearity over ±20 ps after trim (% of span)
-     - 0.40
-     - 0.83
-     - 0.22
+     - 0.41
+     - 0.50
+     - 1.36
    * - linearity over ±30 ps after trim (% of span)
-     - 0.42
-     - 0.74
-     - 0.23
+     - 1.12
+     - 0.91
+     - 2.94
 
 The gain is the ratio of the fast current of N2's wide branch to the slow current, which is the
-narrow branch less the C-PMOS and the legs that are on. The wide branch is 1 um long and the narrow
-one 10 um, so the ratio rises with temperature and supply, and ss_cold and ff_hot are the ends of the
-range. One leg moves the gain by about 3 % at the lock point. The trimmed gain misses the ±2 %
-stretch row at every corner, because the worse of the two dither codes lies a full step from the
-flip point.
+narrow branch less the C-PMOS and the legs that are on. Both branches are 1.5 um long, so they follow
+the corners alike, but the wide branch is a stack of triode devices whose current falls as R falls,
+and its share of the fast phase grows with temperature and supply, so ss_cold and ff_hot are the ends
+of the range. One leg moves the gain by 2.6 to 3.3 % at the lock point. The trimmed gain lies within
+the ±4 % of the specification at every corner. It misses the ±2 % stretch row at every corner,
+because the worse of the two dither codes lies a full step from the flip point. Over
+±30 ps the linearity misses the 2 % stretch row at ff_hot, where the window W is shortest and the
+fast phase at +30 ps ends before the wide branch's current has settled (Timing and stability).
 
-Under mismatch at tt the trimmed gain of the 20 samples lay between 28.99 and 39.21 s/s, with final
-codes from 10 to 18 and no search railed. One sample (39.21 s/s) lies outside ±12 %. Each sample's
-offset enters the calibration as a gain error of offset/20 ps, so this row follows the offset and
-stays open with it.
+Under mismatch at tt the trimmed gain of the 20 samples lay between 30.53 and 34.33 s/s, inside the
+±12 % of the specification in every sample, with no search railed.
 
 .. image:: tout_vs_tin.png
 
@@ -99,41 +111,62 @@ the slow current, so 1/G falls linearly with the code and the step grows toward 
 Offset
 ------
 
-The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 1.36 ps over
-30 mismatch samples at tt and mid-code, from -2.6 to +3.1 ps, and 1.03 and 2.69 ps at codes 0 and 24
-in the same samples. The specification allows 0.6 ps, so the row stays open. On the schematic the
-same bench gave 1.09 ps (``signoff sim signoff/ftda.toml offset --corner tt``, commit 0b990af's
-generator). Offset has no trim. The threshold shifts of ``make offset-terms`` (schematic, tt,
-mid-code, threshold terms only) give 0.42 ps for the input buffers, 0.34 ps for the end point, 0.28
-ps for the delay buffer, 0.27 ps for the narrow branch and 0.19 ps for the keepers' reference, 0.75 ps
-in root sum. The table by device is in the failure notes.
+The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 0.717 ps
+over 30 mismatch samples at tt and mid-code, and 0.740 and 0.767 ps at codes 0 and 24 in the same
+samples. The specification allows 0.6 ps, so the row stays open. Offset has no trim. With a slow
+window of about 45 ps the offset no longer grows with the code, and the generator's own device groups
+each stay below 0.25 ps. The input buffers, whose delay mismatch enters one for one, are the largest
+term.
 
-The specification holds the offset at tt. At the other corners it was run with fewer samples
-(``signoff sim signoff/ftda.toml offset --corner CORNER --samples 12``, extracted core, outside CI,
-on the circuit of the CI run above):
+``make offset-groups`` applies the kit's whole mismatch (threshold, current factor, width, length and
+MIM area) to one device group at a time, both generators and all four input buffers together, with
+16 fixed-seed samples a group at tt and mid-code:
 
 .. list-table::
    :header-rows: 1
 
-   * - Offset sigma (ps)
-     - tt, 30 samples (CI)
-     - ss_cold, 12 samples
-     - ff_hot, 12 samples
-   * - mid-code
-     - 1.36
-     - 1.25
-     - 0.55
-   * - code 0
-     - 1.03
-     - 1.11
-     - 0.53
-   * - code 24
-     - 2.69
-     - 2.87
-     - 1.81
+   * - Group
+     - Schematic (ps)
+     - Extracted (ps)
+   * - input buffers (four)
+     - 0.515
+     - 0.518
+   * - delay buffer
+     - 0.196
+     - 0.227
+   * - wide branch
+     - 0.203
+     - not run
+   * - narrow branch
+     - 0.191
+     - not run
+   * - end point
+     - 0.106
+     - 0.141
+   * - keepers' reference, diode, C-PMOS and legs
+     - 0.094
+     - 0.060
+   * - XOR and output pair
+     - 0.069
+     - not run
+   * - MIM on R
+     - 0.015
+     - not run
+   * - N1 and B-PMOS
+     - 0.011
+     - not run
 
-The offset is lowest at ff_hot. Its terms were measured only at tt (``make offset-terms``), so the
-reason was not taken apart.
+The schematic column of the generator's groups comes from the run of failure-notes attempt 7, before
+the wide current device was widened to 4 x 9.5/1.5 um and the delay buffer's first NMOS to 4 x
+1.5/0.25 um, and that of the two buffers from attempt 9, with the delay buffer as committed. The
+extracted column comes from ``tclsh benches/offset_groups.tcl -view extracted`` on the committed
+circuit, which was stopped after its first four groups, so the other groups were not run there. The
+root sum of the schematic column is 0.64 ps, and the input buffers alone take 0.52 ps of it.
+
+``make calibrated-mismatch`` runs the offset (30 samples) and the trimmed gain under mismatch (20
+samples) at ss_cold and ff_hot at the code where each calibrates (19 and 20 at ss_cold, 7 and 8 at
+ff_hot in the trimmed bench). It has not been run on the seventh generator, so no offset is given
+here for those corners.
 
 Calibration
 -----------
@@ -146,45 +179,50 @@ Calibration
      - ss_cold
      - ff_hot
    * - cycles from mid-code to a steady dither
-     - 1 (dither between 12 and 13)
-     - 8 (dither between 19 and 20)
-     - 6 (dither between 6 and 7)
+     - 3 (dither between 14 and 15)
+     - 9 (dither between 20 and 21)
+     - 5 (dither between 7 and 8)
    * - cycle at which gouge_trim asserts locked
-     - 5
-     - 12
-     - 10
+     - 7
+     - 13
+     - 9
 
-The calibration runs 30 cycles of 100 ns with gouge_trim in d_cosim (Icarus) and the real arbiter,
-from reset (code 12) with cal_en high. locked rises after four reversals in a row, so it follows the
-first reversal by four cycles. The curve below is drawn by doc/plots.tcl from the same run.
+The calibration runs cycles of 100 ns with gouge_trim in d_cosim (Icarus) and the real arbiter, from
+reset (code 12) with cal_en high, until locked rises or for 24 cycles. locked rises after four
+reversals in a row, so it follows the first reversal by four cycles. The curve below is drawn by
+doc/plots.tcl from the same run. At ss_cold the calibration dithers one code above the codes where the
+trimmed bench's search ends (19 and 20), a difference that is not traced. The trimmed bench measures 32.27 s/s
+at code 20, and code 21 was not measured.
 
 .. image:: calibration.png
 
 Calibration from other start codes and with offset is too long for transistor-level runs, so it is
 recorded with the timed model (``make calibration-records``, rtl/ftda_model.tbl, 100 dies a corner
-and start code, each with an input-referred offset drawn at 1.36 ps sigma, the extracted core's, seed
-1). The start code is loaded with load while cal_en is low. A die counts as locked when locked is
-high, and "never" counts the dies that do not lock in 60 cycles because their offset drives the
-search to a rail. The final codes give the range, over the dies, of the two codes of the last cycle.
+and start code, seed 1). Each die draws one normal deviate, and its input-referred offset at each
+code is that deviate times the sigma measured at the code on the extracted core (0.740, 0.717 and
+0.767 ps at codes 0, 12 and 24, linear in between). The start code is loaded with load while cal_en
+is low. A die counts as locked when locked is high, and "never" counts the dies that do not lock in
+60 cycles because their offset drives the search to a rail. The final codes give the range, over the
+dies, of the two codes of the last cycle.
 
 =======  =====  ================  =============  ============  ===========
 corner   start  locked within 20  median cycles  worst cycles  final codes
 =======  =====  ================  =============  ============  ===========
-tt       0      93 %              18             23            8 to 19
-tt       12     100 %             6              11            8 to 19
-tt       24     99 %              15             21            7 to 20
-ss_cold  0      5 %               24             never (1)     14 to 24
-ss_cold  12     98 %              12             never (2)     16 to 24
-ss_cold  24     97 %              9              never (3)     15 to 24
-ff_hot   0      99 %              11             never (1)     0 to 14
-ff_hot   12     99 %              10             never (1)     0 to 12
-ff_hot   24     25 %              22             28            0 to 13
+tt       0      92 %              19             22            10 to 18
+tt       12     100 %             7              10            10 to 18
+tt       24     100 %             14             18            10 to 19
+ss_cold  0      0 %               24             28            16 to 24
+ss_cold  12     100 %             12             16            17 to 24
+ss_cold  24     99 %              9              never (1)     16 to 24
+ff_hot   0      100 %             12             16            3 to 12
+ff_hot   12     100 %             9              13            3 to 11
+ff_hot   24     30 %              21             24            4 to 11
 =======  =====  ================  =============  ============  ===========
 
-From mid-code, 98 % or more of the dies lock within 20 cycles at every corner. From the far end of
-the range the search needs up to 24 steps before its first reversal, so a start from code 0 at
-ss_cold or from code 24 at ff_hot rarely locks within 20 cycles. Reset to mid-code is therefore the
-start that the calibration limit assumes.
+From mid-code every die locks within 20 cycles at every corner. From the far end of the range the
+search needs up to 24 steps before its first reversal, so a start from code 0 at ss_cold or from
+code 24 at ff_hot rarely locks within 20 cycles. Reset to mid-code is therefore the start that the
+calibration limit assumes.
 
 Trim logic
 ----------
@@ -275,8 +313,9 @@ rises at
 limited to t2 + T_early(c) <= t_y <= t2 + T_late(c), and falls with the first falling input. T_early
 is the delay of the fast phase alone, when IN2 leads well ahead, and T_late that of the slow phase
 alone, when IN1 leads. FOG B takes in2_b as IN1 and in1_b as IN2, and the arbiter grants the first
-edge. T_os is an input-referred offset (parameter OffsetNs, 0 by default) that moves T_Y0 of A and
-B by (G - 1/2)·T_os in opposite directions.
+edge. T_os is an input-referred offset (parameter OffsetNs at mid-code, with OffsetCode0Ns and
+OffsetCode24Ns at codes 0 and 24 and linear in between, 0 by default) that moves T_Y0 of A and B by
+(G - 1/2)·T_os in opposite directions.
 
 The table rtl/ftda_model.tbl gives G, T_Y0, T_early and T_late at codes 0, 6, 12, 18 and 24 for each
 corner. It is generated by ``make model-table`` from the model bench (benches/model.tcl) and must
@@ -298,65 +337,67 @@ error is the row model_gain.
      - ss_cold
      - ff_hot
    * - gain of the circuit at codes 0, 12 and 24 (s/s)
-     - 22.88, 30.85, 48.12
-     - 18.94, 24.96, 36.98
-     - 27.34, 38.13, 64.02
+     - 23.83, 30.56, 41.78
+     - 20.35, 26.08, 36.61
+     - 26.18, 36.47, 51.31
    * - gain of the model at codes 0, 12 and 24 (s/s)
-     - 22.85, 30.90, 48.13
-     - 18.96, 25.14, 37.05
-     - 27.14, 37.87, 63.56
+     - 23.76, 30.48, 41.66
+     - 20.35, 26.06, 36.53
+     - 26.16, 36.41, 51.17
    * - worst gain error, row model_gain (%)
-     - 0.14
-     - 0.73
-     - 0.72
+     - 0.31
+     - 0.23
+     - 0.27
    * - T_Y0 at code 12 (ns)
-     - 6.39
-     - 6.99
-     - 5.79
+     - 2.19
+     - 2.75
+     - 1.75
    * - T_early at code 12 (ns)
-     - 1.05
-     - 1.35
-     - 0.87
+     - 0.93
+     - 1.26
+     - 0.73
    * - T_late at code 24 (ns)
-     - 13.36
-     - 13.53
-     - 13.56
+     - 4.55
+     - 5.20
+     - 4.24
 
 Outside the linear range the model departs from the circuit where the fast phase ends before the
-window takes over: at Tin = -200 ps at tt and code 12 it is 263 ps early, and elsewhere in a sweep from
--2 to +2 ns it is within 64 ps (single-generator sweep, extracted core, outside CI). The model has no
+window takes over. For the sixth generator it was 263 ps early at Tin = -200 ps at tt and code 12,
+and within 64 ps elsewhere in a sweep from -2 to +2 ns (single-generator sweep, extracted core,
+outside CI). The sweep was not run again for the seventh generator. The model has no
 mismatch, noise, supply or temperature dependence beyond its corner, and no memory of earlier pairs,
 so pairs must be at least 100 ns apart as for the circuit.
 
 Timing and stability
 --------------------
 
-The fast phase ends about 72 ps after IN1 at tt on the schematic (delay buffer, single-generator
-transient by hand). Pairs must be at least 100 ns apart: R's swing disturbs the keepers' node K by
-about 11 mV a cycle, which recovers over tens of nanoseconds, and pairs 30 ns apart lower the gain by
-1.8 % (design review, V5). After power-up K takes about 150 ns to settle, so the gain benches start
-from the settled operating point. The function bench ramps the supply from 0 V in 20 ns and judges
-the output edges from where the supply passes 0.7 V. Below that, y can follow the supply at ff_hot.
+The delay buffer turns the wide branch off 70.3, 91.8 and 57.5 ps after IN1 at tt, ss_cold and
+ff_hot (fastphase bench, extracted core), and the slow phase at Tin = 0 lasts 1.47, 1.69 and 1.21 ns (one generator on the schematic,
+jitter bench), so the window W = T_s0/G is about 47, 58 and 35 ps. The wide branch's current rises for
+about 80 ps after b2 and then falls with R, so it has not settled when the delay buffer turns it off:
+the fastphase bench puts its turn-off at Tin = +30 ps 56.6, 52.6 and 56.8 ps before the time it comes within 1 % of
+its peak, at tt, ss_cold and ff_hot (extracted core). The review asked for 10 ps after settling, and
+the item stays open, because a T_d long enough would leave no slow window. Pairs must be at least 100
+ns apart, because R's swing disturbs K, which recovers over tens of nanoseconds.
 
 The loop bench breaks the B-PMOS loop at S, at the bias of the slow phase with R held at 0.75 vdd, and
-finds 78.97, 80.51 and 77.51 degrees of phase margin at tt, ss_cold and ff_hot, the worst of codes 0,
-12 and 24. That loop parks S, which the XOR reads, and does not take part in the timing (design
-review, V1). The latest output edge after the later input, over codes 0 and 24 and inputs from -2 to
-+2 ns, is 13.3, 13.5 and 13.6 ns. The slowest case is code 24 with one input 2 ns ahead, where the
-slow phase runs from vdd at the smallest slow current.
+finds 76.2, 76.8 and 75.7 degrees of phase margin at tt, ss_cold and ff_hot, the worst of codes 0, 12
+and 24. That loop parks S, which the XOR reads, and does not take part in the timing: the keepers are
+static mirrors of the reference on K (design review, V1 and H5). The latest output edge after the
+later input, over codes 0 and 24 and inputs from -2 to +2 ns, is 4.34, 5.30 and 4.65 ns.
 
 Power
 -----
 
-Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 77.1 uW, averaged over two
-settled cycles through the 2 Ohm supply feed. Of it, about 20 uW is the static current of the two
-keeper references (about 8.5 uA each at tt, from a single-generator operating point run by hand).
+Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 98.3 uW, averaged over two
+settled cycles through the 2 Ohm supply feed.
 
 Crossings
 ---------
 
-Each short bench ran once at the crossings of the ranges (``make crossings`` on commit 5428827,
-extracted core, no mismatch), outside CI. The corners are sf and fs (1.2 V, 27 C), ss_cold with MIM
+The crossings were run for the sixth generator and not again for the seventh, so the table below
+describes the earlier circuit. Each short bench ran once at the crossings of the ranges (``make
+crossings`` on commit 5428827, extracted core, no mismatch), outside CI. The corners are sf and fs (1.2 V, 27 C), ss_cold with MIM
 bcs (ss, 1.14 V, -20 C), ff_hot at 1.14 V (ff, 85 C, passives bcs) and ff with MIM wcs (1.26 V, 85
 C). In that run the untrimmed bench measured nothing at code 24 at sf, ff_hot at 1.14 V and ff with
 MIM wcs, because the output edge came after the end of its 42 ns transient. The transient now runs
@@ -427,15 +468,17 @@ the lower limit, and the trimmed gain at sf is 30.86 s/s, 0.14 s/s above its low
 Drawn core
 ----------
 
-ftda_core is drawn by a Magic script (doc/layout.rst) in 37.1 by 198.0 um (7332 um2 by signoff). It
-passes DRC with zero errors and LVS matches. B's half is A's half turned by 180 degrees, and vdd
-shields keep the two generators apart: every capacitance between a net of A and a net of B is below
-0.1 fF, and R_A couples 0.09 fF to all of B. The extraction puts 57 fF of wire on R, 14.5 fF on S and
-70 fF on K of each generator. On the extracted netlist alone at mid-code, with its inputs driven
-through kit inverters, the offset is 0.00 ps at every corner and the gain per generator is 11.6, 8.6
-and 16.5 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml`` in the same CI
-run). The kit inverters' slow edges reach into the fast phase, so this gain is well below that
-of the whole circuit with its own input buffers above.
+ftda_core is drawn by a Magic script (doc/layout.rst) in 66.6 by 298.7 um (19901 um2 by signoff). It
+passes DRC with zero errors and LVS matches. The fast nodes of B are A's turned by 180 degrees, the
+devices that carry only static currents and set I_s (narrow branch, keepers' reference and diode) lie
+in a common-centroid band on the axis, and vdd shields keep the two generators apart, so every
+capacitance between a net of A and a net of B is below 0.1 fF. The extraction puts about 93 fF of wire
+on R of each generator. On the extracted netlist alone at mid-code, each input driven through its own
+input buffer and the pad resistance, the offset is 0.00 ps at every corner and the gain per generator
+is 31.16, 26.54 and 38.14 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
+linear threshold gradient of 1 mV per 100 um moved the offset by -0.004 ps along x and -0.061 ps
+along y (``make offset-gradient``) on the same drawing before the last resize of the wide current
+device and the delay buffer's first NMOS, and was not run again after it.
 
 Noise
 -----
@@ -457,25 +500,25 @@ charge R, and leaves out the input buffers, the delay buffer and the end-point i
      - ss_cold
      - ff_hot
    * - fast phase T_d (ps)
-     - 68.6
-     - 93.1
-     - 53.7
+     - 66.9
+     - 86.1
+     - 55.7
    * - slow phase at Tin = 0 (ns)
-     - 5.61
-     - 5.91
-     - 5.20
+     - 1.47
+     - 1.69
+     - 1.21
    * - charge noise over the fast and slow phase (aC rms)
-     - 53, 118
-     - 55, 114
-     - 52, 133
+     - 72, 93
+     - 72, 89
+     - 74, 91
    * - input-referred jitter of the output interval, estimate (fs rms)
-     - 111
-     - 127
-     - 114
+     - 40
+     - 45
+     - 37
 
-These come from ``signoff sim signoff/ftda.toml jitter --corner CORNER`` at each corner on the
-commit of the CI run above (schematic of fog, trim_leg and inbuf). The bench is listed in the models
+These come from ``signoff sim signoff/ftda.toml jitter --corner tt,ss_cold,ff_hot`` on the seventh
+generator (schematic of fog, trim_leg and inbuf). The bench is listed in the models
 configuration but carries no row, so ``signoff run`` does not run it. Noise below 10 kHz acts as a
-slow drift of the offset and is left out. The slow phase contributes most, because its window is
-about 80 times longer than the fast phase's.
+slow drift of the offset and is left out. The slow phase contributes a little more than the fast
+phase, whose current is some 30 times larger over a window about 20 times shorter.
 

@@ -95,7 +95,7 @@ says so.
      - Matching devices put about 1.3 pF on each S node, about 116 uW in all.
      - minor
      - The first cut switches far less capacitance. Power is measured, not estimated (seventh
-       generator: @@POWER@@ uW at tt).
+       generator: 98.3 uW at tt).
      - row power.
    * - R12
      - In calibration pair B couples into R_A through the supply.
@@ -170,7 +170,7 @@ says so.
      - minor
      - Improved to 13.3, 13.5 and 13.6 ns at tt, ss_cold and ff_hot in the sixth generator by the
        stronger slow current at code 24. The seventh generator, with its slow phase of about 1.3 ns,
-       resolves within @@RESOLVE@@ ns.
+       resolves within 4.3 to 5.3 ns.
      - row stability_resolve.
    * - G3
      - The binary trim search always returns two adjacent codes, also when the arbiter never flips,
@@ -295,10 +295,10 @@ says so.
      - Partly fixed. The seventh generator has W of about 43 ps at tt (T_s0 1.3 ns), C_R/I_f of
        0.17 ps/mV, a wide current device of 45 um2, a narrow branch at the wide device's length and a
        keeper reference of four 4/15 um units in series. Every group of the generator is below 0.25
-       ps (@@GROUPS@@). The input buffers (@@INBUF@@ ps) and the delay buffer (@@DELAY@@ ps) are
+       ps (on the schematic, attempt 7: wide branch 0.20, narrow branch 0.19, end point 0.11, keepers 0.09 ps, and on the extracted core end point 0.14 and keepers 0.06 ps). The input buffers (0.52 ps on the schematic and on the extracted core) and the delay buffer (0.20 ps on the schematic and 0.23 ps extracted, with its first NMOS at 4 x 1.5/0.25 um after attempt 9) are
        the largest terms. At 0.3 um the input buffers did not improve and T_d grew to 113 ps, more
-       than the short window allows, so both stay at 0.13 um (failure notes, attempts 7 to 9). The
-       offset row reads @@OFFSET@@ ps on the extracted core.
+       than the short window allows (failure notes, attempts 8 and 9). The
+       offset row reads 0.717 ps on the extracted core.
      - row offset (30 samples, extracted), make offset-groups (schematic and extracted).
    * - H2
      - The offset grew with the code (1.03, 1.36 and 2.69 ps at codes 0, 12 and 24), ss_cold
@@ -306,7 +306,7 @@ says so.
        ss_cold missed ±12 %.
      - serious
      - Fixed in the generator. With the short window the offset no longer grows with the code
-       (@@CODES@@ ps at codes 0, 12 and 24, extracted), and the untrimmed gain is @@UNTRIMMED@@ s/s
+       (0.740, 0.717 and 0.767 ps at codes 0, 12 and 24, extracted), and the untrimmed gain is 30.56, 26.08 and 36.47 s/s
        at tt, ss_cold and ff_hot. The calibration records draw each die's offset with the sigma
        measured at its code.
      - make calibrated-mismatch (ss_cold and ff_hot at their calibrated codes, 30 offset and 20
@@ -316,8 +316,9 @@ says so.
        while b2 was still rising, and the core driven by kit inverters gained 11.6 s/s.
      - serious
      - Not met. The fastphase bench measures T_d, the edges at the wide switch and the time after b2
-       at which the wide branch's current comes within 1 % of its peak. That takes about 82 ps at tt,
-       so at Tin = +30 ps the branch is turned off 50 ps before it has settled. A T_d long enough to
+       at which the wide branch's current comes within 1 % of its peak. That takes about 90 ps at tt
+       on the extracted core, so at Tin = +30 ps the branch is turned off 53 to 57 ps before it has
+       settled at every corner. A T_d long enough to
        settle (about 120 ps at tt) leaves no slow window at the generator's C_R/I_f. The linearity
        rows hold at every corner over ±20 ps, and the ±30 ps stretch row misses at ff_hot.
      - fastphase bench (signoff sim, outside CI), pending item fast_phase_settling, rows linearity and
@@ -347,13 +348,14 @@ says so.
      - Fixed. The narrow branch and the keepers' reference and diode are drawn in a band of rows on
        the axis, A and B common-centroid with dummies, while the fast nodes keep their point symmetry
        and shields.
-     - make offset-gradient (@@GRADIENT@@).
+     - make offset-gradient (-0.004 ps along x and -0.061 ps along y on the drawing before the last resize of the wide current device and the delay buffer, not run again).
    * - H7
      - The trimmed bench landed one code above the calibrate bench at tt and at ss_cold.
      - minor
-     - Fixed. ngspice runs a deck with XSPICE models at trtol=1 and every other deck at 7, which timed
-       generator A about 10 ps early. Every bench now runs at trtol=1, and both benches end at the
-       same codes (@@H7CODES@@).
+     - Partly fixed. ngspice runs a deck with XSPICE models at trtol=1 and every other deck at 7,
+       which timed generator A about 10 ps early. Every bench now runs at trtol=1, and both benches
+       end at the same codes at tt (14 and 15) and ff_hot (7 and 8). At ss_cold the calibrate bench
+       dithers between 20 and 21 and the trimmed bench ends at 19 and 20, a difference not traced.
      - trimmed and calibrate benches (failure notes).
    * - H8
      - The datasheet stated neither the input edge behind its figures nor the wait after power-up,

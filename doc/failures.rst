@@ -680,6 +680,61 @@ small reset devices let b1, b2, d1 and dn sit between the rails, and y_a and y_b
 outside every pair window. M4, MD1P and MD2N at 6/0.13 um and M1 at 2/0.13 um held those nodes, and
 the bench worked at tt, ss_cold and ff_hot.
 
+Attempt 9, a longer first stage in the delay buffer and wider input buffers
+---------------------------------------------------------------------------
+
+On the seventh generator the input buffers (0.514 ps) and the delay buffer (0.336 ps) were the two
+groups above their 0.25 ps share (group run of attempt 7). Candidates were run with ``tclsh
+benches/offset_groups.tcl -view schematic -groups input_buffers,delay_buffer -samples 16`` (tt, code
+12), T_d from the fastphase deck, and the linearity and function benches at the three corners on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Input buffers (ps)
+     - Delay buffer (ps)
+     - T_d at tt (ps)
+   * - seventh generator as in attempt 7
+     - 0.514
+     - 0.336
+     - 70.6
+   * - input buffers at twice the width, MD1N 4 x 2/0.2 um
+     - 0.524
+     - 0.176
+     - 60.5
+   * - input buffers in eight units at the old widths, MD1N 4 x 1.5/0.25 um
+     - 0.557
+     - 0.197
+     - 67.3
+   * - old input buffers, MD1N 4 x 1.5/0.25 um (adopted)
+     - 0.515
+     - 0.196
+     - 67.3
+   * - input buffers' first stage at half width
+     - 0.727
+     -
+     -
+
+Sixteen samples give a sigma to about 18 %, so the first three input-buffer figures cannot be told
+apart, while the narrower first stage is clearly worse. The first stage sits at its best area: a wider
+one slows the input behind the 2 kOhm of the pad about as fast as its threshold mismatch falls. The
+delay buffer's first NMOS at 4 x 1.5/0.25 um halves its group's share at about the old T_d, and a 2 um
+wide device at 0.2 or 0.25 um shortened T_d to 60.5 and 62.9 ps. With the adopted change the
+linearity bench flipped at every corner (0.36, 0.57 and 0.59 % over ±20 ps at tt, ss_cold and
+ff_hot) and the function bench worked at every corner.
+
+Gain of the extracted core
+--------------------------
+
+The seventh generator, sized on the schematic, gained 27.3, 24.0 and 33.1 s/s untrimmed on the
+extracted core at tt, ss_cold and ff_hot (the untrimmed bench of an aborted sign-off run), about 9 %
+less than on the schematic, and ss_cold fell below the row's 24 s/s. The drawing puts about 91 fF of
+wire on R against the schematic's estimate of 60 fF. The wide current device was widened from 4 x 7.5
+to 4 x 9.5/1.5 um (4 x 9 um gave 30.0, 25.8 and 35.9 s/s), and the extracted core now reads 30.56,
+26.08 and 36.47 s/s (``signoff sim signoff/ftda.toml untrimmed --corner tt,ss_cold,ff_hot``).
+
 Settling of the fast phase (review H3)
 --------------------------------------
 

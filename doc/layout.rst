@@ -216,11 +216,11 @@ buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
      -
      -
    * - bounding box
-     - 65.0 by 302.2 um (19633 um2)
+     - 66.6 by 298.7 um (19901 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 1698 fF
+     - 1693 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -228,19 +228,19 @@ buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 27.67 s/s
-     - 24.08 s/s
-     - 33.79 s/s
+     - 31.16 s/s
+     - 26.54 s/s
+     - 38.14 s/s
    * - core offset with the fault r_b_track_widened
-     - 0.75 ps
-     - 0.95 ps
-     - 0.59 ps
+     - 0.67 ps
+     - 0.87 ps
+     - 0.52 ps
 
 The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
 driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r: it is
 caught at tt and ss_cold, and at ff_hot, where the window is shortest, it stays just inside the row.
-These figures come from ``signoff run signoff/ftda_core.toml`` on the merged seventh generator with
-its input and delay buffers at 0.13 um. A trial with the buffers at 0.3 um (failure notes, attempt
+These figures come from ``signoff run signoff/ftda_core.toml`` on the seventh generator as
+committed (wide current device 4 x 9.5/1.5 um, first stage of the delay buffer 4 x 1.5/0.25 um). A trial with the buffers at 0.3 um (failure notes, attempt
 8) gave 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and
 38.3 s/s in 46.9 by 253.4 um.
 

@@ -41,30 +41,30 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit e39f824, whose circuit,
-logic and benches this commit keeps (`signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml`). Every bench that holds gouge_ftda runs the drawn ftda_core extracted from
-its layout, with the input buffers and the arbiter as schematics. Mismatch rows run at tt.
+The figures below come from `signoff run signoff/ftda.toml` and `signoff run
+signoff/ftda_core.toml` on the circuit of this commit (@@RUN@@). Every bench that holds gouge_ftda runs
+the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
+Mismatch rows run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical | works | 1 | | | met |
 | function | works | 1 | 1 | 1 | met |
-| stability (phase margin) | at least 45 deg | 79.0 | 80.5 | 77.5 | met |
-| stability_resolve | at most 20 ns | 13.3 | 13.5 | 13.6 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.85 | 24.96 | 38.13 | met |
-| gain at codes 0 and 24 (printed) | | 22.9, 48.1 | 18.9, 37.0 | 27.3, 64.0 | |
-| gain_trimmed | 30.72 to 33.28 s/s | 32.83 (codes 13, 14) | 33.02 (20, 21) | 32.67 (6, 7) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.83 | 33.02 | 32.67 | missed |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 28.99 to 39.21, 1 of 20 outside, none railed | | | pending |
-| linearity | at most 2 % | 0.40 | 0.83 | 0.22 | met |
-| linearity_30ps (stretch) | at most 2 % | 0.42 | 0.74 | 0.23 | met |
-| offset (sigma) | at most 0.6 ps | 1.36 | | | pending |
-| calibration | at most 20 cycles | 1 | 8 | 6 | met |
-| power | at most 120 uW | 77.1 | | | met |
+| stability (phase margin) | at least 45 deg | 76.2 | 76.8 | 75.7 | met |
+| stability_resolve | at most 20 ns | 4.65 | 5.30 | 4.34 | met |
+| gain_untrimmed | 24 to 40 s/s | 30.56 | 26.08 | 36.47 | met |
+| gain at codes 0 and 24 (printed) | | 23.8, 41.8 | 20.4, 36.6 | 26.2, 51.3 | |
+| gain_trimmed | 30.72 to 33.28 s/s | 32.76 (codes 14, 15) | 31.33 (19, 20) | 32.70 (7, 8) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.76 | 31.33 | 32.70 | missed |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.53 to 34.33 over 20 samples, none railed | | | met |
+| linearity | at most 2 % | 0.41 | 0.50 | 1.36 | met |
+| linearity_30ps (stretch) | at most 2 % | 1.12 | 0.91 | 2.94 | missed at ff_hot |
+| offset (sigma) | at most 0.6 ps | 0.717 | | | pending |
+| calibration | at most 20 cycles | 3 | 9 | 5 | met |
+| power | at most 120 uW | 98.3 | | | met |
 | ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
-| ftda_core gain, extracted (stretch) | 24 to 40 s/s | 11.6 | 8.6 | 16.5 | missed |
-| model_gain (timed model against the circuit) | at most 3 % | 0.14 | 0.73 | 0.72 | met |
+| ftda_core core_gain, extracted | 24 to 40 s/s | 31.16 | 26.54 | 38.14 | met |
+| model_gain (timed model against the circuit) | at most 3 % | 0.31 | 0.23 | 0.27 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
 | logic_routed (route violations) | 0 | 0 | | | met |
 | setup and hold slack, slow Liberty corner | at least 0 ns | 2.244, 0.321 | | | met |
@@ -74,14 +74,16 @@ The trimmed gain is the worse of the two codes that the search dithers between. 
 confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
 arbiter never flips is printed as railed, and its gain is that of the rail code.
 
-The offset of 1.36 ps sigma is more than twice the 0.6 ps of the specification, and one of the 20
-mismatch samples of the trimmed gain falls outside ±12 % through it. Both rows stay open with six
-recorded attempts. ftda_core is drawn point-symmetric with the two generators shielded from each
-other, and passes DRC and LVS. Its core bench drives the inputs through kit inverters, whose slow
-edges reach into the fast phase, so its gain row is low while the whole circuit, with its own input
-buffers, meets every gain row. The datasheet in doc/datasheet.rst gives the figures with their curves,
-doc/failures.rst the design failures and the recorded attempts, doc/layout.rst the layout, and
-doc/design_review.rst the review with the test that covers each finding.
+The offset of 0.717 ps sigma is above the 0.6 ps of the specification, and the row stays open after
+nine recorded attempts. The generator's own device groups are each below 0.25 ps, and the input
+buffers, at about 0.52 ps, are the term that is left. The trimmed gain under mismatch now meets ±12 %
+in every sample. The keepers are static mirrors of a reference on K rather than feedback keepers,
+and the wide branch's current has not settled when it is turned off at +30 ps; both items stay open
+in signoff/pending with their figures. ftda_core is drawn with its fast nodes point-symmetric and
+its static slow-current devices common-centroid on the axis, and passes DRC and LVS. The datasheet
+in doc/datasheet.rst gives the figures with their curves, doc/failures.rst the design failures and
+the recorded attempts, doc/layout.rst the layout, and doc/design_review.rst the review with the test
+that covers each finding.
 
 ## Tools
 
