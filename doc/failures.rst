@@ -816,3 +816,26 @@ cannot hold. On the seventh generator at tt (``signoff sim signoff/ftda.toml fas
 within 1 % of its peak 81.9 ps after b2, so the margin is -50.2 ps. The item stays open
 (fast_phase_settling in the pending list), because a T_d of about 120 ps would leave the generator no
 slow window.
+
+CI time of the seventh generator
+--------------------------------
+
+A sign-off run of the models configuration in the working tree, beside other simulations, took 40
+minutes of wall time and 216 CPU minutes (commit 6ab73be's circuit). The three calibrate runs took
+more than 8 CPU minutes each and started last, and the function and resolve benches took about 5.5
+minutes a corner. The calibrate deck now stops 1 ns after locked rises (ngspice's stop when, then
+resume), which took the run at tt from 24 cycles to 7 and from more than 8 to about 3 minutes with
+the same codes and lock cycle. The function deck allows steps of up to 200 ps between its pairs, and
+the resolve, untrimmed, offset, trimmed and linearity decks start their pairs 4 or 5 ns after the
+operating point instead of 30 ns, because with the supply held at vdd the operating point is the
+idle state.
+
+Group runs on the extracted core
+--------------------------------
+
+``benches/offset_groups.tcl`` finds each drawn device's group by its type, length, gate and channel
+nets in the extracted netlist. The inner nodes of the series stacks of the seventh generator (the
+narrow branch and the keepers' reference) carry no label in the drawing, so Magic names them by
+position, and the first extracted run stopped on a device that matched no schematic device. An
+unlabelled net now matches a net of the schematic device that the drawing does not name either, so
+that the wide device, whose foot nw is labelled, is never taken for a unit of the narrow branch.

@@ -42,7 +42,7 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 ## Results
 
 The figures below come from `signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml` on the circuit of this commit (@@RUN@@). Every bench that holds gouge_ftda runs
+signoff/ftda_core.toml` on the circuit of this commit, in the clean-clone CI run of commit a5d5f37 (`.ci/run`, empty HOME), whose figures equal those of a run in the working tree before the last bench speed-ups. Every bench that holds gouge_ftda runs
 the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
 Mismatch rows run at tt.
 
@@ -139,10 +139,11 @@ wide branch), powerup (the pairs after the supply ramp before the output interva
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e39f824 took 20 minutes 0 seconds of wall time on 8 cores, with an
-empty HOME. Almost all of it is the models configuration on the extracted core (its spec check took
-1027 s): the 50 mismatch samples of the trimmed and offset benches, the offset bench's nine transients
-a sample, and the three 3 us calibration runs, which take about 9 CPU minutes each. The model bench
-takes about 1.5 CPU minutes a corner and the flow bench under 2 minutes, and both run beside the
-mismatch samples. The three planted faults took 138 s and the ftda_core configuration (DRC, LVS,
-extraction, core bench and its fault) under a minute. The limit is 30 minutes.
+`.ci/run` on a clean clone of commit a5d5f37 took 34 minutes 44 seconds of wall time and 204 CPU minutes on 8 cores, with an
+empty HOME (`/usr/bin/time -v`). Almost all of it is the models configuration on the extracted core,
+whose spec check took 1435 s and whose three planted faults took 453 s. The ftda_core configuration (DRC,
+LVS, extraction, core bench and its two faults) took about 200 s. The 50 mismatch samples of the trimmed
+and offset benches run beside the corner benches. The calibrate bench stops once gouge_trim locks
+(7, 13 and 9 cycles at tt, ss_cold and ff_hot), the model bench takes about 3 CPU minutes a corner and
+the flow bench under 2 minutes. The targets are 150 CPU minutes and 30 minutes of wall time, and
+both are missed by this run.
