@@ -24,7 +24,7 @@ stands in for the circuit in chip simulations, with its parameters measured on t
 ```
 
 Each generator discharges its node R through the two branches of N2. The later input starts the
-fast phase, in which the wide branch (about 1.8 mA at tt) discharges R at I_f/C_R. A delay buffer from
+fast phase, in which the wide branch (about 2.2 mA at tt) discharges R at I_f/C_R. A delay buffer from
 IN1 (two inverters and a NAND) turns the wide branch off about 70 ps after IN1 at tt through the
 switch next to R. R then falls at the slow net current I_s, the narrow branch of N2 less the C-PMOS
 keeper and the trim legs, until a matched inverter on R switches near 0.63 V and turns the wide branch
