@@ -471,7 +471,6 @@ proc measure::rise_to_peak {times values start tolerance} {
     }
     set previous {}
     set peak {}
-    set last {}
     foreach time $times value $values {
         if {$previous ne {} && $time < $previous} {
             error "time goes back from $previous to $time"
