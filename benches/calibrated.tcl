@@ -1,11 +1,13 @@
-# Offset and trimmed gain under mismatch at the code where each outer corner calibrates, outside CI.
-# tclsh benches/calibrated.tcl ?-view extracted|schematic? ?-corners ss_cold,ff_hot? ?-jobs 4?
+# Offset and trimmed gain under mismatch at the code where each outer corner calibrates, then the
+# offset at tt at the ends of the trim range (the offset row holds mid-code), outside CI.
+# tclsh benches/calibrated.tcl ?-view extracted|schematic? ?-corners ss_cold,ff_hot? ?-tt_codes 0,24?
+#   ?-jobs 4?
 # writes build/calibrated/summary.txt
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-array set option {-view extracted -corners ss_cold,ff_hot -jobs 4}
+array set option {-view extracted -corners ss_cold,ff_hot -tt_codes 0,24 -jobs 4}
 foreach {key value} $argv {
     if {![info exists option($key)]} {
         error "unknown option $key"
@@ -57,6 +59,15 @@ foreach corner [split $option(-corners) ,] {
             lappend summary "  $line"
         }
     }
+}
+# the sigma at codes 0 and 24 that the calibration records draw each die's offset with
+foreach code [split $option(-tt_codes) ,] {
+    if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner tt \
+            -code $code -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
+        error "offset at tt, code $code failed: $table"
+    }
+    lappend summary "tt: offset at code $code"
+    lappend summary [lindex [split $table \n] end]
 }
 set channel [open $folder/summary.txt w]
 puts $channel [join $summary \n]

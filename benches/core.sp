@@ -53,7 +53,8 @@ while k < n
   let top2 = edge2 + 30p
   alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
   alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-  tran 20p 25n
+  * steps of up to 1 ns where nothing moves; the edges set their own steps
+  tran 20p 25n 0 1n
   * a failed measure keeps the value it had, so each edge starts from a time no edge can have
   let m_ya = -1
   let m_yb = -1

@@ -19,6 +19,7 @@ xdut in1_a in2_a in1_b in2_b trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 tri
 + trim_n7 trim_n8 trim_n9 trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15 trim_n16
 + trim_n17 trim_n18 trim_n19 trim_n20 trim_n21 trim_n22 trim_n23 y_a y_b grant_a grant_b
 + vdd 0 gouge_ftda
+.include $ROOT/benches/idle_nodeset.sp
 
 * each output drives a kit inverter and a wire
 xload_a load_a y_a vdd 0 sg13g2_inv_1

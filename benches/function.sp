@@ -36,8 +36,8 @@ vtie2_b src2_b src2 0
 .control
 set num_threads=1
 save v(y_a) v(y_b) v(vdd)
-* steps of up to 200 ps between the pairs
-tran 20p 240n 0 200p
+* steps of up to 1 ns between the pairs
+tran 20p 240n 0 1n
 let valid = -1
 meas tran valid when v(vdd)=0.7 rise=1
 set wr_singlescale

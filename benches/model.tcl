@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib measure.tcl]
+source [file join $root lib runs.tcl]
 
 set table_codes {0 6 12 18 24}
 set table_tins {-1e-9 -20e-12 20e-12 1e-9}
@@ -12,8 +13,13 @@ set check_tins {-20e-12 20e-12}
 
 # Each input pair starts 5 ns into its own transient from the operating point, and the
 # transient stops once both inputs and the measured outputs are high, so it ends at the last edge.
+# Steps are up to 1 ns where nothing moves; the edges set their own steps.
 set pair_ns 5
 set run_ns 40
+
+# Each code is its own deck in its own folder, one ngspice process on one thread each, and up to
+# this many run side by side; the decks share nothing, so the figures do not depend on it.
+set jobs 8
 
 proc figure {name value} {
     puts [format "%s = %.10g" $name $value]
@@ -68,7 +74,7 @@ proc control {codes tins outputs} {
     append text "    let top2 = edge2 + 30p\n"
     append text "    alter @vsrc1\[pwl\] = \[ 0 0 \$&edge1 0 \$&top1 \$&level 1 \$&level \]\n"
     append text "    alter @vsrc2\[pwl\] = \[ 0 0 \$&edge2 0 \$&top2 \$&level 1 \$&level \]\n"
-    append text "    tran 50p ${run_ns}n\n"
+    append text "    tran 50p ${run_ns}n 0 1n\n"
     foreach name $names node [concat in1_a in2_a $outputs] {
         append text "    let m_$name = -1\n"
         append text "    meas tran m_$name when v($node)=v(half) rise=1\n"
@@ -93,24 +99,43 @@ proc control {codes tins outputs} {
     return $text
 }
 
-proc spice {name text} {
-    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
-    set log [file join $::env(SIGNOFF_DIR) $name.log]
-    write_file $deck $text
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice on $name.sp failed ($message), see $log"
+# Writes each deck of a list of folder and deck text pairs into its folder under SIGNOFF_DIR, runs
+# them side by side, and fails on the first ngspice error of any of them.
+proc spice {decks} {
+    global jobs
+    set queue {}
+    foreach {folder text} $decks {
+        set dir [file join $::env(SIGNOFF_DIR) $folder]
+        file mkdir $dir
+        write_file [file join $dir run.sp] $text
+        lappend queue $folder "cd $dir && exec ngspice -b run.sp >run.log 2>&1"
     }
-    set problems {}
-    foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {^\s*error: measure\s|\smeas\w*\s.*failed!} $line]} {
-            continue
+    set ::spice_failed {}
+    runs::pool $queue $jobs spice_done
+    if {[llength $::spice_failed]} {
+        lassign [lindex $::spice_failed 0] folder status
+        fail "ngspice in $folder failed (exit status $status), see [file join $::env(SIGNOFF_DIR) $folder run.log]"
+    }
+    foreach {folder text} $decks {
+        set log [file join $::env(SIGNOFF_DIR) $folder run.log]
+        set problems {}
+        foreach line [split [read_file $log] \n] {
+            if {[regexp -nocase {^\s*error: measure\s|\smeas\w*\s.*failed!} $line]} {
+                continue
+            }
+            if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|transient op|no such (vector|command)|undefined parameter|unable to open|too (few|many) parameters} $line]} {
+                lappend problems [string trim $line]
+            }
         }
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|transient op|no such (vector|command)|undefined parameter|unable to open|too (few|many) parameters} $line]} {
-            lappend problems [string trim $line]
+        if {[llength $problems]} {
+            fail "ngspice in $folder: [lindex $problems 0], see $log"
         }
     }
-    if {[llength $problems]} {
-        fail "ngspice on $name.sp: [lindex $problems 0], see $log"
+}
+
+proc spice_done {folder status} {
+    if {$status} {
+        lappend ::spice_failed [list $folder $status]
     }
 }
 
@@ -144,8 +169,8 @@ proc trim_pins {} {
 
 # generator A with its two input buffers and its bank, B's core inputs held low, and the loads
 # that the fixture and gouge_ftda put on the core
-proc generator_deck {} {
-    global table_codes table_tins
+proc generator_deck {codes} {
+    global root table_tins
     set text [deck_head "* model bench: generator a of the extracted core with its input buffers"]
     append text "vsupply vdd_pad 0 pwl(0 {supply_from} 20n {vdd})\n"
     append text "rsupply vdd_pad vdd 2\n"
@@ -167,14 +192,16 @@ proc generator_deck {} {
     append text "cwire_b y_b 0 20f\n"
     append text "cgrant_a grant_a 0 5f\n"
     append text "cgrant_b grant_b 0 5f\n"
-    append text [control $table_codes $table_tins y_a]
+    # the fixture's starting guess for the operating point, for this deck's core at the top level
+    append text [string map {v(xdut.xcore. v(xcore.} [read_file [file join $root benches idle_nodeset.sp]]]
+    append text [control $codes $table_tins y_a]
     append text ".end\n"
 }
 
 # The fixture is read in the way signoff reads it into a deck. The kit's cell library comes with
 # $SIGNOFF_NETLIST, so the fixture's own include of it is dropped.
-proc circuit_deck {} {
-    global root check_codes check_tins
+proc circuit_deck {codes} {
+    global root check_tins
     set text [deck_head "* model bench: whole circuit with the extracted core"]
     set fixture [file join $root benches fixture.sp]
     foreach line [split [read_file $fixture] \n] {
@@ -189,7 +216,7 @@ proc circuit_deck {} {
     append text "vtie2_a src2_a src2 0\n"
     append text "vtie1_b src1_b src1 0\n"
     append text "vtie2_b src2_b src2 0\n"
-    append text [control $check_codes $check_tins {y_a y_b}]
+    append text [control $codes $check_tins {y_a y_b}]
     append text ".end\n"
 }
 
@@ -243,11 +270,18 @@ set corner $env(SIGNOFF_CORNER)
 cd $env(SIGNOFF_DIR)
 
 if {[catch {
-    spice generator [generator_deck]
-    set generator [edges edges_ya.txt]
+    set decks {}
+    foreach code $table_codes {
+        lappend decks generator_code$code [generator_deck $code]
+    }
+    foreach code $check_codes {
+        lappend decks circuit_code$code [circuit_deck $code]
+    }
+    spice $decks
+
     set lines "# corner code ratio t_y0_ns early_ns late_ns\n"
     foreach code $table_codes {
-        set point($code) [characterise $generator $code]
+        set point($code) [characterise [edges generator_code$code/edges_ya.txt] $code]
         dict with point($code) {
             append lines [format "%s %d %.4f %.4f %.4f %.4f\n" $corner $code $ratio \
                 [expr {$t_y0 * 1e9}] [expr {$early * 1e9}] [expr {$late * 1e9}]]
@@ -257,9 +291,9 @@ if {[catch {
     write_file $table_path $lines
 
     set model [model_edges $table_path $corner]
-
-    spice circuit [circuit_deck]
-    set circuit [edges edges_ya_yb.txt]
+    foreach code $check_codes {
+        set circuit($code) [edges circuit_code$code/edges_ya_yb.txt]
+    }
 } message]} {
     fail $message
 }
@@ -267,7 +301,7 @@ if {[catch {
 set worst 0.0
 foreach code $check_codes {
     set gain_model($code) [measure::gain [measure::select $model code $code] -20e-12 20e-12]
-    set gain_circuit($code) [measure::gain [measure::select $circuit code $code] -20e-12 20e-12]
+    set gain_circuit($code) [measure::gain [measure::select $circuit($code) code $code] -20e-12 20e-12]
     set worst [expr {max($worst, 100.0 * abs($gain_model($code) - $gain_circuit($code)) / $gain_circuit($code))}]
 }
 

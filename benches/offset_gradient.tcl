@@ -31,9 +31,10 @@ proc slurp {path} {
     close $channel
     return $text
 }
-set deck [string map {"foreach code 12 0 24" "foreach code 12" "vector(9)" "vector(3)"} [slurp $source/run.sp]]
+# the offset deck runs mid-code only
+set deck [slurp $source/run.sp]
 if {![string match "*foreach code 12\n*" $deck]} {
-    error "offset deck no longer has the code loop that this script narrows to mid-code"
+    error "offset deck no longer runs mid-code alone"
 }
 
 # MOS of a netlist as index -> {model w l drain gate source bulk}, sizes in um

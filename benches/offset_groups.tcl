@@ -92,11 +92,11 @@ if {![regexp {\.option seed=\d+ } $deck]} {
 if {![string match "*_mismatch\n*" $deck]} {
     error "the offset deck does not load the kit's mismatch sections"
 }
-set narrowed [string map [list "foreach code 12 0 24" "foreach code $option(-code)" "vector(9)" "vector(3)"] $deck]
-if {$narrowed eq $deck} {
-    error "offset deck no longer has the code loop that this script narrows"
+# the offset deck runs mid-code only; this script moves it to the code asked for
+if {![string match "*\nforeach code 12\n*" $deck]} {
+    error "offset deck no longer has the one-code loop that this script moves"
 }
-set deck $narrowed
+set deck [string map [list "\nforeach code 12\n" "\nforeach code $option(-code)\n"] $deck]
 set netlist [slurp $source/cells.spice]
 
 # the nets that the drawn core names, read from its extracted subcircuit

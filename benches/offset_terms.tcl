@@ -25,9 +25,9 @@ foreach name [list $source/run.sp $source/cells.spice $init/.spiceinit] {
 set channel [open $source/run.sp]
 set deck [read $channel]
 close $channel
-set deck [string map {"foreach code 12 0 24" "foreach code 12" "vector(9)" "vector(3)"} $deck]
+# the offset deck runs mid-code only
 if {![string match "*foreach code 12\n*" $deck]} {
-    error "offset deck no longer has the code loop that this script narrows to mid-code"
+    error "offset deck no longer runs mid-code alone"
 }
 
 # the kit's own pelgrom coefficients

@@ -5,7 +5,7 @@
 #              window.txt   settle_b2 t_b1 t_b2 t_b2_low t_b2_high t_shi t_shi_high t_shi_low, one row:
 #                           the b2 edge of the settle.txt run, then generator a's edges at tin = +30 ps
 #                           (b1 and b2 rising, shi falling)
-#   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at codes 12, 0 and 24
+#   offset     edges.txt    tin code t_ya t_yb, rows at -10, 0 and +10 ps at code 12
 #   trimmed    search.txt   low high vdd grant_a_low grant_b_low grant_a_high grant_b_high, one row,
 #                           the final codes of the trim search and the grant voltages at each
 #              edges.txt    tin code t_ya t_yb, rows at -20 and +20 ps at both final codes
@@ -82,14 +82,11 @@ proc fastphase {} {
     figure settle_margin_ps [expr {($t_shi - $t_b2 - $settle) * 1e12}]
 }
 
-# input_ps at mid-code, codes 0 and 24 beside it
+# input_ps at mid-code, the only code that the offset deck runs
 proc offset {} {
-    lassign [mid_and_ends [input edges.txt]] middle bottom top
-    set points {-10e-12 0.0 10e-12}
-    set offsets [lmap group [list $middle $bottom $top] {measure::offset $group $points}]
-    foreach name {input_ps input_ps_code0 input_ps_code24} offset $offsets {
-        figure $name $offset
-    }
+    set edges [input edges.txt]
+    need_codes $edges edges.txt {12}
+    figure input_ps [measure::offset $edges {-10e-12 0.0 10e-12}]
 }
 
 # outcome of the deck's trim search, whose two final codes edges.txt must hold

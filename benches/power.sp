@@ -27,7 +27,8 @@ vtie2_b src2_b src2 0
 .control
 set num_threads=1
 save i(vsupply) v(vdd_pad)
-tran 50p 330n
+* steps of up to 1 ns where nothing moves; the edges set their own steps
+tran 50p 330n 0 1n
 meas tran supply_current avg i(vsupply) from=120n to=320n
 meas tran supply_voltage avg v(vdd_pad) from=120n to=320n
 let uw = -supply_current*supply_voltage*1e6

@@ -22,6 +22,7 @@ let pair = 5n
 let lead = pair - 2n
 let window = 25n
 let stop = pair + window + 1n
+* steps of up to 1 ns where nothing moves; the edges set their own steps
 let latest = 0
 foreach code 0 24
   alter vcode dc = $code
@@ -32,7 +33,7 @@ foreach code 0 24
     let top2 = edge2 + 30p
     alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-    tran 50p $&stop
+    tran 50p $&stop 0 1n
     let later = max(edge1, edge2) + 15p
     let m_ya = -1
     let m_yb = -1

@@ -18,6 +18,7 @@ let level = @vref[dc]
 let pair = 4n
 let lead = pair - 2n
 let sample = pair + 15n
+* steps of up to 1 ns where nothing moves; the edges set their own steps
 
 * search: pair b starts 1280 ps after pair a, both with in1 leading by 20 ps
 let a1 = pair
@@ -41,7 +42,7 @@ let high = 24
 while high - low > 1
   let mid = floor((low + high)/2)
   alter vcode dc = $&mid
-  tran 50p $&sample
+  tran 50p $&sample 0 1n
   let grant_volts_a = -1
   let grant_volts_b = -1
   meas tran grant_volts_a find v(grant_a) at=$&sample
@@ -68,7 +69,7 @@ while j < 2
   let c = ends[j]
   if ran[c] eq 0
     alter vcode dc = $&c
-    tran 50p $&sample
+    tran 50p $&sample 0 1n
     let grant_volts_a = -1
     let grant_volts_b = -1
     meas tran grant_volts_a find v(grant_a) at=$&sample
@@ -105,7 +106,7 @@ while d < 2
     alter @vsrc2_a[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
     alter @vsrc1_b[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2_b[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-    tran 50p $&sample
+    tran 50p $&sample 0 1n
     let m_ya = -1
     let m_yb = -1
     meas tran m_ya when v(y_a)=v(half) rise=1 from=$&lead
@@ -133,7 +134,7 @@ alter @vsrc1_a[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
 alter @vsrc2_a[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
 alter @vsrc1_b[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
 alter @vsrc2_b[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-tran 50p $&sample
+tran 50p $&sample 0 1n
 let m_ya = -1
 let m_yb = -1
 meas tran m_ya when v(y_a)=v(half) rise=1 from=$&lead

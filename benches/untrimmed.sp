@@ -18,26 +18,27 @@ save v(y_a) v(y_b) v(in1_a) v(in2_a) v(half)
 let level = @vref[dc]
 * the operating point is the idle state, so the pair comes soon after it
 let pair = 4n
+* steps of up to 1 ns where nothing moves, as in the offset bench
 let lead = pair - 2n
 let stop = pair + 16n
-let tins = vector(9)
-let codes = vector(9)
-let t_in1 = vector(9)
-let t_in2 = vector(9)
-let t_ya = vector(9)
-let t_yb = vector(9)
+let tins = vector(6)
+let codes = vector(6)
+let t_in1 = vector(6)
+let t_in2 = vector(6)
+let t_ya = vector(6)
+let t_yb = vector(6)
 setplot const
 let k = 0
 foreach code 12 0 24
   alter vcode dc = $code
-  foreach tin -20e-12 0 20e-12
+  foreach tin -20e-12 20e-12
     let edge1 = pair - $tin/2
     let edge2 = pair + $tin/2
     let top1 = edge1 + 30p
     let top2 = edge2 + 30p
     alter @vsrc1[pwl] = [ 0 0 $&edge1 0 $&top1 $&level 1 $&level ]
     alter @vsrc2[pwl] = [ 0 0 $&edge2 0 $&top2 $&level 1 $&level ]
-    tran 50p $&stop
+    tran 50p $&stop 0 1n
     let m_in1 = -1
     let m_in2 = -1
     let m_ya = -1

@@ -78,9 +78,13 @@ says so.
    * - R8
      - The CPU time of the mismatch rows and faults was not budgeted.
      - serious
-     - Edge benches use one transient per pair with a 50 ps step limit, the trim search takes five
-       transients, and the planted fault aims at the untrimmed bench.
-     - the CI wall time recorded in the README.
+     - Edge benches use one transient per pair, with steps of up to 1 ns where nothing moves, and
+       start from a guess of the idle core's operating point (benches/idle_nodeset.sp), which spares
+       the gmin stepping before every transient. The offset bench runs mid-code only (codes 0 and 24
+       moved to make calibrated-mismatch), the untrimmed bench only the pairs its figures use, the
+       model bench runs its decks side by side, the trim search takes five transients, and the
+       calibrate bench stops once gouge_trim locks.
+     - the CPU and wall time of the clean-clone CI run recorded in the README.
    * - R9
      - The crossings named only sf and fs.
      - minor

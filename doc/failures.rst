@@ -830,6 +830,40 @@ the resolve, untrimmed, offset, trimmed and linearity decks start their pairs 4 
 operating point instead of 30 ns, because with the supply held at vdd the operating point is the
 idle state.
 
+CI time after the calibrate stop (issue 12)
+-------------------------------------------
+
+The clean-clone CI run of a5d5f37 still took 34 min 44 s and 204 CPU minutes against 30 minutes and
+150 CPU minutes. Measured before changing anything (``signoff sim`` of each bench at tt, and a whole
+run of the models configuration with each run's time read off its files):
+
+- The offset bench was the largest term: 30 samples of nine transients each (codes 12, 0 and 24 at
+  -10, 0 and +10 ps), 68 CPU minutes at tt alone. The row reads mid-code only.
+- Every transient stepped at most 50 ps through its idle head and tail; one offset transient at tt had
+  more than half of its 609 time points there.
+- Before every transient the operating point took about 320 iterations: ngspice's direct iteration
+  did not converge on the core and fell back to gmin stepping. A transient took about 1300.
+- The model bench ran its 26 transients one after another, about 4 minutes a corner, and its planted
+  fault runs it again at every corner; the faults check waited on it for about 9 minutes.
+
+Fixes, each checked against the figures before it:
+
+- Steps of up to 1 ns where nothing moves (tran's fourth argument) in every edge bench. Three offset
+  samples at tt moved by under 0.002 ps; a whole run moved no figure by more than 0.1 % of itself.
+- The offset bench runs mid-code only. Codes 0 and 24 moved to ``make calibrated-mismatch``, outside
+  CI, with the 30 samples of the row.
+- The untrimmed bench runs the pairs at -20 and +20 ps only; the pair at 0 ps fed no figure.
+- benches/idle_nodeset.sp gives the operating point a starting guess, the idle state of the extracted
+  core at tt. The operating point then takes about 20 iterations, and the trimmed deck at tt gave the
+  same edges in 102 s of CPU time instead of 140 s. The function bench, which starts from a supply of
+  0 V, still takes gmin stepping once.
+- The model bench writes one deck a code into its own folder and runs them side by side: 34 s of wall
+  time at tt instead of about 4 minutes, with the same figures.
+
+A whole run of the models configuration with the first three fixes took 144.5 CPU minutes and 27 min
+20 s (its faults check alone 540 s, waiting on the model bench). With all of them the CPU time and wall
+time of the clean-clone CI run are in the README.
+
 Group runs on the extracted core
 --------------------------------
 

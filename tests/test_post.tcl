@@ -111,14 +111,12 @@ test post_untrimmed_without_codes {
 }
 
 test post_untrimmed_missing_edge {
-    post_fails untrimmed measure_untrimmed_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 9 (code 24, tin 20 ps)*}
+    post_fails untrimmed measure_untrimmed_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 6 (code 24, tin 20 ps)*}
 }
 
 test post_offset {
-    set figures [figures_of [run_post offset measure_offset] {input_ps input_ps_code0 input_ps_code24}]
+    set figures [figures_of [run_post offset measure_offset] {input_ps}]
     near [dict get $figures input_ps] 0.5 1e-4
-    near [dict get $figures input_ps_code0] 3.0 1e-4
-    near [dict get $figures input_ps_code24] -3.0 1e-4
 }
 
 # tout = 64 (tin - 0.25 ps), so both edges coincide at +0.25 ps
@@ -138,11 +136,12 @@ test post_core_missing_edge {
 }
 
 test post_offset_missing_edge {
-    post_fails offset measure_offset_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 5 (code 0, tin 0 ps)*}
+    post_fails offset measure_offset_missing_edge {*edges.txt: the deck measured nothing for t_ya in row 2 (code 12, tin 0 ps)*}
 }
 
-test post_offset_mid_code_only {
-    post_fails offset measure_offset_mid_only {*edges.txt holds codes {12}, expected {0 12 24}*}
+# an old record with codes 0 and 24 beside mid-code fails
+test post_offset_three_codes {
+    post_fails offset measure_offset_three_codes {*edges.txt holds codes {0 12 24}, expected {12}*}
 }
 
 # an old record without the search fails
