@@ -38,14 +38,15 @@ proc sim {log args} {
 
 set summary {}
 foreach corner [split $option(-corners) ,] {
-    # the code pair that the nominal part dithers between at this corner; the upper code has the
-    # smaller slow current, so its offset is the larger
-    set text [sim $folder/trimmed.$corner.nominal.log trimmed --corner $corner {*}$view_flag]
-    if {![regexp {code_low=([0-9.]+)} $text -> low] || ![regexp {code_high=([0-9.]+)} $text -> high]} {
-        error "no dither codes in $folder/trimmed.$corner.nominal.log"
+    # the trimmed bench runs its nominal part and its 20 mismatch samples in one call; the nominal
+    # line gives the code pair that the part dithers between at this corner, and the upper code has
+    # the smaller slow current, so its offset is the larger
+    set text [sim $folder/trimmed.$corner.log trimmed --corner $corner --samples 20 {*}$view_flag]
+    if {![regexp -line "^trimmed $corner: .*code_low=(\\d+)" $text -> low]
+            || ![regexp -line "^trimmed $corner: .*code_high=(\\d+)" $text -> high]} {
+        error "no dither codes of the nominal part in $folder/trimmed.$corner.log"
     }
-    set high [expr {int($high)}]
-    lappend summary "$corner: nominal part dithers between codes [expr {int($low)}] and $high"
+    lappend summary "$corner: nominal part dithers between codes $low and $high"
 
     if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner $corner \
             -code $high -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
@@ -53,7 +54,6 @@ foreach corner [split $option(-corners) ,] {
     }
     lappend summary [lindex [split $table \n] end]
 
-    set text [sim $folder/trimmed.$corner.mismatch.log trimmed --corner $corner --samples 20 {*}$view_flag]
     foreach line [split $text \n] {
         if {[regexp {^(trimmed \S+|row \S+,)} $line]} {
             lappend summary "  $line"

@@ -64,25 +64,25 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - ss_cold
      - ff_hot
    * - untrimmed gain at mid-code (s/s)
-     - 30.56
-     - 26.08
-     - 36.47
+     - 30.53
+     - 26.00
+     - 36.43
    * - untrimmed gain at codes 0 and 24 (s/s)
-     - 23.8, 41.8
-     - 20.4, 36.6
+     - 23.8, 41.7
+     - 20.3, 36.5
      - 26.2, 51.3
    * - trimmed gain, worse dither code (s/s)
-     - 32.76 (codes 14 and 15)
-     - 31.33 (codes 19 and 20)
-     - 32.70 (codes 7 and 8)
+     - 32.73 (codes 14 and 15)
+     - 31.24 (codes 19 and 20)
+     - 32.66 (codes 7 and 8)
    * - linearity over ±20 ps after trim (% of span)
-     - 0.41
-     - 0.50
-     - 1.36
+     - 0.42
+     - 0.56
+     - 1.38
    * - linearity over ±30 ps after trim (% of span)
-     - 1.12
-     - 0.91
-     - 2.94
+     - 1.06
+     - 0.87
+     - 2.87
 
 The gain is the ratio of the fast current of N2's wide branch to the slow current, which is the
 narrow branch less the C-PMOS and the legs that are on. Both branches are 1.5 um long, so they follow
@@ -94,7 +94,7 @@ because the worse of the two dither codes lies a full step from the flip point. 
 ±30 ps the linearity misses the 2 % stretch row at ff_hot, where the window W is shortest and the
 fast phase at +30 ps ends before the wide branch's current has settled (Timing and stability).
 
-Under mismatch at tt the trimmed gain of the 20 samples lay between 30.53 and 34.33 s/s, inside the
+Under mismatch at tt the trimmed gain of the 20 samples lay between 30.50 and 34.31 s/s, inside the
 ±12 % of the specification in every sample, with no search railed.
 
 .. image:: tout_vs_tin.png
@@ -337,17 +337,17 @@ error is the row model_gain.
      - ss_cold
      - ff_hot
    * - gain of the circuit at codes 0, 12 and 24 (s/s)
-     - 23.83, 30.56, 41.78
-     - 20.35, 26.08, 36.61
-     - 26.18, 36.47, 51.31
+     - 23.80, 30.53, 41.74
+     - 20.29, 26.00, 36.50
+     - 26.16, 36.43, 51.26
    * - gain of the model at codes 0, 12 and 24 (s/s)
-     - 23.76, 30.48, 41.66
-     - 20.35, 26.06, 36.53
-     - 26.16, 36.41, 51.17
+     - 23.73, 30.46, 41.62
+     - 20.27, 25.96, 36.41
+     - 26.13, 36.38, 51.13
    * - worst gain error, row model_gain (%)
-     - 0.31
-     - 0.23
-     - 0.27
+     - 0.29
+     - 0.26
+     - 0.26
    * - T_Y0 at code 12 (ns)
      - 2.19
      - 2.75
@@ -358,7 +358,7 @@ error is the row model_gain.
      - 0.73
    * - T_late at code 24 (ns)
      - 4.55
-     - 5.20
+     - 5.19
      - 4.24
 
 Outside the linear range the model departs from the circuit where the fast phase ends before the
@@ -389,7 +389,7 @@ later input, over codes 0 and 24 and inputs from -2 to +2 ns, is 4.34, 5.30 and 
 Power
 -----
 
-Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 98.3 uW, averaged over two
+Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 98.6 uW, averaged over two
 settled cycles through the 2 Ohm supply feed.
 
 Crossings
@@ -475,7 +475,7 @@ in a common-centroid band on the axis, and vdd shields keep the two generators a
 capacitance between a net of A and a net of B is below 0.1 fF. The extraction puts about 93 fF of wire
 on R of each generator. On the extracted netlist alone at mid-code, each input driven through its own
 input buffer and the pad resistance, the offset is 0.00 ps at every corner and the gain per generator
-is 31.16, 26.54 and 38.14 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
+is 31.22, 26.56 and 38.23 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
 linear threshold gradient of 1 mV per 100 um moved the offset by -0.004 ps along x and -0.061 ps
 along y (``make offset-gradient``) on the same drawing before the last resize of the wide current
 device and the delay buffer's first NMOS, and was not run again after it.

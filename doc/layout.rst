@@ -197,8 +197,8 @@ leg of each bank half to the r track of the other generator, which LVS catches.
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` on commit 05d35f4, the drawing with the generator and
-buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
+From ``signoff run signoff/ftda_core.toml`` in the clean-clone CI run of commit a44400f (SIGNOFF
+PASS), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +228,9 @@ buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 31.16 s/s
-     - 26.54 s/s
-     - 38.14 s/s
+     - 31.22 s/s
+     - 26.56 s/s
+     - 38.23 s/s
    * - core offset with the fault r_b_track_widened
      - 0.67 ps
      - 0.87 ps
@@ -239,9 +239,10 @@ buffer sizes merged at that commit (SIGNOFF FAIL on core_gain alone), extracted:
 The offset reads 0 ps without a fault because the extracted netlist of a point-symmetric drawing,
 driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r: it is
 caught at tt and ss_cold, and at ff_hot, where the window is shortest, it stays just inside the row.
-These figures come from ``signoff run signoff/ftda_core.toml`` on the seventh generator as
-committed (wide current device 4 x 9.5/1.5 um, first stage of the delay buffer 4 x 1.5/0.25 um). A trial with the buffers at 0.3 um (failure notes, attempt
-8) gave 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and
+The drawing holds the seventh generator as committed (wide current device 4 x 9.5/1.5 um, first
+stage of the delay buffer 4 x 1.5/0.25 um). The core bench now takes steps of up to 1 ns where
+nothing moves; against the 20 ps limit before, the core gain moved by 0.2 % (31.16, 26.54 and 38.14
+s/s in the CI run of a5d5f37). A trial with the buffers at 0.3 um (failure notes, attempt 8) gave 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and
 38.3 s/s in 46.9 by 253.4 um.
 
 From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um):

@@ -42,7 +42,7 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 ## Results
 
 The figures below come from `signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml` on the circuit of this commit, in the clean-clone CI run of commit a5d5f37 (`.ci/run`, empty HOME), whose figures equal those of a run in the working tree before the last bench speed-ups. Every bench that holds gouge_ftda runs
+signoff/ftda_core.toml` on the circuit of this commit, in the clean-clone CI run of commit a44400f (`.ci/run`, empty HOME). Every bench that holds gouge_ftda runs
 the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
 Mismatch rows run at tt.
 
@@ -52,19 +52,19 @@ Mismatch rows run at tt.
 | function | works | 1 | 1 | 1 | met |
 | stability (phase margin) | at least 45 deg | 76.2 | 76.8 | 75.7 | met |
 | stability_resolve | at most 20 ns | 4.65 | 5.30 | 4.34 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.56 | 26.08 | 36.47 | met |
-| gain at codes 0 and 24 (printed) | | 23.8, 41.8 | 20.4, 36.6 | 26.2, 51.3 | |
-| gain_trimmed | 30.72 to 33.28 s/s | 32.76 (codes 14, 15) | 31.33 (19, 20) | 32.70 (7, 8) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.76 | 31.33 | 32.70 | missed |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.53 to 34.33 over 20 samples, none railed | | | met |
-| linearity | at most 2 % | 0.41 | 0.50 | 1.36 | met |
-| linearity_30ps (stretch) | at most 2 % | 1.12 | 0.91 | 2.94 | missed at ff_hot |
+| gain_untrimmed | 24 to 40 s/s | 30.53 | 26.00 | 36.43 | met |
+| gain at codes 0 and 24 (printed) | | 23.8, 41.7 | 20.3, 36.5 | 26.2, 51.3 | |
+| gain_trimmed | 30.72 to 33.28 s/s | 32.73 (codes 14, 15) | 31.24 (19, 20) | 32.66 (7, 8) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.73 | 31.24 | 32.66 | missed |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.50 to 34.31 over 20 samples, none railed | | | met |
+| linearity | at most 2 % | 0.42 | 0.56 | 1.38 | met |
+| linearity_30ps (stretch) | at most 2 % | 1.06 | 0.87 | 2.87 | missed at ff_hot |
 | offset (sigma) | at most 0.6 ps | 0.717 | | | pending |
 | calibration | at most 20 cycles | 3 | 9 | 5 | met |
-| power | at most 120 uW | 98.3 | | | met |
+| power | at most 120 uW | 98.6 | | | met |
 | ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
-| ftda_core core_gain, extracted | 24 to 40 s/s | 31.16 | 26.54 | 38.14 | met |
-| model_gain (timed model against the circuit) | at most 3 % | 0.31 | 0.23 | 0.27 | met |
+| ftda_core core_gain, extracted | 24 to 40 s/s | 31.22 | 26.56 | 38.23 | met |
+| model_gain (timed model against the circuit) | at most 3 % | 0.29 | 0.26 | 0.26 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
 | logic_routed (route violations) | 0 | 0 | | | met |
 | setup and hold slack, slow Liberty corner | at least 0 ns | 2.244, 0.321 | | | met |
@@ -112,7 +112,7 @@ stock OpenROAD flow as the flow bench does. These targets run outside CI:
 | Target | What it runs |
 |---|---|
 | `make offset-groups` | the offset bench at tt and mid-code with the kit's whole mismatch on one device group at a time, 16 fixed-seed samples a group, on the schematic and on the extracted core |
-| `make calibrated-mismatch` | at ss_cold and ff_hot, the offset (30 samples) and the trimmed gain (20 samples) under mismatch at the code where that corner calibrates |
+| `make calibrated-mismatch` | at ss_cold and ff_hot, the offset (30 samples) and the trimmed gain (20 samples) under mismatch at the code where that corner calibrates; then the offset at tt at codes 0 and 24 (30 samples each), which the offset row, at mid-code, leaves out |
 | `make offset-gradient` | the offset of the extracted core under a threshold gradient of 1 mV per 100 um along x and then y, each device shifted by its drawn position |
 | `make offset-terms` | the threshold of each device of one generator shifted by its own sigma, the offset that each group contributes |
 | `make crossings` | the short benches at the crossings of the supply, temperature and passive corners |
@@ -139,11 +139,39 @@ wide branch), powerup (the pairs after the supply ramp before the output interva
 
 ## CI time
 
-`.ci/run` on a clean clone of commit a5d5f37 took 34 minutes 44 seconds of wall time and 204 CPU minutes on 8 cores, with an
-empty HOME (`/usr/bin/time -v`). Almost all of it is the models configuration on the extracted core,
-whose spec check took 1435 s and whose three planted faults took 453 s. The ftda_core configuration (DRC,
-LVS, extraction, core bench and its two faults) took about 200 s. The 50 mismatch samples of the trimmed
-and offset benches run beside the corner benches. The calibrate bench stops once gouge_trim locks
-(7, 13 and 9 cycles at tt, ss_cold and ff_hot), the model bench takes about 3 CPU minutes a corner and
-the flow bench under 2 minutes. The targets are 150 CPU minutes and 30 minutes of wall time, and
-both are missed by this run.
+`.ci/run` on a clean clone of commit a44400f, with an empty HOME and under `/usr/bin/time -v`, took
+18 minutes 48 seconds of wall time and 114.5 CPU minutes (user and system) on 8 cores. The targets
+are 150 CPU minutes and 30 minutes of wall time (20 minutes aimed for). The models configuration's
+spec check took 926 s and its three planted faults 126 s; the ftda_core configuration (DRC, LVS,
+extraction, the core bench and its two faults) took about 90 s.
+
+Each bench's time in that run, read off its run folders (from the command file that starts a run to
+its last output). Most runs are one ngspice process on one thread, and eight ran at a time on eight
+cores, so a run's time is close to its CPU time. The runs add up to 112.4 minutes, against the 114.5
+CPU minutes of the whole of `.ci/run`.
+
+| Bench (configuration) | Runs | Minutes in all | Longest run (min) |
+|---|---|---|---|
+| trimmed: 3 corners and 20 mismatch samples | 23 | 38.4 | 1.8 |
+| calibrate: 7, 13 and 9 cycles until lock | 3 | 14.9 | 6.4 (ss_cold) |
+| offset: 30 mismatch samples at tt | 30 | 12.3 | 0.6 |
+| linearity | 3 | 8.0 | 3.0 |
+| resolve | 3 | 6.0 | 2.0 |
+| function | 3 | 5.5 | 1.9 |
+| model (five generator decks and three circuit decks a corner, side by side) | 3 | 4.6 | 1.6 |
+| flow (OpenROAD, both Liberty corners) | 1 | 4.0 | 4.0 |
+| untrimmed | 3 | 3.4 | 1.2 |
+| power | 1 | 2.0 | 2.0 |
+| loop, logic, reset | 5 | 0.1 | 0.0 |
+| fault fog_b_uncrossed (untrimmed again at every corner) | 4 | 5.5 | 2.1 |
+| fault fog_b_in2_from_pad (model again at every corner) | 4 | 4.1 | 1.6 |
+| fault lock_counts_repeat (logic bench) | 2 | 0.0 | 0.0 |
+| core (ftda_core) | 3 | 1.5 | 0.5 |
+| fault r_b_track_widened (ftda_core) | 4 | 1.8 | 0.5 |
+| fault leg_on_partner_track (ftda_core, LVS) | 1 | 0.1 | 0.1 |
+
+A model run's time is the wall time of its command, whose eight ngspice processes ran side by side,
+so its CPU time is larger than the table shows (188 CPU seconds in 34 s at tt, by `signoff sim`
+alone), and the runs beside it ran slower for it. The flow row is OpenROAD's wall time. No single
+simulation took more than 8 minutes. What brought the run from 204 CPU minutes (a5d5f37) to this is
+in the failure notes (CI time after the calibrate stop).
