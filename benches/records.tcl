@@ -37,7 +37,7 @@ proc table {header rows} {
 proc main {argv} {
     global limit
     set table [icarus::project_path rtl/ftda_model.tbl]
-    set sigma_ps {0.740 0.717 0.767}
+    set sigma_ps {0.739 0.717 0.767}
     set draws 100
     set seed 1
     foreach {option value} $argv {

@@ -112,15 +112,41 @@ Offset
 ------
 
 The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 0.717 ps
-over 30 mismatch samples at tt and mid-code, and 0.740 and 0.767 ps at codes 0 and 24 in the same
-samples. The specification allows 0.6 ps, so the row stays open. Offset has no trim. With a slow
-window of about 45 ps the offset no longer grows with the code, and the generator's own device groups
-each stay below 0.25 ps. The input buffers, whose delay mismatch enters one for one, are the largest
-term.
+over 30 mismatch samples at tt and mid-code (the offset row). The specification allows 0.6 ps, so the
+row stays open. ``make calibrated-mismatch`` (commit f3cc4c7, extracted core) runs the same 30
+samples away from mid-code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - Offset sigma (ps)
+     - Trimmed gain of 20 mismatch samples (s/s)
+   * - tt, code 0
+     - 0.739
+     -
+   * - tt, code 12 (the offset row)
+     - 0.717
+     - 30.50 to 34.31 (the row gain_trimmed_mismatch)
+   * - tt, code 24
+     - 0.767
+     -
+   * - ss_cold, code 20 (the upper code where the trimmed bench ends, 19 and 20)
+     - 1.020
+     - 29.47 to 35.48, none railed
+   * - ff_hot, code 8 (the upper code where it ends, 7 and 8)
+     - 0.572
+     - 30.79 to 33.61, none railed
+
+Every trimmed sample lies within the ±12 % of the specification (28.16 to 35.84 s/s) at all three
+corners. The offset misses the design target of 0.6 ps at tt and at ss_cold, where the slow window is
+longest (about 58 ps), and meets it at ff_hot. Offset has no trim. With a slow window of about 45 ps
+at tt the offset no longer grows with the code there. The input buffers, whose delay mismatch enters
+one for one, are the largest term.
 
 ``make offset-groups`` applies the kit's whole mismatch (threshold, current factor, width, length and
 MIM area) to one device group at a time, both generators and all four input buffers together, with
-16 fixed-seed samples a group at tt and mid-code:
+16 fixed-seed samples a group at tt and mid-code (commit f3cc4c7, both views):
 
 .. list-table::
    :header-rows: 1
@@ -129,44 +155,49 @@ MIM area) to one device group at a time, both generators and all four input buff
      - Schematic (ps)
      - Extracted (ps)
    * - input buffers (four)
-     - 0.515
      - 0.518
-   * - delay buffer
-     - 0.196
-     - 0.227
+     - 0.518
+   * - XOR and output pair
+     - 0.062
+     - 0.284
    * - wide branch
-     - 0.203
-     - not run
+     - 0.192
+     - 0.269
+   * - delay buffer
+     - 0.198
+     - 0.228
    * - narrow branch
-     - 0.191
-     - not run
+     - 0.128
+     - 0.158
    * - end point
-     - 0.106
+     - 0.089
      - 0.141
    * - keepers' reference, diode, C-PMOS and legs
-     - 0.094
+     - 0.066
      - 0.060
-   * - XOR and output pair
-     - 0.069
-     - not run
    * - MIM on R
-     - 0.015
-     - not run
-   * - N1 and B-PMOS
+     - 0.010
      - 0.011
-     - not run
+   * - N1 and B-PMOS
+     - 0.010
+     - 0.010
+   * - pull-up
+     - 0.003
+     - 0.003
+   * - root sum
+     - 0.614
+     - 0.722
 
-The schematic column of the generator's groups comes from the run of failure-notes attempt 7, before
-the wide current device was widened to 4 x 9.5/1.5 um and the delay buffer's first NMOS to 4 x
-1.5/0.25 um, and that of the two buffers from attempt 9, with the delay buffer as committed. The
-extracted column comes from ``tclsh benches/offset_groups.tcl -view extracted`` on the committed
-circuit, which was stopped after its first four groups, so the other groups were not run there. The
-root sum of the schematic column is 0.64 ps, and the input buffers alone take 0.52 ps of it.
+On the schematic every group of the generator is below 0.25 ps, and the input buffers alone take
+0.52 ps of the root sum. On the extracted core the XOR and output pair (0.284 ps, 38 drawn devices
+against 18 in the schematic) and the wide branch (0.269 ps, 98 against 6) are above 0.25 ps as well;
+why the XOR group grows from 0.06 to 0.28 ps on the drawing was not traced. The root sum of the
+extracted groups, 0.722 ps, is close to the offset row's 0.717 ps.
 
-``make calibrated-mismatch`` runs the offset (30 samples) and the trimmed gain under mismatch (20
-samples) at ss_cold and ff_hot at the code where each calibrates (19 and 20 at ss_cold, 7 and 8 at
-ff_hot in the trimmed bench). It has not been run on the seventh generator, so no offset is given
-here for those corners.
+At ss_cold the calibration logic itself dithers between codes 20 and 21, one code above the trimmed
+bench, because K does not settle within a 100 ns cycle after a code step there (design review, H7).
+At codes 20 and 21 the nominal part gains 32.17 and 33.16 s/s (a deck by hand on the trimmed bench's
+netlist), inside the ±4 % of gain_trimmed. The offset at code 21 was not run.
 
 Calibration
 -----------
@@ -199,8 +230,9 @@ at code 20, and code 21 was not measured.
 Calibration from other start codes and with offset is too long for transistor-level runs, so it is
 recorded with the timed model (``make calibration-records``, rtl/ftda_model.tbl, 100 dies a corner
 and start code, seed 1). Each die draws one normal deviate, and its input-referred offset at each
-code is that deviate times the sigma measured at the code on the extracted core (0.740, 0.717 and
-0.767 ps at codes 0, 12 and 24, linear in between). The start code is loaded with load while cal_en
+code is that deviate times the sigma measured at the code on the extracted core (0.739, 0.717 and
+0.767 ps at codes 0, 12 and 24, from ``make calibrated-mismatch`` and the offset row at commit
+f3cc4c7, linear in between). The start code is loaded with load while cal_en
 is low. A die counts as locked when locked is high, and "never" counts the dies that do not lock in
 60 cycles because their offset drives the search to a rail. The final codes give the range, over the
 dies, of the two codes of the last cycle.
@@ -208,7 +240,7 @@ dies, of the two codes of the last cycle.
 =======  =====  ================  =============  ============  ===========
 corner   start  locked within 20  median cycles  worst cycles  final codes
 =======  =====  ================  =============  ============  ===========
-tt       0      92 %              19             22            10 to 18
+tt       0      91 %              19             22            10 to 18
 tt       12     100 %             7              10            10 to 18
 tt       24     100 %             14             18            10 to 19
 ss_cold  0      0 %               24             28            16 to 24
@@ -216,7 +248,7 @@ ss_cold  12     100 %             12             16            17 to 24
 ss_cold  24     99 %              9              never (1)     16 to 24
 ff_hot   0      100 %             12             16            3 to 12
 ff_hot   12     100 %             9              13            3 to 11
-ff_hot   24     30 %              21             24            4 to 11
+ff_hot   24     31 %              21             24            4 to 11
 =======  =====  ================  =============  ============  ===========
 
 From mid-code every die locks within 20 cycles at every corner. From the far end of the range the
@@ -476,9 +508,8 @@ capacitance between a net of A and a net of B is below 0.1 fF. The extraction pu
 on R of each generator. On the extracted netlist alone at mid-code, each input driven through its own
 input buffer and the pad resistance, the offset is 0.00 ps at every corner and the gain per generator
 is 31.22, 26.56 and 38.23 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
-linear threshold gradient of 1 mV per 100 um moved the offset by -0.004 ps along x and -0.061 ps
-along y (``make offset-gradient``) on the same drawing before the last resize of the wide current
-device and the delay buffer's first NMOS, and was not run again after it.
+linear threshold gradient of 1 mV per 100 um moved the offset by -0.025 ps along x and -0.040 ps
+along y (``make offset-gradient`` at commit a44400f, against a target of 0.1 ps).
 
 Noise
 -----

@@ -99,7 +99,7 @@ says so.
      - Matching devices put about 1.3 pF on each S node, about 116 uW in all.
      - minor
      - The first cut switches far less capacitance. Power is measured, not estimated (seventh
-       generator: 98.3 uW at tt).
+       generator: 98.6 uW at tt).
      - row power.
    * - R12
      - In calibration pair B couples into R_A through the supply.
@@ -109,9 +109,10 @@ says so.
    * - R13
      - Offset was measured only at mid-code, while the calibrated code moves with the corner.
      - minor
-     - The offset bench runs -10, 0 and +10 ps at codes 12, 0 and 24. The row takes input_ps at
-       mid-code, and input_ps_code0 and input_ps_code24 are printed beside it.
-     - row offset; tests post_offset and post_offset_mid_code_only.
+     - The offset row takes input_ps at mid-code (pairs at -10, 0 and +10 ps). Since issue 12 the
+       offset at codes 0 and 24 at tt, and at the code where ss_cold and ff_hot calibrate, comes
+       from make calibrated-mismatch with the same 30 samples, outside CI.
+     - row offset, make calibrated-mismatch; tests post_offset and post_offset_three_codes.
    * - P1
      - ngspice's reset redraws the kit's mismatch, so the five search transients and the gain runs
        would be different circuits and the offset of a sample would never meet its own trimmed gain.
@@ -299,8 +300,11 @@ says so.
      - Partly fixed. The seventh generator has W of about 43 ps at tt (T_s0 1.3 ns), C_R/I_f of
        0.17 ps/mV, a wide current device of 45 um2, a narrow branch at the wide device's length and a
        keeper reference of four 4/15 um units in series. Every group of the generator is below 0.25
-       ps (on the schematic, attempt 7: wide branch 0.20, narrow branch 0.19, end point 0.11, keepers 0.09 ps, and on the extracted core end point 0.14 and keepers 0.06 ps). The input buffers (0.52 ps on the schematic and on the extracted core) and the delay buffer (0.20 ps on the schematic and 0.23 ps extracted, with its first NMOS at 4 x 1.5/0.25 um after attempt 9) are
-       the largest terms. At 0.3 um the input buffers did not improve and T_d grew to 113 ps, more
+       ps on the schematic (make offset-groups at f3cc4c7: wide branch 0.19, delay buffer 0.20,
+       narrow branch 0.13, end point 0.09, keepers 0.07, XOR and output 0.06 ps; root sum 0.61 ps).
+       On the extracted core the wide branch (0.27 ps) and the XOR and output pair (0.28 ps, not
+       traced) are above it (root sum 0.72 ps). The input buffers (0.52 ps in both views) are the
+       largest term. At 0.3 um the input buffers did not improve and T_d grew to 113 ps, more
        than the short window allows (failure notes, attempts 8 and 9). The
        offset row reads 0.717 ps on the extracted core.
      - row offset (30 samples, extracted), make offset-groups (schematic and extracted).
@@ -309,12 +313,15 @@ says so.
        calibrated near code 20 with an untrimmed gain of 24.96 s/s, and 8 of 20 mismatch samples at
        ss_cold missed ±12 %.
      - serious
-     - Fixed in the generator. With the short window the offset no longer grows with the code
-       (0.740, 0.717 and 0.767 ps at codes 0, 12 and 24, extracted), and the untrimmed gain is 30.56, 26.08 and 36.47 s/s
-       at tt, ss_cold and ff_hot. The calibration records draw each die's offset with the sigma
-       measured at its code.
-     - make calibrated-mismatch (ss_cold and ff_hot at their calibrated codes, 30 offset and 20
-       trimmed samples), make calibration-records.
+     - Fixed in the generator for the gain. With the short window the offset no longer grows with
+       the code at tt (0.739, 0.717 and 0.767 ps at codes 0, 12 and 24, extracted), and the
+       untrimmed gain is 30.53, 26.00 and 36.43 s/s at tt, ss_cold and ff_hot. Under mismatch the
+       trimmed gain keeps every sample within ±12 % at every corner (ss_cold 29.47 to 35.48, ff_hot
+       30.79 to 33.61 s/s). The offset at the calibrated code is 1.020 ps at ss_cold (code 20) and
+       0.572 ps at ff_hot (code 8), so the design target of 0.6 ps is missed at ss_cold as at tt.
+       The calibration records draw each die's offset with the sigma measured at its code.
+     - make calibrated-mismatch (ss_cold and ff_hot at the codes where the trimmed bench ends, 30
+       offset and 20 trimmed samples; tt at codes 0 and 24), make calibration-records.
    * - H3
      - The fast phase follows the edge shapes of the buffers: the wide branch was on for about 70 ps
        while b2 was still rising, and the core driven by kit inverters gained 11.6 s/s.
@@ -352,15 +359,21 @@ says so.
      - Fixed. The narrow branch and the keepers' reference and diode are drawn in a band of rows on
        the axis, A and B common-centroid with dummies, while the fast nodes keep their point symmetry
        and shields.
-     - make offset-gradient (-0.004 ps along x and -0.061 ps along y on the drawing before the last resize of the wide current device and the delay buffer, not run again).
+     - make offset-gradient (-0.025 ps along x and -0.040 ps along y at commit a44400f).
    * - H7
      - The trimmed bench landed one code above the calibrate bench at tt and at ss_cold.
      - minor
      - Partly fixed. ngspice runs a deck with XSPICE models at trtol=1 and every other deck at 7,
        which timed generator A about 10 ps early. Every bench now runs at trtol=1, and both benches
        end at the same codes at tt (14 and 15) and ff_hot (7 and 8). At ss_cold the calibrate bench
-       dithers between 20 and 21 and the trimmed bench ends at 19 and 20, a difference not traced.
-     - trimmed and calibrate benches (failure notes).
+       dithers between 20 and 21 and the trimmed bench ends at 19 and 20. Traced: K does not settle
+       within the 100 ns cycle after a code step at ss_cold. With 300 ns cycles the calibrate deck
+       dithers between 19 and 20, as the trimmed bench does. The trimmed bench searches from a
+       settled operating point at each code, so at ss_cold it holds the gain one code below where
+       the logic dithers; at codes 20 and 21 the gain is 32.17 and 33.16 s/s, inside the row's
+       30.72 to 33.28 s/s. Not fixed, pending item trimmed_calibration_codes.
+     - trimmed and calibrate benches, the calibrate deck with 300 ns cycles and a deck at codes 20
+       and 21 by hand (failure notes).
    * - H8
      - The datasheet stated neither the input edge behind its figures nor the wait after power-up,
        and an empty file was committed at the root.

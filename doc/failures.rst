@@ -641,6 +641,18 @@ early in a 7 ns delay, which is one trim step in the calibration arrangement. Wi
 without d_cosim gave 34 ps as well, in about the same CPU time. Every bench of both configurations
 now runs with trtol=1.
 
+That left ss_cold, where the calibrate bench dithers between 20 and 21 and the trimmed bench ends
+at 19 and 20, both at trtol=1 and with steps of up to 1 ns. The calibrate deck of the CI run of
+a44400f at ss_cold, changed by hand to 300 ns cycles (the pairs and cal_clk every 300 ns instead of
+100 ns, all else alike), walked 12 to 20 and dithered between 19 and 20, locking at cycle 12. So the
+difference is the settling of K after each code step: within the 100 ns cycle at ss_cold it has not
+settled, and the decision at the marginal code follows the code before it. The trimmed bench starts
+each transient from the settled operating point at its code. A deck by hand at codes 20 and 21
+(ss_cold, the trimmed bench's netlist, pairs at -20 and +20 ps) gave 32.17 and 33.16 s/s, so the
+part as the logic leaves it at ss_cold stays inside the 30.72 to 33.28 s/s of gain_trimmed, with
+less margin than the trimmed bench shows. Not fixed: a faster K, or a search in the trimmed bench
+that steps the code in cycles as the logic does, would make the two agree.
+
 Attempt 8, input and delay buffers at 0.3 um (not adopted)
 -----------------------------------------------------------
 
@@ -861,8 +873,16 @@ Fixes, each checked against the figures before it:
   time at tt instead of about 4 minutes, with the same figures.
 
 A whole run of the models configuration with the first three fixes took 144.5 CPU minutes and 27 min
-20 s (its faults check alone 540 s, waiting on the model bench). With all of them the CPU time and wall
-time of the clean-clone CI run are in the README.
+20 s (its faults check alone 540 s, waiting on the model bench). With all of them the clean-clone CI
+run of a44400f took 18 min 48 s and 114.5 CPU minutes, its figures within 0.1 % of the run before
+them, and the core gain of ftda_core within 0.2 %; the README has each bench's time.
+
+The first cut of the nodesets held two nodes a line and wrote the rails as {vdd}. On the extracted
+core that ran, but ``make offset-groups -view schematic`` stopped: on the schematic core the nodes do
+not exist, and ngspice failed with a nodeset syntax error on a missing node whose value was {vdd},
+alone on its line or not. The file now holds one node a line in plain numbers, which a schematic run
+ignores with a warning each (``signoff sim signoff/ftda.toml offset --corner tt --samples 2
+--schematic``).
 
 Group runs on the extracted core
 --------------------------------

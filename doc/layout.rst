@@ -242,10 +242,12 @@ caught at tt and ss_cold, and at ff_hot, where the window is shortest, it stays 
 The drawing holds the seventh generator as committed (wide current device 4 x 9.5/1.5 um, first
 stage of the delay buffer 4 x 1.5/0.25 um). The core bench now takes steps of up to 1 ns where
 nothing moves; against the 20 ps limit before, the core gain moved by 0.2 % (31.16, 26.54 and 38.14
-s/s in the CI run of a5d5f37). A trial with the buffers at 0.3 um (failure notes, attempt 8) gave 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and
-38.3 s/s in 46.9 by 253.4 um.
+s/s in the CI run of a5d5f37). A trial with the buffers at 0.3 um (failure notes, attempt 8) gave
+22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and 38.3 s/s
+in 46.9 by 253.4 um.
 
-From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um):
+From ``make offset-gradient`` on the same drawing at commit a44400f (tt, mid-code, 1 mV per 100 um,
+the 482 MOS of the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -254,13 +256,15 @@ From ``make offset-gradient`` on the same drawing (tt, mid-code, 1 mV per 100 um
      - Device extent
      - Offset
    * - x
-     - -28.1 to 27.1 um
-     - -0.004 ps
+     - -28.9 to 28.7 um
+     - -0.025 ps
    * - y
-     - -149.9 to 149.3 um
-     - -0.061 ps
+     - -148.2 to 147.5 um
+     - -0.040 ps
 
-Before the merge the figures were 0.013 ps along x and -0.001 ps along y. The point-symmetric
+The drawing before the last resize of the wide current device and the delay buffer's first NMOS
+gave -0.004 ps along x and -0.061 ps along y, and before the merge of the seventh generator 0.013 ps
+and -0.001 ps. The point-symmetric
 drawing with every device home measured 0.089 ps along x and -0.574 ps along y.
 
 The extracted wiring of each net is the same for both generators:
