@@ -36,6 +36,17 @@ proc sim {log args} {
     return $text
 }
 
+# the last line of offset_groups.tcl's table: the offset sigma of the whole kit's mismatch over 30
+# samples at one corner and code
+proc whole_offset {corner code} {
+    global option
+    if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner $corner \
+            -code $code -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
+        error "offset at $corner, code $code failed: $table"
+    }
+    return [lindex [split $table \n] end]
+}
+
 set summary {}
 foreach corner [split $option(-corners) ,] {
     # the trimmed bench runs its nominal part and its 20 mismatch samples in one call; the nominal
@@ -48,11 +59,7 @@ foreach corner [split $option(-corners) ,] {
     }
     lappend summary "$corner: nominal part dithers between codes $low and $high"
 
-    if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner $corner \
-            -code $high -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
-        error "offset at $corner, code $high failed: $table"
-    }
-    lappend summary [lindex [split $table \n] end]
+    lappend summary [whole_offset $corner $high]
 
     foreach line [split $text \n] {
         if {[regexp {^(trimmed \S+|row \S+,)} $line]} {
@@ -62,12 +69,7 @@ foreach corner [split $option(-corners) ,] {
 }
 # the sigma at codes 0 and 24 that the calibration records draw each die's offset with
 foreach code [split $option(-tt_codes) ,] {
-    if {[catch {exec tclsh benches/offset_groups.tcl -view $option(-view) -corner tt \
-            -code $code -samples 30 -groups whole -jobs $option(-jobs) 2>@1} table]} {
-        error "offset at tt, code $code failed: $table"
-    }
-    lappend summary "tt: offset at code $code"
-    lappend summary [lindex [split $table \n] end]
+    lappend summary "tt: offset at code $code" [whole_offset tt $code]
 }
 set channel [open $folder/summary.txt w]
 puts $channel [join $summary \n]

@@ -196,8 +196,8 @@ extracted groups, 0.722 ps, is close to the offset row's 0.717 ps.
 
 At ss_cold the calibration logic itself dithers between codes 20 and 21, one code above the trimmed
 bench, because K does not settle within a 100 ns cycle after a code step there (design review, H7).
-At codes 20 and 21 the nominal part gains 32.17 and 33.16 s/s (a deck by hand on the trimmed bench's
-netlist), inside the ±4 % of gain_trimmed. The offset at code 21 was not run.
+At codes 20 and 21 the nominal part gains 32.17 and 33.16 s/s (a deck by hand at ss_cold on the
+trimmed bench's netlist from the CI run of a44400f, extracted core), inside the ±4 % of gain_trimmed. The offset at code 21 was not run.
 
 Calibration
 -----------

@@ -77,9 +77,10 @@ arbiter never flips is printed as railed, and its gain is that of the rail code.
 The offset of 0.717 ps sigma is above the 0.6 ps of the specification, and the row stays open after
 nine recorded attempts. On the schematic the generator's own device groups are each below 0.25 ps,
 and the input buffers, at about 0.52 ps, are the term that is left; on the extracted core the wide
-branch and the XOR and output pair read 0.27 and 0.28 ps (make offset-groups). Away from tt and
-mid-code the offset is 0.74 and 0.77 ps at codes 0 and 24, 1.02 ps at ss_cold (code 20) and 0.57 ps
-at ff_hot (code 8), from make calibrated-mismatch. The trimmed gain under mismatch meets ±12 % in
+branch and the XOR and output pair read 0.27 and 0.28 ps (make offset-groups at commit f3cc4c7).
+Away from tt and mid-code the offset is 0.74 and 0.77 ps at codes 0 and 24, 1.02 ps at ss_cold (code
+20) and 0.57 ps at ff_hot (code 8), from make calibrated-mismatch at commit f3cc4c7 on the extracted
+core. The trimmed gain under mismatch meets ±12 % in
 every sample at tt, ss_cold and ff_hot. The keepers are static mirrors of a reference on K rather than feedback keepers,
 and the wide branch's current has not settled when it is turned off at +30 ps; both items stay open
 in signoff/pending with their figures. ftda_core is drawn with its fast nodes point-symmetric and
