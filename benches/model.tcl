@@ -1,5 +1,5 @@
 # Characterises generator A of the extracted core for the timed model and checks the model's gain
-# against the whole circuit.
+# against the whole circuit, which runs 10 MHz pair trains as in use.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -9,12 +9,21 @@ source [file join $root lib runs.tcl]
 set table_codes {0 6 12 18 24}
 set table_tins {-1e-9 -20e-12 20e-12 1e-9}
 set check_codes {0 12 24}
-set check_tins {-20e-12 20e-12}
 
-# Each input pair starts 5 ns into its own transient from the operating point, and the
-# transient stops once both inputs and the measured outputs are high, so it ends at the last edge.
-# Steps are up to 1 ns where nothing moves; the edges set their own steps.
+# the circuit's pair train, tin of each pair in turn
+set check_train {20e-12 -20e-12 20e-12 -20e-12}
+
+# k recovers slowly after each pair, so the first pairs only settle it and are not read
+set settle_pairs 2
+
+# Pair timing in ns. Each table pair starts pair_ns into its own transient from the operating
+# point, and that transient stops once both inputs and the output are high.
 set pair_ns 5
+set cycle_ns 100
+set high_ns 50
+set rise_ns 0.03
+
+# the transient stops at the last pair's edges; run_ns only bounds a run with an edge missing
 set run_ns 40
 
 # Each code is its own deck in its own folder, one ngspice process on one thread each, and up to
@@ -45,7 +54,81 @@ proc read_file {path} {
 
 # ngspice
 
-proc control {codes tins outputs} {
+proc pair_at {index} {
+    global pair_ns cycle_ns
+    expr {$pair_ns + $index * $cycle_ns}
+}
+
+# in1 leads by tin, every input falls high_ns after its pair
+proc train_source {name node train side} {
+    global high_ns rise_ns
+    set text "$name $node 0 pwl(0 0\n"
+    set index 0
+    foreach tin $train {
+        set pair [pair_at $index]
+        set edge [expr {$pair + $side * $tin * 1e9 / 2.0}]
+        set fall [expr {$pair + $high_ns}]
+        append text [format "+ %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0\n" \
+            $edge [expr {$edge + $rise_ns}] $fall [expr {$fall + $rise_ns}]]
+        incr index
+    }
+    return "[string trimright $text \n])\n"
+}
+
+proc train_sources {node1 node2 train} {
+    string cat [train_source vsrc1 $node1 $train -1] [train_source vsrc2 $node2 $train 1]
+}
+
+proc train_control {code train outputs} {
+    global pair_ns high_ns run_ns settle_pairs
+    set nodes [concat in1_a in2_a $outputs]
+    set names [concat in1 in2 [lmap output $outputs {string map {_ {}} $output}]]
+    set columns [concat tin code [lmap name $names {string cat t_ $name}]]
+    set count [expr {[llength $train] - $settle_pairs}]
+    set last [pair_at [expr {[llength $train] - 1}]]
+    set stop [join [lmap node $nodes {string cat "when v($node) > \$&top"}]]
+    set saves [join [lmap output $outputs {string cat "v($output)"}]]
+
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "save v(in1_a) v(in2_a) v(half) $saves\n"
+    append text "let level = @vref\[dc\]\n"
+    append text "let top = 0.9 * level\n"
+    foreach column $columns {
+        append text "let $column = vector($count)\n"
+    }
+
+    # steps of up to 1 ns where nothing moves; the edges set their own steps
+    append text "stop when time > [expr {$last - $pair_ns}]n $stop\n"
+    append text "tran 50p [expr {$last + $run_ns}]n 0 1n\n"
+
+    # Each pair's edges are read and written on a time scale from the start of its own cycle, up to
+    # the fall of the inputs. meas keeps seven digits, which on absolute times is 0.1 ps this late.
+    for {set index $settle_pairs} {$index < [llength $train]} {incr index} {
+        set row [expr {$index - $settle_pairs}]
+        set pair [expr {$index + 1}]
+        append text "let cycle$pair = time - [expr {[pair_at $index] - $pair_ns}]n\n"
+        append text "setscale cycle$pair\n"
+        foreach name $names node $nodes {
+            set measure m_${name}_$pair
+            append text "let $measure = -1\n"
+            append text "meas tran $measure when v($node)=v(half) rise=1 from=0 to=[expr {$pair_ns + $high_ns}]n\n"
+            append text "let const.t_$name\[$row\] = $measure\n"
+        }
+        append text "let const.tin\[$row\] = [lindex $train $index]\n"
+        append text "let const.code\[$row\] = $code\n"
+    }
+
+    append text "setplot const\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "setscale tin\n"
+    append text "wrdata edges_[join [lrange $names 2 end] _].txt [lrange $columns 1 end]\n"
+    append text ".endc\n"
+    return $text
+}
+
+proc pair_control {codes tins outputs} {
     global pair_ns run_ns
     set count [expr {[llength $codes] * [llength $tins]}]
     set names [concat in1 in2 [lmap output $outputs {string map {_ {}} $output}]]
@@ -147,12 +230,12 @@ proc edges {name} {
 
 # decks
 
-proc deck_head {title} {
+proc deck_head {title code} {
     global env root
     append text "$title\n"
     append text ".include $env(SIGNOFF_HEADER)\n"
     append text ".include $env(SIGNOFF_NETLIST)\n"
-    append text ".param code=12\n"
+    append text ".param code=$code\n"
     append text ".param supply_from={vdd}\n"
     append text ".include [file join $root benches trim_sources.sp]\n"
     append text "vref ref 0 {vdd}\n"
@@ -169,9 +252,9 @@ proc trim_pins {} {
 
 # generator A with its two input buffers and its bank, B's core inputs held low, and the loads
 # that the fixture and gouge_ftda put on the core
-proc generator_deck {codes} {
+proc generator_deck {code} {
     global root table_tins
-    set text [deck_head "* model bench: generator a of the extracted core with its input buffers"]
+    set text [deck_head "* model bench: generator a of the extracted core with its input buffers" $code]
     append text "vsupply vdd_pad 0 pwl(0 {supply_from} 20n {vdd})\n"
     append text "rsupply vdd_pad vdd 2\n"
     append text "cdecouple vdd 0 50p\n"
@@ -194,15 +277,15 @@ proc generator_deck {codes} {
     append text "cgrant_b grant_b 0 5f\n"
     # the fixture's starting guess for the operating point, for this deck's core at the top level
     append text [string map {v(xdut.xcore. v(xcore.} [read_file [file join $root benches idle_nodeset.sp]]]
-    append text [control $codes $table_tins y_a]
+    append text [pair_control $code $table_tins y_a]
     append text ".end\n"
 }
 
 # The fixture is read in the way signoff reads it into a deck. The kit's cell library comes with
 # $SIGNOFF_NETLIST, so the fixture's own include of it is dropped.
-proc circuit_deck {codes} {
-    global root check_tins
-    set text [deck_head "* model bench: whole circuit with the extracted core"]
+proc circuit_deck {code} {
+    global root check_train
+    set text [deck_head "* model bench: whole circuit with the extracted core" $code]
     set fixture [file join $root benches fixture.sp]
     foreach line [split [read_file $fixture] \n] {
         if {[regexp -nocase {^\s*\.include\s+sg13g2_stdcell\.spice\s*$} $line]} {
@@ -210,13 +293,12 @@ proc circuit_deck {codes} {
         }
         append text [string map [list {$ROOT} $root] $line] \n
     }
-    append text "vsrc1 src1 0 pwl(0 0 1 0)\n"
-    append text "vsrc2 src2 0 pwl(0 0 1 0)\n"
+    append text [train_sources src1 src2 $check_train]
     append text "vtie1_a src1_a src1 0\n"
     append text "vtie2_a src2_a src2 0\n"
     append text "vtie1_b src1_b src1 0\n"
     append text "vtie2_b src2_b src2 0\n"
-    append text [control $codes $check_tins {y_a y_b}]
+    append text [train_control $code $check_train {y_a y_b}]
     append text ".end\n"
 }
 
