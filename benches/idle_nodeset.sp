@@ -19,6 +19,8 @@
 .nodeset v(xdut.xcore.xfog_b_d1)=1.2
 .nodeset v(xdut.xcore.xfog_a_dn)=0
 .nodeset v(xdut.xcore.xfog_b_dn)=0
+.nodeset v(xdut.xcore.xfog_a_kd)=0.632
+.nodeset v(xdut.xcore.xfog_b_kd)=0.633
 .nodeset v(xdut.xcore.xfog_a_kr1)=0.401
 .nodeset v(xdut.xcore.xfog_b_kr1)=0.402
 .nodeset v(xdut.xcore.xfog_a_kr2)=0.245
@@ -35,6 +37,8 @@
 .nodeset v(xdut.xcore.xfog_b_nw)=0
 .nodeset v(xdut.xcore.xfog_a_nx)=1.06
 .nodeset v(xdut.xcore.xfog_b_nx)=1.07
+.nodeset v(xdut.xcore.xfog_a_q)=1.2
+.nodeset v(xdut.xcore.xfog_b_q)=1.2
 .nodeset v(xdut.xcore.xfog_a_rh)=1.2
 .nodeset v(xdut.xcore.xfog_b_rh)=1.2
 .nodeset v(xdut.xcore.xfog_a_rh_n)=0

@@ -23,6 +23,13 @@ vin2 in2 0 dc {vdd} ac 1
 vr r_held 0 {0.875*vdd}
 vsense r r_held 0
 hsense noise_out 0 vsense 1
+* k is cut from its diode while in2 is high, so the frozen bias holds it at the idle level of the
+* generator in transient; the inductor leaves it free at the noise frequencies. Through the
+* transient, 1 Gohm to half the supply only gives the floating k an operating point (at ss_cold
+* the operating point fails without it); the noise runs hold k through 1 ohm
+vkhold khold 0 {0.5*vdd}
+rkhold khold kheld 1e9
+lkhold kheld k 1
 xfog in1 in2 y r s s k vdd 0 fog
 xbank r k trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_n6 trim_n7 trim_n8 trim_n9
 + trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15 trim_n16 trim_n17 trim_n18
@@ -47,6 +54,9 @@ let t_d = m_off - m_in
 let t_s0 = m_end - m_off
 set t_d = $&t_d
 set t_s0 = $&t_s0
+let k_idle = v(k_t)[0]
+alter vkhold dc = $&k_idle
+alter rkhold = 1
 
 * charge on r from a current of spectral density s over a window t: s times (sin(pi f t)/(pi f))^2
 foreach slow 0 1

@@ -13,6 +13,12 @@ lbreak sd s 1
 cinject s inject 1
 vinject inject 0 dc 0 ac 1
 
+* k is cut from its diode while in2 is high, so the frozen bias holds it at its idle level, which an
+* operating point with in2 low gives; the inductor leaves it free at the test frequencies
+vkhold khold 0 0
+rkhold khold kheld 1e15
+lkhold kheld k 1
+
 xfog in1 in2 y r s sd k vdd 0 fog
 xbank r k trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_n6 trim_n7 trim_n8 trim_n9
 + trim_n10 trim_n11 trim_n12 trim_n13 trim_n14 trim_n15 trim_n16 trim_n17 trim_n18
@@ -23,6 +29,13 @@ xload load y vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+alter vin2 dc = 0
+op
+let k_idle = v(k)
+alter vkhold dc = $&k_idle
+alter rkhold = 1
+alter vin2 dc = @vsupply[dc]
+setplot const
 let worst = 180
 foreach code 0 12 24
   alter vcode dc = $code

@@ -1,5 +1,5 @@
 # Characterises generator A of the extracted core for the timed model and checks the model's gain
-# against the whole circuit, which runs 10 MHz pair trains as in use.
+# against the whole circuit, both on 10 MHz pair trains as in use.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -7,17 +7,17 @@ source [file join $root lib measure.tcl]
 source [file join $root lib runs.tcl]
 
 set table_codes {0 6 12 18 24}
-set table_tins {-1e-9 -20e-12 20e-12 1e-9}
 set check_codes {0 12 24}
 
-# the circuit's pair train, tin of each pair in turn
+# pair trains, tin of each pair in turn
+set table_train {20e-12 -20e-12 20e-12 -20e-12 -1e-9 1e-9}
 set check_train {20e-12 -20e-12 20e-12 -20e-12}
 
-# k recovers slowly after each pair, so the first pairs only settle it and are not read
+# the first pairs bring the circuit from its operating point into the periodic state of a train,
+# and are not read
 set settle_pairs 2
 
-# Pair timing in ns. Each table pair starts pair_ns into its own transient from the operating
-# point, and that transient stops once both inputs and the output are high.
+# pair timing in ns
 set pair_ns 5
 set cycle_ns 100
 set high_ns 50
@@ -79,7 +79,7 @@ proc train_sources {node1 node2 train} {
     string cat [train_source vsrc1 $node1 $train -1] [train_source vsrc2 $node2 $train 1]
 }
 
-proc train_control {code train outputs} {
+proc control {code train outputs} {
     global pair_ns high_ns run_ns settle_pairs
     set nodes [concat in1_a in2_a $outputs]
     set names [concat in1 in2 [lmap output $outputs {string map {_ {}} $output}]]
@@ -124,60 +124,6 @@ proc train_control {code train outputs} {
     append text "set wr_vecnames\n"
     append text "setscale tin\n"
     append text "wrdata edges_[join [lrange $names 2 end] _].txt [lrange $columns 1 end]\n"
-    append text ".endc\n"
-    return $text
-}
-
-proc pair_control {codes tins outputs} {
-    global pair_ns run_ns
-    set count [expr {[llength $codes] * [llength $tins]}]
-    set names [concat in1 in2 [lmap output $outputs {string map {_ {}} $output}]]
-    set columns [concat tins codes [lmap name $names {string cat t_ $name}]]
-    set stop [join [lmap node [concat in1_a in2_a $outputs] {string cat "when v($node) > \$&top"}]]
-    set saves [join [lmap output $outputs {string cat "v($output)"}]]
-
-    append text ".control\n"
-    append text "set num_threads=1\n"
-    append text "save v(in1_a) v(in2_a) v(half) $saves\n"
-    append text "let level = @vref\[dc\]\n"
-    append text "let top = 0.9 * level\n"
-    append text "let pair = ${pair_ns}n\n"
-    foreach column $columns {
-        append text "let $column = vector($count)\n"
-    }
-    append text "stop $stop\n"
-    append text "setplot const\n"
-    append text "let k = 0\n"
-    append text "foreach code $codes\n"
-    append text "  alter vcode dc = \$code\n"
-    append text "  foreach tin $tins\n"
-    append text "    let edge1 = pair - \$tin/2\n"
-    append text "    let edge2 = pair + \$tin/2\n"
-    append text "    let top1 = edge1 + 30p\n"
-    append text "    let top2 = edge2 + 30p\n"
-    append text "    alter @vsrc1\[pwl\] = \[ 0 0 \$&edge1 0 \$&top1 \$&level 1 \$&level \]\n"
-    append text "    alter @vsrc2\[pwl\] = \[ 0 0 \$&edge2 0 \$&top2 \$&level 1 \$&level \]\n"
-    append text "    tran 50p ${run_ns}n 0 1n\n"
-    foreach name $names node [concat in1_a in2_a $outputs] {
-        append text "    let m_$name = -1\n"
-        append text "    meas tran m_$name when v($node)=v(half) rise=1\n"
-    }
-    append text "    let const.tins\[k\] = \$tin\n"
-    append text "    let const.codes\[k\] = \$code\n"
-    foreach name $names {
-        append text "    let const.t_$name\[k\] = m_$name\n"
-    }
-    append text "    setplot const\n"
-    append text "    let k = k + 1\n"
-    append text "  end\n"
-    append text "end\n"
-    append text "setplot const\n"
-    append text "set wr_singlescale\n"
-    append text "set wr_vecnames\n"
-    append text "let tin = tins\n"
-    append text "let code = codes\n"
-    append text "setscale tin\n"
-    append text "wrdata edges_[join [lrange $names 2 end] _].txt code [lrange $columns 2 end]\n"
     append text ".endc\n"
     return $text
 }
@@ -253,14 +199,13 @@ proc trim_pins {} {
 # generator A with its two input buffers and its bank, B's core inputs held low, and the loads
 # that the fixture and gouge_ftda put on the core
 proc generator_deck {code} {
-    global root table_tins
+    global root table_train
     set text [deck_head "* model bench: generator a of the extracted core with its input buffers" $code]
     append text "vsupply vdd_pad 0 pwl(0 {supply_from} 20n {vdd})\n"
     append text "rsupply vdd_pad vdd 2\n"
     append text "cdecouple vdd 0 50p\n"
     append text "vhalf half 0 {vdd/2}\n"
-    append text "vsrc1 src1_a 0 pwl(0 0 1 0)\n"
-    append text "vsrc2 src2_a 0 pwl(0 0 1 0)\n"
+    append text [train_sources src1_a src2_a $table_train]
     append text "rin1_a src1_a in1_a 2k\n"
     append text "rin2_a src2_a in2_a 2k\n"
     append text "xbuf1_a in1_a b1_a vdd 0 inbuf\n"
@@ -277,7 +222,7 @@ proc generator_deck {code} {
     append text "cgrant_b grant_b 0 5f\n"
     # the fixture's starting guess for the operating point, for this deck's core at the top level
     append text [string map {v(xdut.xcore. v(xcore.} [read_file [file join $root benches idle_nodeset.sp]]]
-    append text [pair_control $code $table_tins y_a]
+    append text [control $code $table_train y_a]
     append text ".end\n"
 }
 
@@ -298,7 +243,7 @@ proc circuit_deck {code} {
     append text "vtie2_a src2_a src2 0\n"
     append text "vtie1_b src1_b src1 0\n"
     append text "vtie2_b src2_b src2 0\n"
-    append text [train_control $code $check_train {y_a y_b}]
+    append text [control $code $check_train {y_a y_b}]
     append text ".end\n"
 }
 

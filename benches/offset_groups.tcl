@@ -37,7 +37,7 @@ set fog_groups {
     xme end_point xmh end_point
     xmws wide_branch xmwf wide_branch xmw wide_branch
     xmns narrow_branch xmnn narrow_branch
-    xmkr keepers xmkd keepers xmk keepers xmc keepers
+    xmkr keepers xmkd keepers xmk keepers xmc keepers xmq keepers
     xmx xor_output xmo xor_output
     xc1 mim
 }

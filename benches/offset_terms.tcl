@@ -65,7 +65,7 @@ set fog_groups {
     xmni n1 xmnr n1 xmb b_pmos xmpi pull_up xmpr pull_up xmpw pull_up
     xmd delay_buffer xmg delay_buffer xme end_point xmh end_point
     xmws n2_wide xmwf n2_wide xmw n2_foot xmns n2_narrow xmnn n2_narrow
-    xmkr keepers xmkd keepers xmk keepers xmc c_pmos xmx xor_output xmo xor_output
+    xmkr keepers xmkd keepers xmk keepers xmq keepers xmc c_pmos xmx xor_output xmo xor_output
 }
 proc group_of {name} {
     foreach {prefix group} $::fog_groups {

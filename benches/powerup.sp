@@ -4,7 +4,7 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/trim_sources.sp
 
-* twelve pairs, the first 40 ns after the start of the 20 ns supply ramp; in1 leads by 20 ps
+* thirty pairs, the first 40 ns after the start of the 20 ns supply ramp; in1 leads by 20 ps
 vsrc1 src1 0 pulse(0 {vdd} 40n {tr} {tr} {high} {period})
 vsrc2 src2 0 pulse(0 {vdd} {40n+20p} {tr} {tr} {high} {period})
 vtie1_a src1_a src1 0
@@ -15,10 +15,10 @@ vtie2_b src2_b src2 0
 .control
 set num_threads=1
 save v(y_a) v(y_b) v(half)
-tran 50p 1.24u 0 1n
-let intervals = vector(12)
+tran 50p 3.04u 0 1n
+let intervals = vector(30)
 let k = 0
-while k < 12
+while k < 30
   let from = 39n + k*100n
   let m_ya = -1
   let m_yb = -1
@@ -33,9 +33,9 @@ while k < 12
 end
 
 * the first pair after which every interval lies within 0.5 % of the last one
-let last = intervals[11]
-let settled = 11
-let k = 10
+let last = intervals[29]
+let settled = 29
+let k = 28
 while k ge 0
   if abs(intervals[k] - last) gt 0.005*abs(last)
     break

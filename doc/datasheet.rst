@@ -45,11 +45,21 @@ Operating conditions
 Every figure assumes the conditions of the benches. Each input pin is driven by an edge of 30 ps
 from 0 V to vdd through 2 kOhm, so the input buffer sees the edge that a pad and its wiring give. y_a
 and y_b each drive a kit inverter (sg13g2_inv_1) and 20 fF of wire, vdd is fed through 2 Ohm with
-50 pF of decoupling, and edge pairs come at least 100 ns apart (10 MHz). After the supply ramp, the
-keepers' node K settles over the first pairs: the output interval of +20 ps pairs every 100 ns from
-the end of a 20 ns supply ramp comes within 0.5 % of its settled value after three pairs at tt, ss_cold and ff_hot (``signoff sim signoff/ftda.toml powerup``, extracted
-core). The first pair reads 32 to 38 % short. cal_en should therefore be raised no earlier than the
-fourth cycle after the supply has settled.
+50 pF of decoupling, and edge pairs come at least 100 ns apart (10 MHz). In the calibrate and power
+benches the inputs stay high for 50 ns of each 100 ns cycle. The gain depends on the spacing of the
+pairs and on how long the inputs stay high, so calibration runs with the spacing and input high time
+of use. With pairs every 100 ns, inputs high for 20, 50 or 80 ns change the gain by at most 0.3 %
+(0.8 % at ff_hot and code 8), and pairs 200 ns and 1 us apart differ from pairs 100 ns apart by up
+to 0.3 % and 1.1 % (trains of four pairs by hand on the extracted core at codes 8 to 24, failure
+notes). The model bench and the calibrate bench run pairs every 100 ns with the inputs high for 50
+ns. After the supply ramp, the keepers' node K starts near vdd, because its decoupling capacitor
+MKD ties it to vdd, and it comes down to its level only while the inputs are low and MKS joins it to
+its diode. The output interval of +20 ps pairs every 100 ns, inputs high for 50 ns, from 40 ns after
+the start of a 20 ns supply ramp comes within 0.5 % of its settled value after 18 pairs at tt and
+ff_hot and 21 pairs at ss_cold (``signoff sim signoff/ftda.toml powerup --corner
+tt,ss_cold,ff_hot`` on the circuit of this commit, extracted core). The first pair reads 34 to 40 %
+short. cal_en should therefore be raised no earlier than the 22nd cycle after the supply has
+settled.
 
 Gain
 ----
@@ -64,38 +74,42 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - ss_cold
      - ff_hot
    * - untrimmed gain at mid-code (s/s)
-     - 30.53
-     - 26.00
-     - 36.43
+     - 30.64
+     - 26.23
+     - 36.31
    * - untrimmed gain at codes 0 and 24 (s/s)
-     - 23.8, 41.7
-     - 20.3, 36.5
-     - 26.2, 51.3
+     - 23.6, 43.1
+     - 20.2, 38.3
+     - 25.8, 52.5
    * - trimmed gain, worse dither code (s/s)
-     - 32.73 (codes 14 and 15)
-     - 31.24 (codes 19 and 20)
-     - 32.66 (codes 7 and 8)
+     - 31.39 (codes 13 and 14)
+     - 31.03 (codes 18 and 19)
+     - 31.52 (codes 7 and 8)
    * - linearity over ±20 ps after trim (% of span)
-     - 0.42
-     - 0.56
+     - 0.41
+     - 0.49
      - 1.38
    * - linearity over ±30 ps after trim (% of span)
-     - 1.06
-     - 0.87
-     - 2.87
+     - 1.03
+     - 0.79
+     - 2.76
 
 The gain is the ratio of the fast current of N2's wide branch to the slow current, which is the
 narrow branch less the C-PMOS and the legs that are on. Both branches are 1.5 um long, so they follow
 the corners alike, but the wide branch is a stack of triode devices whose current falls as R falls,
 and its share of the fast phase grows with temperature and supply, so ss_cold and ff_hot are the ends
-of the range. One leg moves the gain by 2.6 to 3.3 % at the lock point. The trimmed gain lies within
-the ±4 % of the specification at every corner. It misses the ±2 % stretch row at every corner,
-because the worse of the two dither codes lies a full step from the flip point. Over
+of the range. One leg moves the gain by 2.5, 3.2 and 2.9 % at the lock point at tt, ss_cold and ff_hot
+(31.39 to 32.17, 31.03 to 32.03 and 31.52 to 32.42 s/s between the two dither codes, trimmed bench). The trimmed gain lies within
+the ±4 % of the specification at every corner. It meets the ±2 % stretch row at tt and ff_hot and
+misses it at ss_cold, because the worse of the two dither codes can lie a full step from the flip
+point. Over
 ±30 ps the linearity misses the 2 % stretch row at ff_hot, where the window W is shortest and the
 fast phase at +30 ps ends before the wide branch's current has settled (Timing and stability).
 
-Under mismatch at tt the trimmed gain of the 20 samples lay between 30.50 and 34.31 s/s, inside the
-±12 % of the specification in every sample, with no search railed.
+Under mismatch at tt the trimmed gain of 19 of the 20 samples lies between 30.45 and 34.92 s/s, and
+no search railed. Sample 16 trims to 36.80 s/s, outside the ±12 % of the specification (35.84 s/s),
+because its offset is 2.08 ps and calibration turns an offset into gain error of offset/20 ps. The
+row stands open behind the offset row (Offset).
 
 .. image:: tout_vs_tin.png
 
@@ -111,10 +125,12 @@ the slow current, so 1/G falls linearly with the code and the step grows toward 
 Offset
 ------
 
-The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 0.717 ps
+The input-referred offset, the Tin at which both generator edges coincide, has a sigma of 0.695 ps
 over 30 mismatch samples at tt and mid-code (the offset row). The specification allows 0.6 ps, so the
-row stays open. ``make calibrated-mismatch`` (commit f3cc4c7, extracted core) runs the same 30
-samples away from mid-code:
+row stays open. ``make calibrated-mismatch`` runs the same 30 samples away from mid-code. The table
+below comes from its run at commit f3cc4c7, on the extracted core before K got its switch, and was not
+run again; the switch and its timing move the offset by under 0.01 ps (Timing and stability), and the
+offset row read 0.717 ps on that core.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +162,8 @@ one for one, are the largest term.
 
 ``make offset-groups`` applies the kit's whole mismatch (threshold, current factor, width, length and
 MIM area) to one device group at a time, both generators and all four input buffers together, with
-16 fixed-seed samples a group at tt and mid-code (commit f3cc4c7, both views):
+16 fixed-seed samples a group at tt and mid-code (commit f3cc4c7, both views, before K got its
+switch; not run again):
 
 .. list-table::
    :header-rows: 1
@@ -194,10 +211,8 @@ against 18 in the schematic) and the wide branch (0.269 ps, 98 against 6) are ab
 why the XOR group grows from 0.06 to 0.28 ps on the drawing was not traced. The root sum of the
 extracted groups, 0.722 ps, is close to the offset row's 0.717 ps.
 
-At ss_cold the calibration logic itself dithers between codes 20 and 21, one code above the trimmed
-bench, because K does not settle within a 100 ns cycle after a code step there (design review, H7).
-At codes 20 and 21 the nominal part gains 32.17 and 33.16 s/s (a deck by hand at ss_cold on the
-trimmed bench's netlist from the CI run of a44400f, extracted core), inside the ±4 % of gain_trimmed. The offset at code 21 was not run.
+The calibration logic dithers between the same two codes as the trimmed bench at every corner
+(Calibration), so the codes of this table are those where the part calibrates.
 
 Calibration
 -----------
@@ -210,20 +225,21 @@ Calibration
      - ss_cold
      - ff_hot
    * - cycles from mid-code to a steady dither
-     - 3 (dither between 14 and 15)
-     - 9 (dither between 20 and 21)
+     - 2 (dither between 13 and 14)
+     - 7 (dither between 18 and 19)
      - 5 (dither between 7 and 8)
    * - cycle at which gouge_trim asserts locked
-     - 7
-     - 13
+     - 6
+     - 11
      - 9
 
 The calibration runs cycles of 100 ns with gouge_trim in d_cosim (Icarus) and the real arbiter, from
 reset (code 12) with cal_en high, until locked rises or for 24 cycles. locked rises after four
 reversals in a row, so it follows the first reversal by four cycles. The curve below is drawn by
-doc/plots.tcl from the same run. At ss_cold the calibration dithers one code above the codes where the
-trimmed bench's search ends (19 and 20), a difference that is not traced. The trimmed bench measures 32.27 s/s
-at code 20, and code 21 was not measured.
+doc/plots.tcl from the same run. At every corner the calibration dithers between the two codes where
+the trimmed bench's search ends, although the trimmed bench searches with isolated pairs from the
+settled operating point and the calibration runs pairs every 100 ns. A code that lies within about
+1 % of the flip point could still differ between the two (Operating conditions).
 
 .. image:: calibration.png
 
@@ -232,7 +248,8 @@ recorded with the timed model (``make calibration-records``, rtl/ftda_model.tbl,
 and start code, seed 1). Each die draws one normal deviate, and its input-referred offset at each
 code is that deviate times the sigma measured at the code on the extracted core (0.739, 0.717 and
 0.767 ps at codes 0, 12 and 24, from ``make calibrated-mismatch`` and the offset row at commit
-f3cc4c7, linear in between). The start code is loaded with load while cal_en
+f3cc4c7, before K got its switch, linear in between), with the table rtl/ftda_model.tbl of this
+commit. The start code is loaded with load while cal_en
 is low. A die counts as locked when locked is high, and "never" counts the dies that do not lock in
 60 cycles because their offset drives the search to a rail. The final codes give the range, over the
 dies, of the two codes of the last cycle.
@@ -240,21 +257,21 @@ dies, of the two codes of the last cycle.
 =======  =====  ================  =============  ============  ===========
 corner   start  locked within 20  median cycles  worst cycles  final codes
 =======  =====  ================  =============  ============  ===========
-tt       0      91 %              19             22            10 to 18
-tt       12     100 %             7              10            10 to 18
-tt       24     100 %             14             18            10 to 19
-ss_cold  0      0 %               24             28            16 to 24
-ss_cold  12     100 %             12             16            17 to 24
-ss_cold  24     99 %              9              never (1)     16 to 24
-ff_hot   0      100 %             12             16            3 to 12
-ff_hot   12     100 %             9              13            3 to 11
-ff_hot   24     31 %              21             24            4 to 11
+tt       0      98 %              18             21            10 to 17
+tt       12     100 %             6              9             10 to 17
+tt       24     100 %             15             18            10 to 18
+ss_cold  0      2 %               23             26            15 to 22
+ss_cold  12     100 %             11             14            16 to 22
+ss_cold  24     100 %             10             13            15 to 23
+ff_hot   0      100 %             12             16            4 to 12
+ff_hot   12     100 %             9              12            4 to 11
+ff_hot   24     41 %              21             24            4 to 12
 =======  =====  ================  =============  ============  ===========
 
 From mid-code every die locks within 20 cycles at every corner. From the far end of the range the
 search needs up to 24 steps before its first reversal, so a start from code 0 at ss_cold or from
-code 24 at ff_hot rarely locks within 20 cycles. Reset to mid-code is therefore the start that the
-calibration limit assumes.
+code 24 at ff_hot locks within 20 cycles in 2 % and 41 % of the dies. Reset to mid-code is
+therefore the start that the calibration limit assumes.
 
 Trim logic
 ----------
@@ -317,7 +334,7 @@ and fast Liberty corners, timed one corner at a time on the routed design with a
    * - Figure
      - Value
    * - logic bench checks and failures
-     - 1069 checks, 0 failures
+     - 1061 checks, 0 failures
    * - unknown outputs after reset
      - 0 (108 checks)
    * - route violations after detailed routing
@@ -352,14 +369,17 @@ OffsetCode24Ns at codes 0 and 24 and linear in between, 0 by default) that moves
 The table rtl/ftda_model.tbl gives G, T_Y0, T_early and T_late at codes 0, 6, 12, 18 and 24 for each
 corner. It is generated by ``make model-table`` from the model bench (benches/model.tcl) and must
 not be edited. The bench measures generator A of the extracted core with its two input buffers, the
-arbiter and the output loads, with B's inputs held low. G is the slope of the delay from the midpoint
-of the inputs over ±20 ps plus 1/2, T_Y0 the mean of the delays at ±20 ps, and T_early and T_late the
-delays after IN2 at Tin of -1 ns and +1 ns. Between table points 1/G is linear in the code, because
+arbiter and the output loads, with B's inputs held low, on a train of pairs every 100 ns with the
+inputs high for 50 ns (Tin of +20, -20, +20, -20, -1000 and +1000 ps, of which the first two only
+bring the circuit into the state of a train). G is the slope of the delay from the midpoint of the
+inputs over ±20 ps plus 1/2, T_Y0 the mean of the delays at ±20 ps, and T_early and T_late the delays
+after IN2 at Tin of -1 ns and +1 ns. Between table points 1/G is linear in the code, because
 each leg takes the same share of the slow current, T_Y0 and T_late are linear in G, and T_early is
 linear in the code.
 
-The bench then runs the model and the whole circuit at codes 0, 12 and 24 and ±20 ps. The worst gain
-error is the row model_gain.
+The bench then runs the model and the whole circuit at codes 0, 12 and 24 and ±20 ps, the circuit on
+a train of +20, -20, +20 and -20 ps pairs every 100 ns with the inputs high for 50 ns, whose last two
+pairs give its gain. The worst gain error is the row model_gain.
 
 .. list-table::
    :header-rows: 1
@@ -369,59 +389,72 @@ error is the row model_gain.
      - ss_cold
      - ff_hot
    * - gain of the circuit at codes 0, 12 and 24 (s/s)
-     - 23.80, 30.53, 41.74
-     - 20.29, 26.00, 36.50
-     - 26.16, 36.43, 51.26
+     - 23.42, 30.85, 43.74
+     - 20.15, 26.37, 38.97
+     - 25.66, 36.21, 52.47
    * - gain of the model at codes 0, 12 and 24 (s/s)
-     - 23.73, 30.46, 41.62
-     - 20.27, 25.96, 36.41
-     - 26.13, 36.38, 51.13
+     - 23.39, 30.79, 43.63
+     - 20.15, 26.39, 38.92
+     - 25.67, 36.18, 52.37
    * - worst gain error, row model_gain (%)
-     - 0.29
-     - 0.26
-     - 0.26
+     - 0.24
+     - 0.13
+     - 0.20
    * - T_Y0 at code 12 (ns)
-     - 2.19
-     - 2.75
-     - 1.75
+     - 2.11
+     - 2.57
+     - 1.74
    * - T_early at code 12 (ns)
-     - 0.93
-     - 1.26
-     - 0.73
+     - 0.94
+     - 1.27
+     - 0.74
    * - T_late at code 24 (ns)
-     - 4.55
-     - 5.19
-     - 4.24
+     - 4.69
+     - 5.40
+     - 4.33
 
 Outside the linear range the model departs from the circuit where the fast phase ends before the
 window takes over. For the sixth generator it was 263 ps early at Tin = -200 ps at tt and code 12,
 and within 64 ps elsewhere in a sweep from -2 to +2 ns (single-generator sweep, extracted core,
 outside CI). The sweep was not run again for the seventh generator. The model has no
-mismatch, noise, supply or temperature dependence beyond its corner, and no memory of earlier pairs,
-so pairs must be at least 100 ns apart as for the circuit.
+mismatch, noise, supply or temperature dependence beyond its corner, and no memory of earlier pairs.
+Its table holds for the pair spacing and input high time of the model bench.
 
 Timing and stability
 --------------------
 
-The delay buffer turns the wide branch off 70.3, 91.8 and 57.5 ps after IN1 at tt, ss_cold and
-ff_hot (fastphase bench, extracted core), and the slow phase at Tin = 0 lasts 1.47, 1.69 and 1.21 ns (one generator on the schematic,
-jitter bench), so the window W = T_s0/G is about 47, 58 and 35 ps. The wide branch's current rises for
-about 80 ps after b2 and then falls with R, so it has not settled when the delay buffer turns it off:
-the fastphase bench puts its turn-off at Tin = +30 ps 56.6, 52.6 and 56.8 ps before the time it comes within 1 % of
-its peak, at tt, ss_cold and ff_hot (extracted core). The review asked for 10 ps after settling, and
-the item stays open, because a T_d long enough would leave no slow window. Pairs must be at least 100
-ns apart, because R's swing disturbs K, which recovers over tens of nanoseconds.
+The delay buffer turns the wide branch off 71.1, 92.9 and 58.2 ps after IN1 at tt, ss_cold and
+ff_hot (fastphase bench, extracted core), and the slow phase at Tin = 0 lasts 1.49, 1.72 and 1.23 ns (one
+generator on the schematic, jitter bench), so the window W = T_s0/G is about 48, 59 and 36 ps. The wide
+branch's current rises for about 80 ps after b2 and then falls with R, so it has not settled when the
+delay buffer turns it off: the fastphase bench puts its turn-off at Tin = +30 ps 57.4, 53.0 and 56.9
+ps before the time it comes within 1 % of its peak, at tt, ss_cold and ff_hot (extracted core). The
+review asked for 10 ps after settling, and the item stays open, because a T_d long enough would leave
+no slow window.
+
+As R leaves vdd at each pair and comes back after the inputs fall, the channel charge of the C-PMOS
+and of the legs that are on, and the wire between R and K, move K by some 25 mV. MKS joins K to its
+diode on kd only while q is high. MQN pulls q down as in2 rises, before R has moved, and the weak MQP
+pulls it up again, so MKS closes 10.5, 11.1 and 10.6 ns after the inputs fall, while R is back within
+20 mV of vdd after 4.6, 5.0 and 4.3 ns (tt, ss_cold and ff_hot, hand runs on the extracted core). The
+charge that R took from K has then come back, and K stays within 0.2 mV of its idle level from pair
+to pair. The inputs must therefore stay low for at least about 12 ns between pairs. A threshold shift
+of 30 mV on MKS, MQN or MQP moves the input-referred offset by under 0.002 ps. What is left of the
+gain's dependence on the pair spacing comes from nx, the node between the wide branch's switches,
+which recharges from R by subthreshold conduction between pairs (Operating conditions).
 
 The loop bench breaks the B-PMOS loop at S, at the bias of the slow phase with R held at 0.75 vdd, and
 finds 76.2, 76.8 and 75.7 degrees of phase margin at tt, ss_cold and ff_hot, the worst of codes 0, 12
 and 24. That loop parks S, which the XOR reads, and does not take part in the timing: the keepers are
-static mirrors of the reference on K (design review, V1 and H5). The latest output edge after the
-later input, over codes 0 and 24 and inputs from -2 to +2 ns, is 4.34, 5.30 and 4.65 ns.
+static mirrors of the reference on K (design review, V1 and H5). In this frozen bias K is held at
+its idle level, because MKS is open while in2 is high. The latest output edge after the later input,
+over codes 0 and 24 and inputs from -2 to +2 ns, is 4.78, 5.48 and 4.43 ns at tt, ss_cold and
+ff_hot.
 
 Power
 -----
 
-Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 98.6 uW, averaged over two
+Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 106.0 uW, averaged over two
 settled cycles through the 2 Ohm supply feed.
 
 Crossings
@@ -500,16 +533,17 @@ the lower limit, and the trimmed gain at sf is 30.86 s/s, 0.14 s/s above its low
 Drawn core
 ----------
 
-ftda_core is drawn by a Magic script (doc/layout.rst) in 66.6 by 298.7 um (19901 um2 by signoff). It
+ftda_core is drawn by a Magic script (doc/layout.rst) in 66.6 by 308.2 um (20532 um2 by signoff). It
 passes DRC with zero errors and LVS matches. The fast nodes of B are A's turned by 180 degrees, the
 devices that carry only static currents and set I_s (narrow branch, keepers' reference and diode) lie
 in a common-centroid band on the axis, and vdd shields keep the two generators apart, so every
-capacitance between a net of A and a net of B is below 0.1 fF. The extraction puts about 93 fF of wire
+capacitance between a net of A and a net of B is below 0.1 fF. The extraction puts about 94 fF of wire
 on R of each generator. On the extracted netlist alone at mid-code, each input driven through its own
 input buffer and the pad resistance, the offset is 0.00 ps at every corner and the gain per generator
-is 31.22, 26.56 and 38.23 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
+is 31.32, 26.71 and 38.13 s/s at tt, ss_cold and ff_hot (``signoff run signoff/ftda_core.toml``). A
 linear threshold gradient of 1 mV per 100 um moved the offset by -0.025 ps along x and -0.040 ps
-along y (``make offset-gradient`` at commit a44400f, against a target of 0.1 ps).
+along y (``make offset-gradient`` at commit a44400f, on the drawing before K got its switch, against
+a target of 0.1 ps).
 
 Noise
 -----
@@ -535,20 +569,20 @@ charge R, and leaves out the input buffers, the delay buffer and the end-point i
      - 86.1
      - 55.7
    * - slow phase at Tin = 0 (ns)
-     - 1.47
-     - 1.69
-     - 1.21
+     - 1.49
+     - 1.72
+     - 1.23
    * - charge noise over the fast and slow phase (aC rms)
-     - 72, 93
+     - 72, 91
      - 72, 89
-     - 74, 91
+     - 74, 92
    * - input-referred jitter of the output interval, estimate (fs rms)
-     - 40
+     - 39
      - 45
      - 37
 
-These come from ``signoff sim signoff/ftda.toml jitter --corner tt,ss_cold,ff_hot`` on the seventh
-generator (schematic of fog, trim_leg and inbuf). The bench is listed in the models
+These come from ``signoff sim signoff/ftda.toml jitter --corner tt,ss_cold,ff_hot`` on the circuit of
+this commit (schematic of fog, trim_leg and inbuf). The bench is listed in the models
 configuration but carries no row, so ``signoff run`` does not run it. Noise below 10 kHz acts as a
 slow drift of the offset and is left out. The slow phase contributes a little more than the fast
 phase, whose current is some 30 times larger over a window about 20 times shorter.

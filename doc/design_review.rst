@@ -6,7 +6,7 @@ the draft limits. Each finding below was worked as a concrete case. The table ke
 its severity, the fix taken and the bench or row that covers it. Later reviews of the changed
 generators added the cases at the end of the table. Each fix describes the generator that was current
 when its finding was met: R1 to R13 and G1 to G7 the first cut, V1 to V5 the sixth generator, H1 to H8
-the seventh, which is the circuit of the project now. Where a later generator changed a fix, its entry
+the seventh, which is the circuit of the project now, and K1 the seventh with its K switch. Where a later generator changed a fix, its entry
 says so.
 
 .. list-table::
@@ -260,8 +260,8 @@ says so.
        apart K creeps up by 6 mV and the gain falls by 1.8 %. At 100 ns spacing the change is
        0.1 %.
      - minor
-     - Not fixed. The datasheet gives 100 ns as the shortest pair spacing, which calibration and
-       the power row use.
+     - Not fixed then (K1 fixes it). The datasheet gives 100 ns as the shortest pair spacing, which
+       calibration and the power row use.
      - power bench (settled cycles at 100 ns).
    * - L1
      - rst_n is released without a synchroniser, so a release near the cal_clk edge could leave the
@@ -371,7 +371,8 @@ says so.
        dithers between 19 and 20, as the trimmed bench does. The trimmed bench searches from a
        settled operating point at each code, so at ss_cold it holds the gain one code below where
        the logic dithers; at codes 20 and 21 the gain is 32.17 and 33.16 s/s, inside the row's
-       30.72 to 33.28 s/s. Not fixed, pending item trimmed_calibration_codes.
+       30.72 to 33.28 s/s. Fixed by K1, after which both benches end at the same codes at every
+       corner.
      - trimmed and calibrate benches, the calibrate deck with 300 ns cycles and a deck at codes 20
        and 21 by hand (failure notes).
    * - H8
@@ -381,3 +382,9 @@ says so.
      - Fixed. The datasheet states both (the power-up bench gives the pairs to wait), and the file
        is removed.
      - datasheet, powerup bench.
+   * - K1
+     - On 10 MHz pairs K had not recovered from the pair before: model_gain missed by 3.35 % at
+       ff_hot.
+     - serious
+     - MKS joins K to its diode only while idle; table from 10 MHz trains.
+     - row model_gain.

@@ -650,8 +650,11 @@ settled, and the decision at the marginal code follows the code before it. The t
 each transient from the settled operating point at its code. A deck by hand at codes 20 and 21
 (ss_cold, the trimmed bench's netlist, pairs at -20 and +20 ps) gave 32.17 and 33.16 s/s, so the
 part as the logic leaves it at ss_cold stays inside the 30.72 to 33.28 s/s of gain_trimmed, with
-less margin than the trimmed bench shows. Not fixed: a faster K, or a search in the trimmed bench
-that steps the code in cycles as the logic does, would make the two agree.
+less margin than the trimmed bench shows. Not fixed then: a faster K, or a search in the trimmed bench
+that steps the code in cycles as the logic does, would make the two agree. The switch of K (Gain that
+followed the pairs before, below) leaves K where it was after a code step as well, because the step
+comes while K is cut from its diode, and since then both benches end at the same codes at every
+corner.
 
 Attempt 8, input and delay buffers at 0.3 um (not adopted)
 -----------------------------------------------------------
@@ -893,3 +896,140 @@ narrow branch and the keepers' reference) carry no label in the drawing, so Magi
 position, and the first extracted run stopped on a device that matched no schematic device. An
 unlabelled net now matches a net of the schematic device that the drawing does not name either, so
 that the wide device, whose foot nw is labelled, is never taken for a unit of the narrow branch.
+
+Gain that followed the pairs before (model gain at 10 MHz)
+----------------------------------------------------------
+
+With its circuit side on pairs every 100 ns and the inputs high for 50 ns of each cycle, the model
+bench missed model_gain at ff_hot: 49.47 s/s for the circuit at code 24 against 51.13 s/s for the
+model, whose table came from isolated pairs, an error of 3.35 % (model bench at commit 2e8beda,
+extracted core). The bench had judged and characterised the circuit on isolated pairs only, each
+from the idle operating point, where the two agree within 0.3 %.
+
+Measured first, by hand on the extracted netlist of commit 153696b (trains of four pairs, ff_hot,
+code 24): K steps down by about 23 mV as R falls at each pair and up by about 25 mV as R comes back
+after the inputs fall. The C-PMOS and the legs that are on leave triode and enter it again as R
+moves near vdd, which moves their channel charge onto K, and the drawing adds 14 fF of wire between
+R and K. The diode restores K with a time constant near 30 ns, so it delivers charge during the high
+time that the rise of R then leaves on K. One nanosecond before a pair K read 0.7684 V from the
+idle state and 0.7701, 0.7743 and 0.7843 V with the inputs high for 20, 50 and 80 ns, and the gain
+fell from 51.26 to 46.85 s/s.
+
+The fix had to make the charge that R's swing takes from K come back before the diode acts on K.
+Every attempt below ran by hand on trains of four pairs (+20, -20, +20 and -20 ps, the gain from the
+last two), not in a sign-off run:
+
+- A PMOS switch between the diode and K, gated by in2, on the extracted netlist of 153696b. At
+  ff_hot and code 24 the gain was 52.14, 52.05 and 51.70 s/s for inputs high 20, 50 and 80 ns
+  against 52.23 s/s for pairs 1 us apart. The switch closed as in2 fell, while R still took about
+  4 ns to return, so the diode still acted during R's rise (K 2.2 mV high after 80 ns high).
+- The same switch closed 6 ns after the inputs fell, from an ideal gate source: K stayed within
+  0.2 mV of its idle level. What was left, up to 1 % between pairs 100 ns and 1 us apart at
+  ss_cold, came from the wide branch's node nx, which recharges towards vdd less a threshold by
+  subthreshold conduction through MWS between pairs (at ss_cold 0.77 V after 50 ns, 0.84 V after
+  1 us and 1.00 V at the operating point).
+- A PMOS from vdd to nx on in2, which holds nx at vdd while in2 is low, removed that too (spread
+  below 0.5 % at every corner), but on the drawn core it cut the untrimmed gain to 24.63 s/s at
+  ss_cold against 25.75 s/s without it, 0.6 s/s above the lower limit of gain_untrimmed, while at
+  ff_hot it gave 36.15 s/s against 36.43 s/s before the change, so it also widened the spread of
+  the untrimmed gain across the corners. Not adopted.
+- The drawn switch with its timing: a PMOS switch gated through an inverter from q, a node that
+  in2 pulls down and a weak PMOS pulls up. The first sizes closed the switch 17 to 19 ns after the
+  inputs fell because of the wire on q. With the delay at about 11 ns, K still crept up by about
+  0.1 mV a pair at ss_cold: there K sits at 0.52 V, where a PMOS switch with its gate at 0 V
+  conducts like 860 kohm, so the idle time could not undo the charge that the in2 switch's gate
+  left on K. An NMOS of the same size conducts like 21, 18.5 and 18.7 kohm at ss_cold, tt and
+  ff_hot.
+
+- MQN, which pulls q down, first sat in a row of its own beyond MKD. The in2 column then reached
+  that row, in2 carried 28.6 fF of wire against 17.0 fF before, and the slower b2 moved the
+  fastphase bench's settling margin from -56.6 to -62.5 ps at tt and from -52.6 to -60.1 ps at
+  ss_cold. MQN now sits in row 4 beside MHS, which in2 already reaches (17.9 fF, and -57.4 and
+  -53.0 ps).
+
+Adopted: MKS, an NMOS between the diode's node kd and K, gated by q. MQN pulls q down within a few
+picoseconds of in2's rise, before R has moved, and MQP, a 0.15/2.8 um PMOS with its gate at vss,
+pulls q up slowly, so MKS closes about 11 ns after the inputs fall (10.5, 11.1 and 10.6 ns to q at
+0.85 vdd at tt, ss_cold and ff_hot on the drawn core), while R is back within 20 mV of vdd after
+4.6, 5.0 and 4.3 ns. K then changes by under 0.2 mV over a train. The gains below are from trains
+by hand on the drawn core of this change (gain from the last two of four pairs, s/s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - high 20 ns
+     - high 50 ns
+     - high 80 ns
+     - 200 ns apart, high 50 ns
+     - 1 us apart
+   * - ff_hot, code 24
+     - 52.47
+     - 52.47
+     - 52.52
+     - 52.45
+     - 52.45
+   * - ff_hot, code 8
+     - 32.36
+     - 32.29
+     - 32.10
+     - 32.40
+     - 32.42
+   * - tt, code 24
+     - 43.70
+     - 43.74
+     - 43.84
+     - 43.64
+     - 43.26
+   * - tt, code 14
+     - 32.42
+     - 32.43
+     - 32.46
+     - 32.41
+     - 32.23
+   * - ss_cold, code 24
+     - 38.94
+     - 38.97
+     - 39.03
+     - 38.93
+     - 38.56
+   * - ss_cold, code 21
+     - 34.70
+     - 34.71
+     - 34.75
+     - 34.70
+     - 34.47
+
+Before the change the same trains gave 46.69 to 51.10 s/s at ff_hot and code 24, 31.12 to 33.45 s/s
+at ss_cold and code 21 and 30.88 to 31.90 s/s at tt and code 14. What is left at 100 ns spacing is
+under 0.3 % across the input high time, except 0.8 % at ff_hot and code 8 between inputs high for
+20 and for 80 ns. Between pairs 100 ns and 1 us apart up to 1.1 % is left, from nx. The model bench now takes its table from the same trains as its circuit
+side, and the datasheet states the spacing and high time under which the table and the trimmed gain
+hold.
+
+Holding K through the high time at its level after the step down leaves the keepers stronger there
+than before, which raised the supply power at tt. The loop and jitter benches freeze the generator
+with in2 high, where K now floats, so both hold K at its idle level through an inductor. In the
+jitter bench's transient K then hung on 1e15 ohm alone, and at ss_cold the operating point failed;
+1 Gohm to half the supply now gives it one, and the noise runs hold K through 1 ohm as before.
+
+The switch slowed power-up. K starts near vdd after the supply ramp, because MKD ties it to vdd, and
+now comes down only while the inputs are low and MKS is closed, through a 1 um MKS whose source sits
+at kd near 0.63 V with its gate at vdd. The powerup bench, extended from 12 to 30 pairs
+so that it reaches the settled interval, puts the output interval within 0.5 % of its settled value
+after 18, 21 and 18 pairs at tt, ss_cold and ff_hot (``signoff sim``, extracted core), against three
+pairs before the switch; at tt K read 1.177, 0.916, 0.813 and 0.752 V before pairs 0, 2, 4 and 6 and
+reached 0.6331 V at pair 20. MKS widened to 4 um, by hand on the extracted netlist at tt, settled
+after 8 pairs (K at 0.6335 V by pair 8), where the 10 uA of the reference, on for about 40 % of each
+cycle, sets the pace. Not adopted: it would change the charge that MKS moves onto K at each pair, and
+the train figures above and every row would have to be run again. The datasheet states the wait
+before cal_en from the 1 um switch.
+
+In the sign-off run of the drawn switch, gain_trimmed_mismatch missed in one of its 20 samples:
+sample 16 trims to 36.80 s/s against 35.84 s/s at tt, and its offset in the offset row is 2.08 ps,
+which calibration turns into gain error of offset/20 ps. The drawing renumbers the extracted
+devices, so each seed draws another die than before. A threshold shift of 30 mV on MKS, MQN or MQP
+of generator A moved the output interval at tt by at most 0.1 ps, under 0.002 ps referred to the
+input (hand runs on the drawn core), and the offset row reads 0.695 ps over its 30 samples against
+0.717 ps before, so the miss is the tail of the offset that the offset row already lists, not the
+switch. The row stands in signoff/pending behind the offset row.

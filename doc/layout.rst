@@ -42,7 +42,7 @@ holds the home rows, a band of rows that hold both generators, the row of MKD an
      - MWF, MWS, MW, MNS
      - home
    * - 4
-     - MHN, MHS, MNR, MNI
+     - MHN, MHS, MNR, MNI, MQN
      - home
    * - 5 (PMOS)
      - MC, MHR, MHI, MPR, MPI, MB, MPW
@@ -53,8 +53,8 @@ holds the home rows, a band of rows that hold both generators, the row of MKD an
    * - band, 6 rows
      - MNN, MKR (NMOS), MK (PMOS)
      - right and left, one row of each for every device
-   * - after the band
-     - MKD
+   * - after the band (PMOS, then NMOS)
+     - MKD and MQP, then MKS
      - home
    * - trim bank
      - 24 legs of each generator
@@ -151,7 +151,10 @@ into the band of the other half and carried 134 fF of wiring and rl 58 fF, again
 them home, in a core of 14107 um2 against 11892 um2. Its offsets under the gradient were -0.007 ps
 along x and -0.061 ps along y, against 0.013 and -0.001 ps with them home. MNS stays home in row 3,
 because its drain is r and its gate in2, and MKD stays home on a row of its own, because it only
-decouples k.
+decouples k. The switch MKS between kd and k and the weak pull-up MQP of its gate q sit with MKD
+beyond the band, where nothing fast passes. MQN, whose gate is in2, sits in row 4 beside MHS, so
+that the in2 column ends where it did: drawn in a row beyond MKD, it put 11.6 fF more wire on in2
+and slowed b2.
 
 Earlier cuts of the band that failed the 0.1 fF bound were:
 
@@ -197,8 +200,7 @@ leg of each bank half to the r track of the other generator, which LVS catches.
 Results
 -------
 
-From ``signoff run signoff/ftda_core.toml`` in the clean-clone CI run of commit a44400f (SIGNOFF
-PASS), extracted:
+From ``signoff run signoff/ftda_core.toml`` on the drawing of this commit (SIGNOFF PASS), extracted:
 
 .. list-table::
    :header-rows: 1
@@ -216,11 +218,11 @@ PASS), extracted:
      -
      -
    * - bounding box
-     - 66.6 by 298.7 um (19901 um2)
+     - 66.6 by 308.2 um (20532 um2)
      -
      -
    * - wiring capacitance, whole core
-     - 1693 fF
+     - 1762 fF
      -
      -
    * - core offset (limit ±0.6 ps)
@@ -228,9 +230,9 @@ PASS), extracted:
      - 0.000 ps
      - 0.000 ps
    * - core gain (24 to 40 s/s)
-     - 31.22 s/s
-     - 26.56 s/s
-     - 38.23 s/s
+     - 31.32 s/s
+     - 26.71 s/s
+     - 38.13 s/s
    * - core offset with the fault r_b_track_widened
      - 0.67 ps
      - 0.87 ps
@@ -240,14 +242,16 @@ The offset reads 0 ps without a fault because the extracted netlist of a point-s
 driven alike, is symmetric. The fault shows that the row resolves a few femtofarads on one r: it is
 caught at tt and ss_cold, and at ff_hot, where the window is shortest, it stays just inside the row.
 The drawing holds the seventh generator as committed (wide current device 4 x 9.5/1.5 um, first
-stage of the delay buffer 4 x 1.5/0.25 um). The core bench now takes steps of up to 1 ns where
+stage of the delay buffer 4 x 1.5/0.25 um) with the switch of K and its timing, which added three
+devices to each generator and moved the core gain by under 0.6 % (31.22, 26.56 and 38.23 s/s in the
+CI run of 037faad before them). The core bench now takes steps of up to 1 ns where
 nothing moves; against the 20 ps limit before, the core gain moved by 0.2 % (31.16, 26.54 and 38.14
 s/s in the CI run of a5d5f37). A trial with the buffers at 0.3 um (failure notes, attempt 8) gave
 22.2, 22.0 and 12.1 s/s, and the drawing of the sixth generator's sizes gave 30.4, 24.3 and 38.3 s/s
 in 46.9 by 253.4 um.
 
-From ``make offset-gradient`` on the same drawing at commit a44400f (tt, mid-code, 1 mV per 100 um,
-the 482 MOS of the extracted core):
+From ``make offset-gradient`` at commit a44400f, on the drawing before the switch of K was added
+(tt, mid-code, 1 mV per 100 um, the 482 MOS of the extracted core; not run again since):
 
 .. list-table::
    :header-rows: 1

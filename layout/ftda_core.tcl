@@ -473,7 +473,7 @@ set rows {
     {p {MEP home} {MGQ home} {MGP home} {MD1P home} {MD2P home}}
     {n {MEN home} {MGN home} {MD2N home} {MGR home} {MD1N home}}
     {n {MWF home} {MWS home} {MW home} {MNS home}}
-    {n {MHN home} {MHS home} {MNR home} {MNI home}}
+    {n {MHN home} {MHS home} {MNR home} {MNI home} {MQN home}}
     {p {MC home} {MHR home} {MHI home} {MPR home} {MPI home} {MB home} {MPW home}}
     {n {MX1 home} {MX3 home} {MX5 home} {MX7 home} {MX8 home} {MX9 home} {MX10 home} {MO1 home} {MO3 home}}
     {p {MX2 home} {MX4 home} {MX6 home} {MX11 home} {MX12 home} {MX13 home} {MX14 home} {MO2 home} {MO4 home}}
@@ -483,7 +483,8 @@ set rows {
     {n {MKR left}}
     {p {MK left}}
     {n {MNN left}}
-    {p {MKD home}}
+    {p {MKD home} {MQP home}}
+    {n {MKS home}}
 }
 
 # the MIM row is drawn over the rows from the one that holds this device
@@ -509,7 +510,7 @@ proc finger_count {name w l} {
 # B's left of it. k and r come first, so that the bank sits on the axis, and the free
 # places (-) keep r away from k, nn and s. Nets of the band cross the axis, so k, nn and
 # rl, which a band may hold, lie near it.
-set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh}
+set column_nets {k - r - nn - rl - s in1 in2 shi dn d1 ng rh nx nw x1 sh sh_n rh_n x_n y_b y nh q}
 
 # Other nets of the band, such as the inner nodes of a stack, also cross the axis and
 # take places right after rl.

@@ -299,9 +299,9 @@ C {lab_pin.sym} 660 1950 0 1 {name=l194 sig_type=std_logic lab=r}
 C {lab_pin.sym} 620 1920 0 0 {name=l195 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 660 1920 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {resets r while in2 is low} 620 1965 0 0 0.12 0.12 {}
-T {keepers: a static reference sets k, the c-pmos and the legs mirror it into r} -20 2120 0 0 0.2 0.2 {}
+T {keepers: a static reference sets kd, the c-pmos and the legs mirror it into r from k} -20 2120 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 2160 0 0 {name=MKRa w=4u l=15u m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l295 sig_type=std_logic lab=k}
+C {lab_pin.sym} 20 2130 0 1 {name=l295 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 20 2190 0 1 {name=l296 sig_type=std_logic lab=kr1}
 C {lab_pin.sym} -20 2160 0 0 {name=l297 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 1 {name=l298 sig_type=std_logic lab=vss}
@@ -323,10 +323,10 @@ C {lab_pin.sym} 1900 2160 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 2160 0 1 {name=l310 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 320 2160 0 0 {name=MK w=9.4u l=2u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2130 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 2190 0 1 {name=l202 sig_type=std_logic lab=k}
-C {lab_pin.sym} 300 2160 0 0 {name=l203 sig_type=std_logic lab=k}
+C {lab_pin.sym} 340 2190 0 1 {name=l202 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 300 2160 0 0 {name=l203 sig_type=std_logic lab=kd}
 C {lab_pin.sym} 340 2160 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {diode} 300 2205 0 0 0.12 0.12 {}
+T {diode on kd} 300 2205 0 0 0.12 0.12 {}
 C {lv_pmos.sym} 640 2160 0 0 {name=MKD w=12u l=12u m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 2130 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 2190 0 1 {name=l206 sig_type=std_logic lab=vdd}
@@ -339,6 +339,12 @@ C {lab_pin.sym} 980 2190 0 1 {name=l210 sig_type=std_logic lab=r}
 C {lab_pin.sym} 940 2160 0 0 {name=l211 sig_type=std_logic lab=k}
 C {lab_pin.sym} 980 2160 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {c-pmos, about 11 uA} 940 2205 0 0 0.12 0.12 {}
+C {lv_nmos.sym} 2240 2160 0 0 {name=MKS w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 2130 0 1 {name=l327 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 2260 2190 0 1 {name=l328 sig_type=std_logic lab=k}
+C {lab_pin.sym} 2220 2160 0 0 {name=l329 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2260 2160 0 1 {name=l330 sig_type=std_logic lab=vss}
+T {joins k to its diode only while q is high: it opens as in2 rises, before r has moved, and closes once r is back at vdd, so the charge that r takes from k through the keepers has come back} 2220 2205 0 0 0.12 0.12 {}
 T {xor of s, read below its parked level, and rh, then the output pair} -20 2360 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 0 2400 0 0 {name=MX1 w=1u l=0.5u m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l213 sig_type=std_logic lab=sh_n}
@@ -431,6 +437,19 @@ C {lab_pin.sym} 1620 2850 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 2910 0 1 {name=l282 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1580 2880 0 0 {name=l283 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 1620 2880 0 1 {name=l284 sig_type=std_logic lab=vdd}
+T {k switch timing: q falls with in2 and rises slowly, so mks closes about 10 ns after in2 falls} -20 3000 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 0 3040 0 0 {name=MQN w=1u l=0.13u m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3010 0 1 {name=l335 sig_type=std_logic lab=q}
+C {lab_pin.sym} 20 3070 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 3040 0 0 {name=l337 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 20 3040 0 1 {name=l338 sig_type=std_logic lab=vss}
+T {pulls q down as soon as in2 rises} -20 3085 0 0 0.12 0.12 {}
+C {lv_pmos.sym} 320 3040 0 0 {name=MQP w=0.15u l=2.8u m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3010 0 1 {name=l339 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3070 0 1 {name=l340 sig_type=std_logic lab=q}
+C {lab_pin.sym} 300 3040 0 0 {name=l341 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 3040 0 1 {name=l342 sig_type=std_logic lab=vdd}
+T {weak pull-up, about a microampere into the wire on q, sets the delay} 300 3085 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3330 0 1 {name=l285 sig_type=std_logic lab=r}
 C {lab_pin.sym} 0 3390 0 1 {name=l286 sig_type=std_logic lab=vss}

@@ -33,7 +33,11 @@ analysis of a feedback time difference amplifier with linear and programmable ga
 5). With a slow phase of about 1.3 ns at Tin = 0 the window W = T_s0/G is about 43 ps at tt, so the
 mismatch of the slow current enters the offset with a small multiplier. Both branches of N2 are NMOS
 with their gates at vdd and the same length, and the keepers and legs are PMOS mirrors of a static
-reference on their own node K, so G is set by device ratios. The keepers are static mirrors, not the
+reference on their own node K, so G is set by device ratios. As R leaves vdd and comes back, the
+keepers' channel charge and the wire between R and K move K by some 25 mV. K is therefore joined to
+its reference diode only while the generator is idle: an NMOS switch opens as in2 rises and closes
+about 11 ns after the inputs fall, once R is back at vdd, so the charge that R took from K has come
+back before the diode sees K again, and every pair finds K as the one before did. The keepers are static mirrors, not the
 feedback keepers of the source paper: N1 and the diode-connected B-PMOS only park S, which the XOR
 reads through a low threshold, and y is the XOR of S and the end point. The calibration and trim search
 follow the architecture: pair B is launched 1280 ps after pair A with 20 ps at both, the arbiter grants
@@ -42,7 +46,7 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 ## Results
 
 The figures below come from `signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml` on the circuit of this commit, in the clean-clone CI run of commit a44400f (`.ci/run`, empty HOME). Every bench that holds gouge_ftda runs
+signoff/ftda_core.toml` on the circuit of this commit, run in the working tree before the commit. Every bench that holds gouge_ftda runs
 the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
 Mismatch rows run at tt.
 
@@ -51,20 +55,20 @@ Mismatch rows run at tt.
 | function_typical | works | 1 | | | met |
 | function | works | 1 | 1 | 1 | met |
 | stability (phase margin) | at least 45 deg | 76.2 | 76.8 | 75.7 | met |
-| stability_resolve | at most 20 ns | 4.65 | 5.30 | 4.34 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.53 | 26.00 | 36.43 | met |
-| gain at codes 0 and 24 (printed) | | 23.8, 41.7 | 20.3, 36.5 | 26.2, 51.3 | |
-| gain_trimmed | 30.72 to 33.28 s/s | 32.73 (codes 14, 15) | 31.24 (19, 20) | 32.66 (7, 8) | met |
-| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 32.73 | 31.24 | 32.66 | missed |
-| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.50 to 34.31 over 20 samples, none railed | | | met |
-| linearity | at most 2 % | 0.42 | 0.56 | 1.38 | met |
-| linearity_30ps (stretch) | at most 2 % | 1.06 | 0.87 | 2.87 | missed at ff_hot |
-| offset (sigma) | at most 0.6 ps | 0.717 | | | pending |
-| calibration | at most 20 cycles | 3 | 9 | 5 | met |
-| power | at most 120 uW | 98.6 | | | met |
+| stability_resolve | at most 20 ns | 4.78 | 5.48 | 4.43 | met |
+| gain_untrimmed | 24 to 40 s/s | 30.64 | 26.23 | 36.31 | met |
+| gain at codes 0 and 24 (printed) | | 23.6, 43.1 | 20.2, 38.3 | 25.8, 52.5 | |
+| gain_trimmed | 30.72 to 33.28 s/s | 31.39 (codes 13, 14) | 31.03 (18, 19) | 31.52 (7, 8) | met |
+| gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.39 | 31.03 | 31.52 | missed at ss_cold |
+| gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.45 to 36.80 over 20 samples, none railed, sample 16 outside | | | pending |
+| linearity | at most 2 % | 0.41 | 0.49 | 1.38 | met |
+| linearity_30ps (stretch) | at most 2 % | 1.03 | 0.79 | 2.76 | missed at ff_hot |
+| offset (sigma) | at most 0.6 ps | 0.695 | | | pending |
+| calibration | at most 20 cycles | 2 | 7 | 5 | met |
+| power | at most 120 uW | 106.0 | | | met |
 | ftda_core offset, extracted | -0.6 to 0.6 ps | 0.00 | 0.00 | 0.00 | met |
-| ftda_core core_gain, extracted | 24 to 40 s/s | 31.22 | 26.56 | 38.23 | met |
-| model_gain (timed model against the circuit) | at most 3 % | 0.29 | 0.26 | 0.26 | met |
+| ftda_core core_gain, extracted | 24 to 40 s/s | 31.32 | 26.71 | 38.13 | met |
+| model_gain (timed model against the circuit, both on pairs every 100 ns) | at most 3 % | 0.24 | 0.13 | 0.20 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
 | logic_routed (route violations) | 0 | 0 | | | met |
 | setup and hold slack, slow Liberty corner | at least 0 ns | 2.244, 0.321 | | | met |
@@ -74,14 +78,20 @@ The trimmed gain is the worse of the two codes that the search dithers between. 
 confirmed at both of its final codes (grant_a at the lower, grant_b at the upper). A sample whose
 arbiter never flips is printed as railed, and its gain is that of the rail code.
 
-The offset of 0.717 ps sigma is above the 0.6 ps of the specification, and the row stays open after
+The offset of 0.695 ps sigma is above the 0.6 ps of the specification, and the row stays open after
 nine recorded attempts. On the schematic the generator's own device groups are each below 0.25 ps,
 and the input buffers, at about 0.52 ps, are the term that is left; on the extracted core the wide
 branch and the XOR and output pair read 0.27 and 0.28 ps (make offset-groups at commit f3cc4c7).
 Away from tt and mid-code the offset is 0.74 and 0.77 ps at codes 0 and 24, 1.02 ps at ss_cold (code
 20) and 0.57 ps at ff_hot (code 8), from make calibrated-mismatch at commit f3cc4c7 on the extracted
-core. The trimmed gain under mismatch meets ±12 % in
-every sample at tt, ss_cold and ff_hot. The keepers are static mirrors of a reference on K rather than feedback keepers,
+core, where the trimmed gain under mismatch met ±12 % in every sample at tt, ss_cold and ff_hot.
+Those make targets ran before K got its switch and were not run again. The trimmed gain under
+mismatch at tt now misses ±12 % in one of its 20 samples, whose offset is 2.08 ps: drawing the
+switch renumbered the extracted devices, so each seed draws another die, and the row stands open
+behind the offset row. The gain depends a little on the spacing of the pairs and on how long the
+inputs stay high (up to 1.1 % between pairs 100 ns and 1 us apart), so the model table and the
+calibration hold for pairs every 100 ns with the inputs high for 50 ns, and calibration should run
+with the spacing and input high time of use. The keepers are static mirrors of a reference on K rather than feedback keepers,
 and the wide branch's current has not settled when it is turned off at +30 ps; both items stay open
 in signoff/pending with their figures. ftda_core is drawn with its fast nodes point-symmetric and
 its static slow-current devices common-centroid on the axis, and passes DRC and LVS. The datasheet
