@@ -46,7 +46,8 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 ## Results
 
 The figures below come from `signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml` on the circuit of this commit, run in the working tree before the commit. Every bench that holds gouge_ftda runs
+signoff/ftda_core.toml` on the circuit of this commit, run in the working tree before it and again in the clean-clone
+CI run of commit 831dc5b, whose tables were the same. Every bench that holds gouge_ftda runs
 the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
 Mismatch rows run at tt.
 
@@ -153,39 +154,41 @@ wide branch), powerup (the pairs after the supply ramp before the output interva
 
 ## CI time
 
-`.ci/run` on a clean clone of commit a44400f, with an empty HOME and under `/usr/bin/time -v`, took
-18 minutes 48 seconds of wall time and 114.5 CPU minutes (user and system) on 8 cores. The targets
+`.ci/run` on a clean clone of commit 831dc5b, with an empty HOME and under `/usr/bin/time -v`, took
+7 minutes 56 seconds of wall time and 54.4 CPU minutes (user and system) on 8 cores. The targets
 are 150 CPU minutes and 30 minutes of wall time (20 minutes aimed for). The models configuration's
-spec check took 926 s and its three planted faults 126 s; the ftda_core configuration (DRC, LVS,
-extraction, the core bench and its two faults) took about 90 s.
+spec check took 356 s and its three planted faults 91 s; the ftda_core configuration (DRC, LVS,
+extraction, the core bench and its two faults) took about 30 s. The machine of this run was faster
+than that of the run before (commit a44400f: 18 minutes 48 seconds and 114.5 CPU minutes, the
+trimmed bench 38.4 minutes against 12.7 here), so the two do not compare bench for bench.
 
 Each bench's time in that run, read off its run folders (from the command file that starts a run to
 its last output). Most runs are one ngspice process on one thread, and eight ran at a time on eight
-cores, so a run's time is close to its CPU time. The runs add up to 112.4 minutes, against the 114.5
-CPU minutes of the whole of `.ci/run`.
+cores, so such a run's time is close to its CPU time.
 
 | Bench (configuration) | Runs | Minutes in all | Longest run (min) |
 |---|---|---|---|
-| trimmed: 3 corners and 20 mismatch samples | 23 | 38.4 | 1.8 |
-| calibrate: 7, 13 and 9 cycles until lock | 3 | 14.9 | 6.4 (ss_cold) |
-| offset: 30 mismatch samples at tt | 30 | 12.3 | 0.6 |
-| linearity | 3 | 8.0 | 3.0 |
-| resolve | 3 | 6.0 | 2.0 |
-| function | 3 | 5.5 | 1.9 |
-| model (five generator decks and three circuit decks a corner, side by side) | 3 | 4.6 | 1.6 |
-| flow (OpenROAD, both Liberty corners) | 1 | 4.0 | 4.0 |
-| untrimmed | 3 | 3.4 | 1.2 |
-| power | 1 | 2.0 | 2.0 |
-| loop, logic, reset | 5 | 0.1 | 0.0 |
-| fault fog_b_uncrossed (untrimmed again at every corner) | 4 | 5.5 | 2.1 |
-| fault fog_b_in2_from_pad (model again at every corner) | 4 | 4.1 | 1.6 |
+| trimmed: 3 corners and 20 mismatch samples | 23 | 12.7 | 0.6 |
+| calibrate: 6, 11 and 9 cycles until lock | 3 | 7.5 | 2.9 (ss_cold) |
+| model (five generator decks and three circuit decks a corner, side by side) | 3 | 5.1 | 1.7 |
+| offset: 30 mismatch samples at tt | 30 | 4.7 | 0.2 |
+| linearity | 3 | 3.0 | 1.0 |
+| flow (OpenROAD, both Liberty corners) | 1 | 2.3 | 2.3 |
+| resolve | 3 | 1.8 | 0.6 |
+| function | 3 | 1.6 | 0.5 |
+| power | 1 | 1.2 | 1.2 |
+| untrimmed | 3 | 1.0 | 0.3 |
+| loop, logic, reset | 5 | 0.0 | 0.0 |
+| fault fog_b_in2_from_pad (model again at every corner) | 4 | 3.9 | 1.5 |
+| fault fog_b_uncrossed (untrimmed again at every corner) | 4 | 3.1 | 1.2 |
 | fault lock_counts_repeat (logic bench) | 2 | 0.0 | 0.0 |
-| core (ftda_core) | 3 | 1.5 | 0.5 |
-| fault r_b_track_widened (ftda_core) | 4 | 1.8 | 0.5 |
-| fault leg_on_partner_track (ftda_core, LVS) | 1 | 0.1 | 0.1 |
+| core (ftda_core) | 3 | 0.5 | 0.2 |
+| fault r_b_track_widened (ftda_core) | 4 | 0.9 | 0.2 |
+| fault leg_on_partner_track (ftda_core, LVS) | 1 | 0.0 | 0.0 |
 
-A model run's time is the wall time of its command, whose eight ngspice processes ran side by side,
-so its CPU time is larger than the table shows (188 CPU seconds in 34 s at tt, by `signoff sim`
-alone), and the runs beside it ran slower for it. The flow row is OpenROAD's wall time. No single
-simulation took more than 8 minutes. What brought the run from 204 CPU minutes (a5d5f37) to this is
-in the failure notes (CI time after the calibrate stop).
+A model run's time is the wall time of its command, whose eight ngspice processes ran side by side
+while the other corners' decks and other benches ran too, so its CPU time is larger than the table
+shows; its 24 decks spent 38.3 minutes in all from deck to log, sharing the eight cores with the
+other runs, which ran slower for it. The flow row is OpenROAD's wall time. No single simulation took
+more than 3 minutes. What brought the run from 204 CPU minutes (a5d5f37) to the run of a44400f is in
+the failure notes (CI time after the calibrate stop).
