@@ -89,7 +89,7 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 0.41
      - 0.49
      - 1.38
-   * - linearity over ±30 ps after trim (% of span)
+   * - linearity over ±30 ps after trim (% of span, Tin in steps of 10 ps)
      - 1.03
      - 0.79
      - 2.76
@@ -102,9 +102,9 @@ of the range. One leg moves the gain by 2.5, 3.2 and 2.9 % at the lock point at 
 (31.39 to 32.17, 31.03 to 32.03 and 31.52 to 32.42 s/s between the two dither codes, trimmed bench). The trimmed gain lies within
 the ±4 % of the specification at every corner. It meets the ±2 % stretch row at tt and ff_hot and
 misses it at ss_cold, because the worse of the two dither codes can lie a full step from the flip
-point. Over
-±30 ps the linearity misses the 2 % stretch row at ff_hot, where the window W is shortest and the
-fast phase at +30 ps ends before the wide branch's current has settled (Timing and stability).
+point. Over ±30 ps the linearity misses the 2 % stretch row at ff_hot, and steps of 10 ps understate
+the error there, because the transfer bends between 20 and 30 ps. There the window W is shortest and
+the fast phase at +30 ps ends before the wide branch's current has settled (Timing and stability).
 
 Under mismatch at tt the trimmed gain of 19 of the 20 samples lies between 30.45 and 34.92 s/s, and
 no search railed. Sample 16 trims to 36.80 s/s, outside the ±12 % of the specification (35.84 s/s),
@@ -240,6 +240,10 @@ doc/plots.tcl from the same run. At every corner the calibration dithers between
 the trimmed bench's search ends, although the trimmed bench searches with isolated pairs from the
 settled operating point and the calibration runs pairs every 100 ns. A code that lies within about
 1 % of the flip point could still differ between the two (Operating conditions).
+
+The code found by calibration holds the gain within ±4 % only at the supply and temperature at which
+it ran. A held code does not track either, so calibration is repeated after the supply or the
+temperature moves.
 
 .. image:: calibration.png
 
@@ -454,8 +458,8 @@ ff_hot.
 Power
 -----
 
-Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code is 106.0 uW, averaged over two
-settled cycles through the 2 Ohm supply feed.
+Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code with the inputs high for 50 ns
+of each cycle is 106.0 uW, averaged over two settled cycles through the 2 Ohm supply feed.
 
 Crossings
 ---------

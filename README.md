@@ -63,7 +63,7 @@ Mismatch rows run at tt.
 | gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.39 | 31.03 | 31.52 | missed at ss_cold |
 | gain_trimmed_mismatch | 28.16 to 35.84 s/s | 30.45 to 36.80 over 20 samples, none railed, sample 16 outside | | | pending |
 | linearity | at most 2 % | 0.41 | 0.49 | 1.38 | met |
-| linearity_30ps (stretch) | at most 2 % | 1.03 | 0.79 | 2.76 | missed at ff_hot |
+| linearity_30ps (stretch, Tin in steps of 10 ps) | at most 2 % | 1.03 | 0.79 | 2.76 | missed at ff_hot |
 | offset (sigma) | at most 0.6 ps | 0.695 | | | pending |
 | calibration | at most 20 cycles | 2 | 7 | 5 | met |
 | power | at most 120 uW | 106.0 | | | met |
