@@ -73,10 +73,14 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - tt
      - ss_cold
      - ff_hot
-   * - untrimmed gain at mid-code (s/s)
+   * - untrimmed gain at mid-code, extracted core (s/s)
      - 30.64
      - 26.23
      - 36.31
+   * - untrimmed gain at mid-code, schematic of every block (s/s)
+     - 34.98
+     - 30.91
+     - 42.22
    * - untrimmed gain at codes 0 and 24 (s/s)
      - 23.6, 43.1
      - 20.2, 38.3
@@ -93,6 +97,11 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 1.03
      - 0.79
      - 2.76
+
+The row gain_untrimmed names the schematic, which ``signoff run signoff/ftda_schematic.toml`` runs
+with every block of gouge_ftda from its schematic and its estimated wire loads. The schematic fails
+the row at ff_hot, where it gives 42.22 s/s against at most 40 s/s, because fog.sch estimates wire
+only on R, S, y and K. The extracted core meets the row at every corner.
 
 The gain is the ratio of the fast current of N2's wide branch to the slow current, which is the
 narrow branch less the C-PMOS and the legs that are on. Both branches are 1.5 um long, so they follow

@@ -23,3 +23,12 @@ $(LVS_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/t
 .PHONY: layout-png
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/png.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/layout.png
+
+# the whole core from its schematics, with their estimated wire loads, for the schematic
+# configuration (signoff/ftda_schematic.toml)
+SCHEMATIC_NETLIST := $(BUILD)/schematic/ftda_core.spice
+BUILD_TARGETS += $(SCHEMATIC_NETLIST)
+
+$(SCHEMATIC_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@

@@ -58,6 +58,7 @@ Mismatch rows run at tt.
 | stability (phase margin) | at least 45 deg | 76.2 | 76.8 | 75.7 | met |
 | stability_resolve | at most 20 ns | 4.78 | 5.48 | 4.43 | met |
 | gain_untrimmed | 24 to 40 s/s | 30.64 | 26.23 | 36.31 | met |
+| gain_untrimmed, schematic of every block (schematic configuration) | 24 to 40 s/s | 34.98 | 30.91 | 42.22 | fails at ff_hot, pending |
 | gain at codes 0 and 24 (printed) | | 23.6, 43.1 | 20.2, 38.3 | 25.8, 52.5 | |
 | gain_trimmed | 30.72 to 33.28 s/s | 31.39 (codes 13, 14) | 31.03 (18, 19) | 31.52 (7, 8) | met |
 | gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.39 | 31.03 | 31.52 | missed at ss_cold |
@@ -105,6 +106,9 @@ that covers each finding.
 The project needs `signoff`, the sign-off command installed on the machine, whose last line is the
 verdict. Only SIGNOFF PASS is signed off. The models configuration ends SIGNOFF OPEN, with every
 unmet row and open item in signoff/pending, and the ftda_core configuration ends SIGNOFF PASS. The
+schematic configuration (signoff/ftda_schematic.toml), which runs the untrimmed bench with every
+block of gouge_ftda from its schematic, ends SIGNOFF OPEN: the schematic fails gain_untrimmed at
+ff_hot. The
 project also calls ngspice 45 with the kit's models, xschem, Magic, Icarus Verilog 13, Yosys,
 OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, tclsh 8.6 and gnuplot, from the machine or from
 Debian's packages, and KLayout for the layout picture.
