@@ -6,7 +6,9 @@ TDC on IHP SG13G2. Unless a section says otherwise, every figure on this sheet c
 run signoff/ftda.toml`` and ``signoff run signoff/ftda_core.toml`` on the circuit of this commit. In
 those runs every bench that holds gouge_ftda simulates the drawn ftda_core extracted from its layout
 (capacitance only), with the input buffers and the arbiter from their schematics with estimated wire
-loads. The loop bench breaks the keeper loop inside fog and runs on the schematic. Only the
+loads. The loop bench breaks the keeper loop inside fog and runs on the schematic, and ``signoff
+run signoff/ftda_schematic.toml`` gives the untrimmed gain of the schematic of every block. The
+schematic of fog carries on each of its nets the wire capacitance of the drawing. Only the
 calibration records come from the timed model, and the noise section is an estimate from .noise on
 the schematic. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, passives wcs) and
 ff_hot (ff, 1.26 V, 85 C, passives bcs).
@@ -78,10 +80,14 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 26.23
      - 36.31
    * - untrimmed gain at mid-code, schematic of every block (s/s)
-     - 34.98
-     - 30.91
-     - 42.22
-   * - untrimmed gain at codes 0 and 24 (s/s)
+     - 34.41
+     - 31.03
+     - 37.19
+   * - untrimmed gain at codes 0 and 24, schematic of every block (s/s)
+     - 24.9, 51.2
+     - 23.0, 47.0
+     - 24.8, 59.0
+   * - untrimmed gain at codes 0 and 24, extracted core (s/s)
      - 23.6, 43.1
      - 20.2, 38.3
      - 25.8, 52.5
@@ -99,9 +105,10 @@ Gain is given per generator, G = [Tout(+20 ps) - Tout(-20 ps)] / 80 ps with Tout
      - 2.76
 
 The row gain_untrimmed names the schematic, which ``signoff run signoff/ftda_schematic.toml`` runs
-with every block of gouge_ftda from its schematic and its estimated wire loads. The schematic fails
-the row at ff_hot, where it gives 42.22 s/s against at most 40 s/s, because fog.sch estimates wire
-only on R, S, y and K. The extracted core meets the row at every corner.
+with every block of gouge_ftda from its schematic (the schematic rows above, from that run on the
+circuit of this commit). fog.sch carries on each of its nets the wire capacitance of the drawn core,
+couplings summed to ground, so the schematic runs with the wire loads of the drawing. The extracted
+core (the other rows) meets the row as well, with the couplings where the drawing puts them.
 
 The gain is the ratio of the fast current of N2's wide branch to the slow current, which is the
 narrow branch less the C-PMOS and the legs that are on. Both branches are 1.5 um long, so they follow
@@ -437,8 +444,8 @@ Timing and stability
 --------------------
 
 The delay buffer turns the wide branch off 71.1, 92.9 and 58.2 ps after IN1 at tt, ss_cold and
-ff_hot (fastphase bench, extracted core), and the slow phase at Tin = 0 lasts 1.49, 1.72 and 1.23 ns (one
-generator on the schematic, jitter bench), so the window W = T_s0/G is about 48, 59 and 36 ps. The wide
+ff_hot (fastphase bench, extracted core), and the slow phase at Tin = 0 lasts 1.16, 1.39 and 0.85 ns (one
+generator on the schematic, jitter bench), so the window W = T_s0/G is about 37, 48 and 25 ps. The wide
 branch's current rises for about 80 ps after b2 and then falls with R, so it has not settled when the
 delay buffer turns it off: the fastphase bench puts its turn-off at Tin = +30 ps 57.4, 53.0 and 56.9
 ps before the time it comes within 1 % of its peak, at tt, ss_cold and ff_hot (extracted core). The
@@ -457,7 +464,7 @@ gain's dependence on the pair spacing comes from nx, the node between the wide b
 which recharges from R by subthreshold conduction between pairs (Operating conditions).
 
 The loop bench breaks the B-PMOS loop at S, at the bias of the slow phase with R held at 0.75 vdd, and
-finds 76.2, 76.8 and 75.7 degrees of phase margin at tt, ss_cold and ff_hot, the worst of codes 0, 12
+finds 84.2, 84.8 and 83.3 degrees of phase margin at tt, ss_cold and ff_hot, the worst of codes 0, 12
 and 24. That loop parks S, which the XOR reads, and does not take part in the timing: the keepers are
 static mirrors of the reference on K (design review, V1 and H5). In this frozen bias K is held at
 its idle level, because MKS is open while in2 is high. The latest output edge after the later input,
@@ -578,17 +585,17 @@ charge R, and leaves out the input buffers, the delay buffer and the end-point i
      - ss_cold
      - ff_hot
    * - fast phase T_d (ps)
-     - 66.9
-     - 86.1
-     - 55.7
+     - 84.3
+     - 111.3
+     - 68.4
    * - slow phase at Tin = 0 (ns)
-     - 1.49
-     - 1.72
-     - 1.23
+     - 1.16
+     - 1.39
+     - 0.85
    * - charge noise over the fast and slow phase (aC rms)
-     - 72, 91
-     - 72, 89
-     - 74, 92
+     - 79, 84
+     - 80, 82
+     - 80, 84
    * - input-referred jitter of the output interval, estimate (fs rms)
      - 39
      - 45
@@ -597,6 +604,6 @@ charge R, and leaves out the input buffers, the delay buffer and the end-point i
 These come from ``signoff sim signoff/ftda.toml jitter --corner tt,ss_cold,ff_hot`` on the circuit of
 this commit (schematic of fog, trim_leg and inbuf). The bench is listed in the models
 configuration but carries no row, so ``signoff run`` does not run it. Noise below 10 kHz acts as a
-slow drift of the offset and is left out. The slow phase contributes a little more than the fast
-phase, whose current is some 30 times larger over a window about 20 times shorter.
+slow drift of the offset and is left out. The slow phase contributes about as much as the fast
+phase, whose current is some 30 times larger over a window about 13 times shorter.
 

@@ -6,7 +6,7 @@ the draft limits. Each finding below was worked as a concrete case. The table ke
 its severity, the fix taken and the bench or row that covers it. Later reviews of the changed
 generators added the cases at the end of the table. Each fix describes the generator that was current
 when its finding was met: R1 to R13 and G1 to G7 the first cut, V1 to V5 the sixth generator, H1 to H8
-the seventh, which is the circuit of the project now, and K1 the seventh with its K switch. Where a later generator changed a fix, its entry
+the seventh, which is the circuit of the project now, K1 the seventh with its K switch and W1 its schematic's wire loads. Where a later generator changed a fix, its entry
 says so.
 
 .. list-table::
@@ -388,3 +388,9 @@ says so.
      - serious
      - MKS joins K to its diode only while idle; table from 10 MHz trains.
      - row model_gain.
+   * - W1
+     - The schematic's untrimmed gain was 42.22 s/s at ff_hot, above 40 s/s, since fog.sch lacked
+       the drawing's wire on most nets.
+     - minor
+     - fog.sch carries each net's drawn wire capacitance.
+     - schematic configuration, gain_untrimmed.

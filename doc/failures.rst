@@ -1033,3 +1033,29 @@ of generator A moved the output interval at tt by at most 0.1 ps, under 0.002 ps
 input (hand runs on the drawn core), and the offset row reads 0.695 ps over its 30 samples against
 0.717 ps before, so the miss is the tail of the offset that the offset row already lists, not the
 switch. The row stands in signoff/pending behind the offset row.
+
+Gain before trim above 40 s/s on the schematic at ff_hot
+--------------------------------------------------------
+
+gain_untrimmed names the schematic, but the models configuration runs every bench on the extracted
+core, so the schematic was never judged against the row. The schematic configuration
+(signoff/ftda_schematic.toml, every block of gouge_ftda from its schematic) showed the miss: 34.98,
+30.91 and 42.22 s/s at tt, ss_cold and ff_hot against at most 40 s/s (commit c7d05b0). fog.sch
+estimated wire only on R (60 fF), S (5 fF), y (3 fF) and K (10 fF), while the drawing puts 10 to
+53 fF on each node of the fast phase, the delay buffer, the end point and the narrow branch, and
+94 fF on R and 114 fF on K. The wide current device, widened so that the extracted core meets
+24 s/s at ss_cold, raised the fast current, and without the wire of the other nodes the schematic
+rose above 40 s/s at ff_hot.
+
+Fix: fog.sch carries on each of its nets the wire capacitance of the drawn core, read off the
+extracted netlist of the models configuration at tt (each net's wire capacitances, couplings summed
+to ground, rounded to 1 fF; both generators read the same). LVS drops these loads as before. The
+schematic then gives 34.41, 31.03 and 37.19 s/s (``signoff run signoff/ftda_schematic.toml``). The
+trim legs' tail nets carry about 0.3 fF each in the drawing, and each trim line 2.9 fF for both
+banks against 2 fF in each bank's netlist, so trim_leg and the bank keep their estimates. The input buffers are not
+drawn, and the wire from them into the core is on fog's in1 and in2. The extracted core is
+unchanged. The loop bench and the jitter bench run fog's schematic, so their figures moved: phase
+margin 84.2, 84.8 and 83.3 degrees against 76.2, 76.8 and 75.7, and the slow phase at Tin = 0 1.16,
+1.39 and 0.85 ns against 1.49, 1.72 and 1.23 ns (``signoff sim``). Summed to ground, couplings
+between nodes that swing together count in full, so the schematic's fast phase (84.3 ps at tt,
+jitter bench) is longer than the extracted core's (71.1 ps, fastphase bench).

@@ -454,21 +454,112 @@ C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=C1 model=cap_cmim w=3.5u l=3.5u m=1 
 C {lab_pin.sym} 0 3330 0 1 {name=l285 sig_type=std_logic lab=r}
 C {lab_pin.sym} 0 3390 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {widens the window for ff_hot, where the wide current has the least time to settle} -20 3405 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 320 3360 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 3360 0 0 {name=C2 model=cparasitic C=94f spiceprefix=X}
 C {lab_pin.sym} 320 3330 0 1 {name=l287 sig_type=std_logic lab=r}
 C {lab_pin.sym} 320 3390 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {wire, estimated} 300 3405 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 640 3360 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {wire to the legs, from the drawing} 300 3405 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 640 3360 0 0 {name=C3 model=cparasitic C=19f spiceprefix=X}
 C {lab_pin.sym} 640 3330 0 1 {name=l289 sig_type=std_logic lab=s}
 C {lab_pin.sym} 640 3390 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {wire, estimated} 620 3405 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 960 3360 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+T {wire, from the drawing} 620 3405 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 960 3360 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 960 3330 0 1 {name=l291 sig_type=std_logic lab=y}
 C {lab_pin.sym} 960 3390 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {wire, estimated} 940 3405 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 3360 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+T {wire, from the drawing} 940 3405 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 3360 0 0 {name=C5 model=cparasitic C=114f spiceprefix=X}
 C {lab_pin.sym} 1280 3330 0 1 {name=l293 sig_type=std_logic lab=k}
 C {lab_pin.sym} 1280 3390 0 1 {name=l294 sig_type=std_logic lab=vss}
-T {wire to the legs, estimated} 1260 3405 0 0 0.12 0.12 {}
+T {wire to the legs, from the drawing} 1260 3405 0 0 0.12 0.12 {}
+T {wire loads: each net's wire capacitance in the drawn core (its extraction, couplings summed to ground, rounded to 1 fF), so that the schematic times like the drawing; LVS leaves them out} -20 3470 0 0 0.2 0.2 {}
+T {inputs, delay buffer, fast phase and the wide branch's nodes} -20 3505 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3560 0 0 {name=C6 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 0 3530 0 1 {name=l343 sig_type=std_logic lab=in1}
+C {lab_pin.sym} 0 3590 0 1 {name=l344 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3560 0 0 {name=C7 model=cparasitic C=18f spiceprefix=X}
+C {lab_pin.sym} 320 3530 0 1 {name=l345 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 320 3590 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 3560 0 0 {name=C8 model=cparasitic C=11f spiceprefix=X}
+C {lab_pin.sym} 640 3530 0 1 {name=l347 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 640 3590 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 3560 0 0 {name=C9 model=cparasitic C=19f spiceprefix=X}
+C {lab_pin.sym} 960 3530 0 1 {name=l349 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 960 3590 0 1 {name=l350 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 3560 0 0 {name=C10 model=cparasitic C=23f spiceprefix=X}
+C {lab_pin.sym} 1280 3530 0 1 {name=l351 sig_type=std_logic lab=shi}
+C {lab_pin.sym} 1280 3590 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3560 0 0 {name=C11 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 1600 3530 0 1 {name=l353 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1600 3590 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 3560 0 0 {name=C12 model=cparasitic C=14f spiceprefix=X}
+C {lab_pin.sym} 1920 3530 0 1 {name=l355 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1920 3590 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 3560 0 0 {name=C13 model=cparasitic C=16f spiceprefix=X}
+C {lab_pin.sym} 2240 3530 0 1 {name=l357 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 2240 3590 0 1 {name=l358 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 3560 0 0 {name=C14 model=cparasitic C=7f spiceprefix=X}
+C {lab_pin.sym} 2560 3530 0 1 {name=l359 sig_type=std_logic lab=nh}
+C {lab_pin.sym} 2560 3590 0 1 {name=l360 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 3560 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2880 3530 0 1 {name=l361 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2880 3590 0 1 {name=l362 sig_type=std_logic lab=vss}
+T {end point, the narrow branch's stack, the xor and the output pair} -20 3705 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3760 0 0 {name=C16 model=cparasitic C=38f spiceprefix=X}
+C {lab_pin.sym} 0 3730 0 1 {name=l363 sig_type=std_logic lab=rh}
+C {lab_pin.sym} 0 3790 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3760 0 0 {name=C17 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 3730 0 1 {name=l365 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 320 3790 0 1 {name=l366 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 3760 0 0 {name=C18 model=cparasitic C=31f spiceprefix=X}
+C {lab_pin.sym} 640 3730 0 1 {name=l367 sig_type=std_logic lab=rh_n}
+C {lab_pin.sym} 640 3790 0 1 {name=l368 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 3760 0 0 {name=C19 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 960 3730 0 1 {name=l369 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 960 3790 0 1 {name=l370 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 3760 0 0 {name=C20 model=cparasitic C=26f spiceprefix=X}
+C {lab_pin.sym} 1280 3730 0 1 {name=l371 sig_type=std_logic lab=nm1}
+C {lab_pin.sym} 1280 3790 0 1 {name=l372 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3760 0 0 {name=C21 model=cparasitic C=53f spiceprefix=X}
+C {lab_pin.sym} 1600 3730 0 1 {name=l373 sig_type=std_logic lab=nm2}
+C {lab_pin.sym} 1600 3790 0 1 {name=l374 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 3760 0 0 {name=C22 model=cparasitic C=31f spiceprefix=X}
+C {lab_pin.sym} 1920 3730 0 1 {name=l375 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 1920 3790 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 3760 0 0 {name=C23 model=cparasitic C=28f spiceprefix=X}
+C {lab_pin.sym} 2240 3730 0 1 {name=l377 sig_type=std_logic lab=sh_n}
+C {lab_pin.sym} 2240 3790 0 1 {name=l378 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 3760 0 0 {name=C24 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2560 3730 0 1 {name=l379 sig_type=std_logic lab=x_n}
+C {lab_pin.sym} 2560 3790 0 1 {name=l380 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 3760 0 0 {name=C25 model=cparasitic C=22f spiceprefix=X}
+C {lab_pin.sym} 2880 3730 0 1 {name=l381 sig_type=std_logic lab=y_b}
+C {lab_pin.sym} 2880 3790 0 1 {name=l382 sig_type=std_logic lab=vss}
+T {the keepers' reference, the k switch and the xor's stacks} -20 3905 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3960 0 0 {name=C26 model=cparasitic C=89f spiceprefix=X}
+C {lab_pin.sym} 0 3930 0 1 {name=l383 sig_type=std_logic lab=kd}
+C {lab_pin.sym} 0 3990 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3960 0 0 {name=C27 model=cparasitic C=38f spiceprefix=X}
+C {lab_pin.sym} 320 3930 0 1 {name=l385 sig_type=std_logic lab=kr1}
+C {lab_pin.sym} 320 3990 0 1 {name=l386 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 3960 0 0 {name=C28 model=cparasitic C=51f spiceprefix=X}
+C {lab_pin.sym} 640 3930 0 1 {name=l387 sig_type=std_logic lab=kr2}
+C {lab_pin.sym} 640 3990 0 1 {name=l388 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 3960 0 0 {name=C29 model=cparasitic C=47f spiceprefix=X}
+C {lab_pin.sym} 960 3930 0 1 {name=l389 sig_type=std_logic lab=kr3}
+C {lab_pin.sym} 960 3990 0 1 {name=l390 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 3960 0 0 {name=C30 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1280 3930 0 1 {name=l391 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1280 3990 0 1 {name=l392 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 3960 0 0 {name=C31 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 3930 0 1 {name=l393 sig_type=std_logic lab=xx1}
+C {lab_pin.sym} 1600 3990 0 1 {name=l394 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 3960 0 0 {name=C32 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 3930 0 1 {name=l395 sig_type=std_logic lab=xx2}
+C {lab_pin.sym} 1920 3990 0 1 {name=l396 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 3960 0 0 {name=C33 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2240 3930 0 1 {name=l397 sig_type=std_logic lab=xx3}
+C {lab_pin.sym} 2240 3990 0 1 {name=l398 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 3960 0 0 {name=C34 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2560 3930 0 1 {name=l399 sig_type=std_logic lab=xx4}
+C {lab_pin.sym} 2560 3990 0 1 {name=l400 sig_type=std_logic lab=vss}
 T {the wide branch carries i_f from in2 until the delay buffer turns it off,} 2000 0 0 0 0.2 0.2 {}
 T {then the narrow branch less the keepers discharges r at i_f/32 until the end point} 2000 30 0 0 0.2 0.2 {}

@@ -30,7 +30,8 @@ switch next to R. R then falls at the slow net current I_s, the narrow branch of
 keeper and the trim legs, until a matched inverter on R switches near 0.63 V and turns the wide branch
 on again, so the end point regenerates. The slow phase lasts G·Tin longer with G = I_f/I_s (Design and
 analysis of a feedback time difference amplifier with linear and programmable gain, sections 4 and
-5). With a slow phase of about 1.3 ns at Tin = 0 the window W = T_s0/G is about 43 ps at tt, so the
+5). With a slow phase of about 1.2 ns at Tin = 0 the window W = T_s0/G is about 37 ps at tt (jitter
+bench, schematic), so the
 mismatch of the slow current enters the offset with a small multiplier. Both branches of N2 are NMOS
 with their gates at vdd and the same length, and the keepers and legs are PMOS mirrors of a static
 reference on their own node K, so G is set by device ratios. As R leaves vdd and comes back, the
@@ -45,20 +46,21 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 
 ## Results
 
-The figures below come from `signoff run signoff/ftda.toml` and `signoff run
-signoff/ftda_core.toml` on the circuit of this commit, run in the working tree before it and again in the clean-clone
-CI run of commit 831dc5b, whose tables were the same. Every bench that holds gouge_ftda runs
-the drawn ftda_core extracted from its layout, with the input buffers and the arbiter as schematics.
-Mismatch rows run at tt.
+The figures below come from `signoff run` of signoff/ftda.toml, signoff/ftda_core.toml and
+signoff/ftda_schematic.toml on the circuit of this commit, run in the working tree before the commit.
+Every bench that holds gouge_ftda runs the drawn ftda_core extracted from its layout, with the input
+buffers and the arbiter as schematics, except the schematic configuration, which takes every block
+from its schematic, and the loop bench, which breaks S open inside fog's schematic. Mismatch rows
+run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical | works | 1 | | | met |
 | function | works | 1 | 1 | 1 | met |
-| stability (phase margin) | at least 45 deg | 76.2 | 76.8 | 75.7 | met |
+| stability (phase margin, schematic) | at least 45 deg | 84.2 | 84.8 | 83.3 | met |
 | stability_resolve | at most 20 ns | 4.78 | 5.48 | 4.43 | met |
-| gain_untrimmed | 24 to 40 s/s | 30.64 | 26.23 | 36.31 | met |
-| gain_untrimmed, schematic of every block (schematic configuration) | 24 to 40 s/s | 34.98 | 30.91 | 42.22 | fails at ff_hot, pending |
+| gain_untrimmed, extracted core | 24 to 40 s/s | 30.64 | 26.23 | 36.31 | met |
+| gain_untrimmed, schematic of every block (schematic configuration) | 24 to 40 s/s | 34.41 | 31.03 | 37.19 | met |
 | gain at codes 0 and 24 (printed) | | 23.6, 43.1 | 20.2, 38.3 | 25.8, 52.5 | |
 | gain_trimmed | 30.72 to 33.28 s/s | 31.39 (codes 13, 14) | 31.03 (18, 19) | 31.52 (7, 8) | met |
 | gain_trimmed_tight (stretch) | 31.36 to 32.64 s/s | 31.39 | 31.03 | 31.52 | missed at ss_cold |
@@ -107,8 +109,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whos
 verdict. Only SIGNOFF PASS is signed off. The models configuration ends SIGNOFF OPEN, with every
 unmet row and open item in signoff/pending, and the ftda_core configuration ends SIGNOFF PASS. The
 schematic configuration (signoff/ftda_schematic.toml), which runs the untrimmed bench with every
-block of gouge_ftda from its schematic, ends SIGNOFF OPEN: the schematic fails gain_untrimmed at
-ff_hot. The
+block of gouge_ftda from its schematic, ends SIGNOFF PASS. The
 project also calls ngspice 45 with the kit's models, xschem, Magic, Icarus Verilog 13, Yosys,
 OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, tclsh 8.6 and gnuplot, from the machine or from
 Debian's packages, and KLayout for the layout picture.
