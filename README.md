@@ -47,7 +47,8 @@ the first output edge, and trim_search steps the code up after grant_a and down 
 ## Results
 
 The figures below come from `signoff run` of signoff/ftda.toml, signoff/ftda_core.toml and
-signoff/ftda_schematic.toml on the circuit of this commit, run in the working tree before the commit.
+signoff/ftda_schematic.toml in the clean-clone CI run of commit f637aaf, whose circuit is that of
+this commit.
 Every bench that holds gouge_ftda runs the drawn ftda_core extracted from its layout, with the input
 buffers and the arbiter as schematics, except the schematic configuration, which takes every block
 from its schematic, and the loop bench, which breaks S open inside fog's schematic. Mismatch rows
@@ -159,15 +160,17 @@ wide branch), powerup (the pairs after the supply ramp before the output interva
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 831dc5b, with an empty HOME and under `/usr/bin/time -v`, took
-7 minutes 56 seconds of wall time and 54.4 CPU minutes (user and system) on 8 cores. The targets
+`.ci/run` on a clean clone of commit f637aaf, with an empty HOME and under `/usr/bin/time -v`, took
+8 minutes 12 seconds of wall time and 55.3 CPU minutes (user and system) on 8 cores. The targets
 are 150 CPU minutes and 30 minutes of wall time (20 minutes aimed for). The models configuration's
-spec check took 356 s and its three planted faults 91 s; the ftda_core configuration (DRC, LVS,
-extraction, the core bench and its two faults) took about 30 s. The machine of this run was faster
+spec check took 359 s and its three planted faults 89 s; the ftda_core configuration (DRC, LVS,
+extraction, the core bench and its two faults) took about 30 s, and the schematic configuration's
+untrimmed bench 15 s. The run of commit 831dc5b, before the schematic configuration, took 7 minutes
+56 seconds and 54.4 CPU minutes; the table below is read off that run. Its machine was faster
 than that of the run before (commit a44400f: 18 minutes 48 seconds and 114.5 CPU minutes, the
 trimmed bench 38.4 minutes against 12.7 here), so the two do not compare bench for bench.
 
-Each bench's time in that run, read off its run folders (from the command file that starts a run to
+Each bench's time in the run of 831dc5b, read off its run folders (from the command file that starts a run to
 its last output). Most runs are one ngspice process on one thread, and eight ran at a time on eight
 cores, so such a run's time is close to its CPU time.
 
