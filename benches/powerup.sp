@@ -15,10 +15,12 @@ vtie2_b src2_b src2 0
 .control
 set num_threads=1
 save v(y_a) v(y_b) v(half)
-tran 50p 3.04u 0 1n
-let intervals = vector(30)
+let pairs = 30
+let stop = 40n + pairs*100n
+tran 50p $&stop 0 1n
+let intervals = vector(pairs)
 let k = 0
-while k < 30
+while k < pairs
   let from = 39n + k*100n
   let m_ya = -1
   let m_yb = -1
@@ -33,9 +35,9 @@ while k < 30
 end
 
 * the first pair after which every interval lies within 0.5 % of the last one
-let last = intervals[29]
-let settled = 29
-let k = 28
+let last = intervals[pairs - 1]
+let settled = pairs - 1
+let k = pairs - 2
 while k ge 0
   if abs(intervals[k] - last) gt 0.005*abs(last)
     break

@@ -4,6 +4,10 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := $(BUILD)/layout/ftda_core.gds
 LVS_NETLIST := $(BUILD)/lvs/ftda_core.spice
 
+# the netlists of fog, trim_leg, trim_bank and the core, in the order that both whole-core
+# netlists below take them
+CORE_SOURCES := $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
+
 BUILD_TARGETS += $(LAYOUT_GDS) $(LVS_NETLIST)
 
 # Magic goes on after a script error and leaves no GDS, so the GDS itself is the test.
@@ -15,7 +19,7 @@ $(LAYOUT_GDS): layout/ftda_core.tcl $(BUILD)/xschem/fog.spice $(BUILD)/xschem/tr
 	@test -s $@ || { tail -20 $(@D)/ftda_core.log; echo "$@ was not written"; exit 1; }
 
 # LVS compares no wire loads, so the cparasitic elements and their continuation lines are dropped.
-$(LVS_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
+$(LVS_NETLIST): $(CORE_SOURCES)
 	@mkdir -p $(@D)
 	awk '/^\+/ { if (!load) print; next } { load = (tolower($$0) ~ /cparasitic/) } !load' $^ > $@
 
@@ -29,6 +33,6 @@ layout-png: $(LAYOUT_GDS)
 SCHEMATIC_NETLIST := $(BUILD)/schematic/ftda_core.spice
 BUILD_TARGETS += $(SCHEMATIC_NETLIST)
 
-$(SCHEMATIC_NETLIST): $(BUILD)/xschem/fog.spice $(BUILD)/xschem/trim_leg.spice spice/trim_bank.spice spice/ftda_core.spice
+$(SCHEMATIC_NETLIST): $(CORE_SOURCES)
 	@mkdir -p $(@D)
 	cat $^ > $@
