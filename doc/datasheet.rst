@@ -124,8 +124,8 @@ the fast phase at +30 ps ends before the wide branch's current has settled (Timi
 
 Under mismatch at tt the trimmed gain of 19 of the 20 samples lies between 30.45 and 34.92 s/s, and
 no search railed. Sample 16 trims to 36.80 s/s, outside the ±12 % of the specification (35.84 s/s),
-because its offset is 2.08 ps and calibration turns an offset into gain error of offset/20 ps. The
-row stands open behind the offset row (Offset).
+because its offset is 2.08 ps and calibration turns an offset into gain error of offset/20 ps. At
+ss_cold a sample misses the ±12 % as well. The row stands open behind the offset row (Offset).
 
 .. image:: tout_vs_tin.png
 
@@ -170,8 +170,9 @@ offset row read 0.717 ps on that core.
      - 0.572
      - 30.79 to 33.61, none railed
 
-Every trimmed sample lies within the ±12 % of the specification (28.16 to 35.84 s/s) at all three
-corners. The offset misses the design target of 0.6 ps at tt and at ss_cold, where the slow window is
+These ranges come from the circuit before K got its switch. On the circuit of this commit the trimmed
+gain under mismatch misses the ±12 % of the specification in a sample at tt (Gain) and in a sample at
+ss_cold. The offset misses the design target of 0.6 ps at tt and at ss_cold, where the slow window is
 longest (about 58 ps), and meets it at ff_hot. Offset has no trim. With a slow window of about 45 ps
 at tt the offset no longer grows with the code there. The input buffers, whose delay mismatch enters
 one for one, are the largest term.
@@ -475,7 +476,9 @@ Power
 -----
 
 Supply power at tt with 10 MHz edge pairs of -20 and +20 ps at mid-code with the inputs high for 50 ns
-of each cycle is 106.0 uW, averaged over two settled cycles through the 2 Ohm supply feed.
+of each cycle is 106.0 uW, averaged over two settled cycles through the 2 Ohm supply feed. The
+power grows with the time that the inputs stay high, and with the inputs high for 80 ns of each
+cycle it is above the 120 uW of the specification.
 
 Crossings
 ---------

@@ -394,3 +394,9 @@ says so.
      - minor
      - fog.sch carries each net's drawn wire capacitance.
      - schematic configuration, gain_untrimmed.
+   * - D1
+     - Datasheet: every trimmed sample met ±12 % at all corners; power at one high time. Now a
+       sample misses at ss_cold, and power grows with high time.
+     - minor
+     - Documents corrected.
+     - none; not run here.

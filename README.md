@@ -93,8 +93,8 @@ core, where the trimmed gain under mismatch met ±12 % in every sample at tt, ss
 Those make targets ran before K got its switch and were not run again. The trimmed gain under
 mismatch at tt now misses ±12 % in one of its 20 samples, whose offset is 2.08 ps: drawing the
 switch renumbered the extracted devices, so each seed draws another die, and the row stands open
-behind the offset row. The gain depends a little on the spacing of the pairs and on how long the
-inputs stay high (up to 1.1 % between pairs 100 ns and 1 us apart), so the model table and the
+behind the offset row. At ss_cold a sample misses ±12 % as well. The gain depends a little on the
+spacing of the pairs and on how long the inputs stay high (up to 1.1 % between pairs 100 ns and 1 us apart), so the model table and the
 calibration hold for pairs every 100 ns with the inputs high for 50 ns, and calibration should run
 with the spacing and input high time of use. The keepers are static mirrors of a reference on K rather than feedback keepers,
 and the wide branch's current has not settled when it is turned off at +30 ps; both items stay open
