@@ -1008,7 +1008,10 @@ side, and the datasheet states the spacing and high time under which the table a
 hold.
 
 Holding K through the high time at its level after the step down leaves the keepers stronger there
-than before, which raised the supply power at tt. The loop and jitter benches freeze the generator
+than before, which raised the supply power at tt. The power now grows with the time that the
+inputs stay high, and with the inputs high for 80 ns of each cycle it is above the 120 uW of the
+specification. Not fixed: the power row is judged with the inputs high for 50 ns, and the datasheet
+states how the power grows. The loop and jitter benches freeze the generator
 with in2 high, where K now floats, so both hold K at its idle level through an inductor. In the
 jitter bench's transient K then hung on 1e15 ohm alone, and at ss_cold the operating point failed;
 1 Gohm to half the supply now gives it one, and the noise runs hold K through 1 ohm as before.
@@ -1032,7 +1035,9 @@ devices, so each seed draws another die than before. A threshold shift of 30 mV 
 of generator A moved the output interval at tt by at most 0.1 ps, under 0.002 ps referred to the
 input (hand runs on the drawn core), and the offset row reads 0.695 ps over its 30 samples against
 0.717 ps before, so the miss is the tail of the offset that the offset row already lists, not the
-switch. The row stands in signoff/pending behind the offset row.
+switch. At ss_cold a sample misses the ±12 % as well, by the same cause. The row stands in
+signoff/pending behind the offset row, and make calibrated-mismatch was not run again on the
+switched circuit.
 
 Gain before trim above 40 s/s on the schematic at ff_hot
 --------------------------------------------------------
